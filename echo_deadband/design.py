@@ -1,0 +1,132 @@
+"""Design files: read, check and hand back as plain values."""
+
+import math
+import os
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+KITS = ("sky130A",)
+
+REQUIRED = {
+    "stage": ("fs_hz", "bits", "vdd", "vcm", "vref", "input_range", "thresholds", "t_nonoverlap_ns"),
+    "capacitors": ("cs_ff", "cf_ff", "cc_ff", "load_ff", "cmfb_ff"),
+    "amplifier": ("iref_ua", "first_stage_ua", "second_branch_ua", "output_rest_ua", "bias_ua",
+                  "gmin_floor_na"),
+    "budget": ("temp_c", "systematic_mv", "random_mv", "worst_of_sigma", "gain_error_mv",
+               "settling_error_mv", "deadzone_error_mv", "sampling_error_mv", "full_scale_residue_v",
+               "cap_mismatch_coeff", "summing_parasitic_ff", "second_stage_offset_mv",
+               "saz_injection_mv", "noise_row_uv"),
+}
+
+OPTIONAL = {
+    "clock": {"ckx_lead_ns": 4.5, "ckaz_lead_ns": 0.3, "edge_ns": 0.1},
+}
+
+
+class DesignError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Design:
+    path: str
+    kit: str
+    stage: dict
+    capacitors: dict
+    amplifier: dict
+    budget: dict
+    clock: dict
+
+    @property
+    def name(self):
+        return Path(self.path).stem
+
+
+def _number(section, key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise DesignError(f"[{section}] {key} must be a number, got {value!r}")
+    if not math.isfinite(value):
+        raise DesignError(f"[{section}] {key} is not finite")
+    return float(value)
+
+
+def parse(text, path="<design>"):
+    try:
+        raw = tomllib.loads(text)
+    except tomllib.TOMLDecodeError as error:
+        raise DesignError(f"{path}: not valid TOML: {error}") from None
+
+    kit = raw.get("kit")
+    if kit is None:
+        raise DesignError(f"{path}: no kit named")
+    if kit not in KITS:
+        raise DesignError(f"{path}: unknown kit {kit!r}; this tool knows {', '.join(KITS)}")
+
+    known = set(REQUIRED) | set(OPTIONAL) | {"kit"}
+    extra = sorted(set(raw) - known)
+    if extra:
+        raise DesignError(f"{path}: unknown section {extra[0]!r}")
+
+    sections = {}
+    for section, keys in REQUIRED.items():
+        table = raw.get(section)
+        if not isinstance(table, dict):
+            raise DesignError(f"{path}: section [{section}] is missing")
+        unknown = sorted(set(table) - set(keys))
+        if unknown:
+            raise DesignError(f"{path}: [{section}] has unknown key {unknown[0]!r}")
+        values = {}
+        for key in keys:
+            if key not in table:
+                raise DesignError(f"{path}: [{section}] lacks {key}")
+            if key == "temp_c":
+                temps = table[key]
+                if not isinstance(temps, list) or not temps:
+                    raise DesignError(f"{path}: [{section}] temp_c must be a list of temperatures")
+                values[key] = [_number(section, key, t) for t in temps]
+                continue
+            values[key] = _number(section, key, table[key])
+        sections[section] = values
+
+    for section, defaults in OPTIONAL.items():
+        table = raw.get(section, {})
+        unknown = sorted(set(table) - set(defaults))
+        if unknown:
+            raise DesignError(f"{path}: [{section}] has unknown key {unknown[0]!r}")
+        sections[section] = {k: _number(section, k, table.get(k, v)) for k, v in defaults.items()}
+
+    positive = [("stage", k) for k in ("fs_hz", "bits", "vdd", "vref", "input_range")]
+    positive += [("capacitors", k) for k in REQUIRED["capacitors"]]
+    positive += [("amplifier", k) for k in REQUIRED["amplifier"]]
+    for section, key in positive:
+        if sections[section][key] <= 0:
+            raise DesignError(f"{path}: [{section}] {key} must be positive")
+    stage = sections["stage"]
+    if stage["bits"] != int(stage["bits"]):
+        raise DesignError(f"{path}: [stage] bits must be a whole number")
+    if not 0 < stage["vcm"] < stage["vdd"]:
+        raise DesignError(f"{path}: [stage] vcm must lie between ground and vdd")
+    if not 0 <= stage["t_nonoverlap_ns"] < 0.5e9 / stage["fs_hz"]:
+        raise DesignError(f"{path}: [stage] t_nonoverlap_ns must be shorter than half a period")
+
+    return Design(path=str(path), kit=kit, **sections)
+
+
+def load(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DesignError(f"{path}: cannot read design file: {error.strerror}") from None
+    return parse(text, path)
+
+
+def kit_root(design):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise DesignError("PDK_ROOT is not set")
+    folder = Path(root) / design.kit
+    if not folder.is_dir():
+        raise DesignError(f"kit {design.kit!r} is not installed under {root}")
+    return folder
