@@ -1,0 +1,53 @@
+# echo-deadband: build every view and layout of the default design, then sign it off
+
+# A PYTHON from the environment is used as it is (CI and the planted-fault copies pass one).
+ifeq ($(origin PYTHON),undefined)
+PYTHON := $(CURDIR)/.venv/bin/python
+SETUP := .venv/installed
+endif
+export PYTHONPATH := $(CURDIR)
+TOOL := $(PYTHON) -m echo_deadband.cli
+DESIGN := designs/mdac15.toml
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all size cells views layout build signoff test unit check-budget clean
+
+all: signoff
+
+.venv/installed: pyproject.toml
+	python3 -m venv .venv
+	.venv/bin/pip install -q --disable-pip-version-check -e '.[test]'
+	touch $@
+
+size: $(SETUP)
+	$(TOOL) --design $(DESIGN) size
+
+cells: size
+	$(TOOL) --design $(DESIGN) cells
+
+views: cells
+	$(TOOL) --design $(DESIGN) views
+
+layout: cells
+	$(TOOL) --design $(DESIGN) layout
+
+build: views layout
+
+signoff: build
+	signoff run signoff/mdac15.toml
+
+unit: $(SETUP)
+	$(PYTHON) -m pytest -q
+
+check-budget: $(SETUP)
+	$(PYTHON) -m pytest -q tests/test_budget.py
+
+test: unit build
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+clean:
+	rm -rf build

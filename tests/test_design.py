@@ -1,0 +1,71 @@
+from pathlib import Path
+
+import pytest
+
+from echo_deadband import design
+
+POINT = Path("designs/mdac15.toml").read_text()
+
+
+def test_design_point_loads():
+    d = design.load("designs/mdac15.toml")
+    assert d.kit == "sky130A"
+    assert d.stage["bits"] == 10
+    assert d.capacitors["cs_ff"] == 360.0
+    assert d.clock["ckx_lead_ns"] == 4.5
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(design.DesignError, match="unknown kit 'nokit'"):
+        design.parse(POINT.replace('kit = "sky130A"', 'kit = "nokit"'))
+
+
+def test_missing_kit_fails():
+    with pytest.raises(design.DesignError, match="no kit"):
+        design.parse(POINT.replace('kit = "sky130A"', ""))
+
+
+def test_garbled_file_fails():
+    with pytest.raises(design.DesignError, match="not valid TOML"):
+        design.parse(POINT.replace("cs_ff = 360.0", "cs_ff = = 360.0"))
+
+
+def test_truncated_file_fails():
+    with pytest.raises(design.DesignError, match=r"\[amplifier\] is missing|lacks"):
+        design.parse(POINT[: POINT.index("[amplifier]")])
+
+
+def test_missing_key_fails():
+    with pytest.raises(design.DesignError, match=r"\[capacitors\] lacks cf_ff"):
+        design.parse(POINT.replace("cf_ff = 360.0\n", ""))
+
+
+def test_text_for_number_fails():
+    with pytest.raises(design.DesignError, match="must be a number"):
+        design.parse(POINT.replace("vdd = 1.8", 'vdd = "1.8"'))
+
+
+def test_unknown_key_fails():
+    with pytest.raises(design.DesignError, match="unknown key 'cx_ff'"):
+        design.parse(POINT.replace("cs_ff = 360.0", "cs_ff = 360.0\ncx_ff = 1.0"))
+
+
+def test_negative_capacitor_fails():
+    with pytest.raises(design.DesignError, match="must be positive"):
+        design.parse(POINT.replace("cs_ff = 360.0", "cs_ff = -360.0"))
+
+
+def test_vcm_outside_supply_fails():
+    with pytest.raises(design.DesignError, match="vcm"):
+        design.parse(POINT.replace("vcm = 0.9", "vcm = 1.9"))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(design.DesignError, match="cannot read"):
+        design.load(tmp_path / "absent.toml")
+
+
+def test_kit_not_installed_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(design.DesignError, match="not installed"):
+        design.kit_root(design.load("designs/mdac15.toml"))
