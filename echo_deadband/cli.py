@@ -2,6 +2,7 @@
 
 import argparse
 import json
+import os
 import sys
 from pathlib import Path
 
@@ -43,7 +44,16 @@ def cmd_views(args):
     from . import render
     d = _design(args)
     folder = _build_dir(args, d)
-    render.build(folder / "cells.json", Path(args.build) / "views")
+    out_dir = Path(args.build) / "views"
+    try:
+        render.build(folder / "cells.json", out_dir, source=Path(os.path.relpath(args.design)).as_posix(),
+                     kit=design_module.kit_root(d))
+        if args.commit:
+            for path in render.commit(out_dir, args.commit):
+                print(f"copied {path}")
+    except render.RenderError as error:
+        print(f"echo-deadband: {error}", file=sys.stderr)
+        return 2
     return 0
 
 
@@ -55,6 +65,14 @@ def cmd_layout(args):
     return 0
 
 
+def cmd_gmid(args):
+    from . import gmid
+    command = "echo-deadband gmid"
+    for path in gmid.sweep_all(args.tables, Path(args.build) / "gmid", command):
+        print(f"wrote {path}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="echo-deadband")
     parser.add_argument("--design", default="designs/mdac15.toml")
@@ -62,13 +80,17 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     commands.add_parser("size", help="size the cells from the budget, write sizing.json")
     commands.add_parser("cells", help="write the device lists of every cell, cells.json")
-    commands.add_parser("views", help="xschem schematics and symbols, netlisted by xschem")
+    views = commands.add_parser("views", help="xschem schematics and symbols, netlisted by xschem")
+    views.add_argument("--commit", nargs="?", const="views", metavar="DIR",
+                       help="then copy them into DIR (default views/)")
     commands.add_parser("layout", help="Magic device generators, then placement and wiring in klayout.db")
+    gm = commands.add_parser("gmid", help="sweep the kit's devices at the five corners into gm/ID tables")
+    gm.add_argument("--tables", default="data/gmid")
     args = parser.parse_args(argv)
-    handler = {"size": cmd_size, "cells": cmd_cells, "views": cmd_views, "layout": cmd_layout}[args.command]
+    handler = {"gmid": cmd_gmid, "size": cmd_size, "cells": cmd_cells, "views": cmd_views, "layout": cmd_layout}[args.command]
     try:
         return handler(args)
-    except (DesignError, BudgetError, FileNotFoundError) as error:
+    except (DesignError, BudgetError, FileNotFoundError, RuntimeError) as error:
         print(f"echo-deadband: {error}", file=sys.stderr)
         return 2
 
