@@ -61,7 +61,11 @@ def cmd_layout(args):
     from . import layout
     d = _design(args)
     folder = _build_dir(args, d)
-    layout.build(folder / "cells.json", folder / "layout", Path(args.build) / "gds")
+    try:
+        layout.build(folder / "cells.json", folder / "layout", Path(args.build) / "gds")
+    except layout.LayoutError as error:
+        print(f"echo-deadband: {error}", file=sys.stderr)
+        return 2
     return 0
 
 
