@@ -41,5 +41,9 @@ Single steps: `make size`, `make views`, `make layout`, and `.venv/bin/echo-dead
 
 ## Last full sign-off run
 
+Taken from `bash .ci/run` on a clean clone with an empty HOME. Wall time is the whole CI run, pip install included. Thread-minutes are the sum of the checks' seconds in each report.json.
+
 | Configuration | Commit | Wall time | Thread-minutes | Verdict |
 |---|---|---|---|---|
+| mdac15 | fa4c6df | 56 s for the CI run | 0.43 | SIGNOFF OPEN |
+| clockgen | fa4c6df | (same run) | 0.00 | SIGNOFF OPEN |
