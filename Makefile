@@ -11,7 +11,7 @@ DESIGN := designs/mdac15.toml
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all size cells views layout build signoff test unit check-budget clean
+.PHONY: all size cells views layout benches build signoff test unit check-budget clean
 
 all: signoff
 
@@ -32,7 +32,10 @@ views: cells
 layout: cells
 	$(TOOL) --design $(DESIGN) layout
 
-build: views layout
+benches: $(SETUP)
+	$(TOOL) --design $(DESIGN) benches
+
+build: views layout benches
 
 signoff: build
 	signoff run signoff/mdac15.toml

@@ -18,7 +18,7 @@ The plan was read against its requirements for ordinary operation, for limits an
      - high
      - One SAZ per side, each from its summing node to its own first-stage output, with a half-size dummy. The summing nodes are never joined. The later stages' offsets over A1 are a line of the random budget, and A1 is a sizing target.
      - ``residue_error_mc`` over 40 samples, and ``test_offset_gain_matches_worked_example`` in tests/test_budget.py.
-     - Circuit built as fixed (``SAZp``, ``SAZn``, ``SADp``, ``SADn`` in mdac15). Budget test passes. ``residue_error_mc`` is open until the settle bench exists.
+     - Circuit built as fixed (``SAZp``, ``SAZn``, ``SADp``, ``SADn`` in mdac15). Budget test passes. ``residue_error_mc`` runs on 40 extracted samples and is unmet (the stage oscillates, see doc/load_bias.md), so it is listed.
    * - 2
      - A series offset-storage capacitor freezes kT(Cc+Cin)/Cc^2 on each summing node, 266 uV at 27 C for Cc = 200 fF and never under 238 uV at 85 C, so the noise row fails whatever Cc is.
      - high
@@ -30,13 +30,13 @@ The plan was read against its requirements for ordinary operation, for limits an
      - high
      - Bias points solved at all five corners from gm/ID tables, checking ff_hot current, ss_cold output turn-on slew and ss_cold stack headroom.
      - Sizing tests at each corner, ``static_current`` at ff_hot, settle at ss_cold.
-     - Open. The first-cut sizing is square law at tt only. A tt run of the first cut showed the same failure mode (a pfet_01v8 load near threshold and a starved tail).
+     - Checks built in the sizing (``static_current``, ``turn_on``, ``tail_headroom`` at every corner, reports/sizing.md). They fail at ss_cold and ff_hot, and no size meets them together with VB = VCM. The analysis is in doc/load_bias.md and the rows stay listed.
    * - 4
      - A sizing that met the deadzone inequality by 1.2 V left a 190 mV window at the first-stage output (about 21 mV at the input), with output devices resting at 10 to 50 pA and a gain that followed gmin.
      - high
      - The input-referred deadzone is bounded by its residue share, the output rest current is kept above 50 nA, and the gain bench states gmin and is run at two values.
      - ``predict`` deadzone row, gain test at two gmin values.
-     - Budget bound built (``deadzone_width_bound``, 0.16 mV at beta 0.46). Predictions and gain bench open.
+     - The sizing checks the deadzone window and a 50 nA rest-current floor at every corner. Predictions and the gain bench at two gmin values are not built yet.
    * - 5
      - The ck2 noise hold has no DC path, so the output devices settle near a rail and vfb follows leakage, and the noise row can pass or fail for the wrong reason.
      - high
@@ -60,7 +60,7 @@ The plan was read against its requirements for ordinary operation, for limits an
      - medium
      - Input and ckx switches sized at ss_cold or bootstrapped, with the sampling time constant checked at ss_cold and their gate charge in the mismatch runs.
      - Budget test of the sampling time constant, and settle at ss_cold.
-     - Budget line built and tested (0.66 ns over the 7 ns ckx window). The first cut still uses the 10/20 um gate, and the ss_cold check is open.
+     - The sizing checks the sampling time constant at ss_cold (``sampling_tau``). A 10/20 um gate is 11.1 kohm there in ngspice, so plain gates cannot meet it and bootstrapping is needed. The check fails and settle at ss_cold is listed.
    * - 9
      - Benches, samples and faults add up to 58 to 70 minutes on 2 cores, and CI never ran the clock source.
      - medium
@@ -72,25 +72,25 @@ The plan was read against its requirements for ordinary operation, for limits an
      - medium-low
      - Each full-scale input follows its opposite.
      - The settle bench input order.
-     - Open (settle bench not built).
+     - Fixed. Settle runs two warm-up periods at +1 V, then -1 and +1 V before the rest (benches/settle.sp).
    * - 11
      - With the summing node self-biased through SAZ, 720 fC must leave through the 100 uA tail, taking up to 7.2 ns of 11.2 ns and leaving 0.7 to 1.1 mV at the output.
      - high
      - ckx ties each summing node to VCM at the start of ck1, and SAZ settles only the step to the trip point. The budget has a sampling line.
      - Settle with full-scale steps, and ``test_sampling_time_constant_hand_value``.
-     - Circuit built as fixed (``SXp``, ``SXn``). Budget line tested. Settle open.
+     - Circuit built as fixed (``SXp``, ``SXn``). Budget line tested. Settle runs with each full-scale input after its opposite and is listed as unmet.
    * - 12
      - A SAZ of about 1 kohm at ss_cold has 135 aC sigma of channel charge per node, 0.52 mV sigma at the output.
      - high
      - SAZ sized from its injection mismatch, since ckx takes the signal charge.
      - ``residue_error_mc``, and ``test_injection_term_matches_review_case``.
-     - Budget term tested. SAZ is a small first-cut switch (0.84/0.15 um). Mismatch rows open.
+     - SAZ stays small (0.84/0.15 um, dummy 0.42/0.15 um) and the sizing's ``random_terms`` check carries its injection (about 0.05 mV sigma at the output). The mismatch rows run and are listed as unmet.
    * - 13
      - A first-stage gain of 70 with 0.5 uA of output rest current puts the crossing at 522 MHz against a 171 MHz first-stage pole, 32 degrees of margin.
      - high
      - A 50 nA rest-current floor from gmin only, the margin at rest checked at every corner against 60 degrees, and whole-amplifier auto-zero if offset and margin cannot both hold.
      - Sizing test of the margin at each corner, and ``ringing`` at ff_hot.
-     - Open (corner sizing not built).
+     - The sizing computes the phase margin at rest of the differential and common-mode loops at every corner. The table model gives 24 degrees at ss_hot, and settle on the extracted stage rings by 64 to 633 mV at every corner, so ``ringing`` is listed.
    * - 14
      - Reading v(inp, inn) in the ck1 hold gave 365 to 400 uV, a false fail, where the held charge gave 174 to 184 uV, of which 128 to 133 uV is flicker that the auto-zero cancels.
      - medium
@@ -102,6 +102,40 @@ The plan was read against its requirements for ordinary operation, for limits an
      - medium
      - Systematic terms within 1.0 mV added linearly, random terms within 0.95 mV at 2.25 sigma added in power, capacitor mismatch on in the mismatch rows.
      - ``residue_error_mc``, ``test_cap_ratio_term_hand_value`` and ``test_residue_budget_adds_up``.
-     - Budget built and tested. Mismatch rows open.
+     - Budget built and tested. The mismatch rows run with the kit's capacitor mismatch on (tt_mm) and are listed as unmet.
 
 The review also noted that the output NMOS width fault moves the MCN threshold by only 86 to 102 mV, so whether it rings depends on the margin at ff_hot. That fault needs the settle bench and stands in ``signoff/pending`` as ``fault:mcn_width``.
+
+Cases from a second review
+--------------------------
+
+A second reading of the plan and the specification raised five cases. Each was checked against what the project builds, and those that held for the plan are kept here with their handling.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 16
+
+   * - No.
+     - Case
+     - Handling
+     - Status
+   * - 1
+     - The ck2 amplifier noise integrated only up to the amplify bandwidth misses the noise above it, which the next stage samples too. A one-pole loop integrated to its -3 dB frequency catches half the power, so a true 323 uV total could print 244 uV.
+     - The noise bench, when built, integrates the ck2 output noise over all frequencies, to well beyond every loop pole, and scales any trnoise source to that total. The rule stands in the ``noise:ck2_hold`` row of the pending list.
+     - Not built yet (noise bench).
+   * - 2
+     - Nothing observes the real common-mode loop. The gain bench and the ck2 noise hold replace it with an ideal one, and settle reports only differential figures, so the outputs could ring or sit off VCM together and still pass.
+     - Settle prints none of its spec figures unless the output common mode at the end of ck2 is within 50 mV of VCM and its peak-to-peak over the last 2 ns of ck2 is within 5 mV. The sizing checks the common-mode loop's phase margin at every corner (``cm_phase_margin``).
+     - Fixed. The stage itself still misses the bound, so the settle rows stay listed.
+   * - 3
+     - In ck1 the outputs are held at VCM while x1 sits at the first stage's trip point, so the output stage can draw current from VCM through the reset switch that a supply-only figure does not count.
+     - ``static_current_ua`` adds the absolute mean current of the vcm, vrefp and vrefn sources to the supply and reference current. The sizing's current check averages the ck1 state (x1 at the trip point, outputs at VCM) with the ck2 rest point at every corner.
+     - Fixed. It held: the exploration measured 80 to 233 uA a side through the reset switch at tt and ff_hot (doc/attempts).
+   * - 4
+     - Settle runs with nominal clock edges, while the clock rows allow a shorter auto-zero (ckx lead 3.5 ns with ckaz lead 1.0 ns) and a longer ckx lead (6 ns), so the two blocks can pass alone and fail together.
+     - Two more settle benches run at the clock source's limits, 11.5 ns phases and 1.0 ns gaps: ``settle_az_short`` (3.5 and 1.0 ns) and ``settle_ckx_long`` (6.0 and 0.3 ns), with project rows ``residue_error_az_short`` and ``residue_error_ckx_long`` at tt, ss_cold and ff_hot.
+     - Fixed. Both rows are listed as unmet with the rest of settle.
+   * - 5
+     - The next stage freezes its sample up to 1 ns before ck2 falls, but residue error and the tau budget used the full ck2 time.
+     - Settle reports the larger error of two instants, 1.0 ns before ck2 falls and at its end. The budget's settling target is derived from 10.5 ns (``freeze_lead_ns`` in the design file), while the 1.508 ns bound of the architecture stays as its hand value.
+     - Fixed (``test_settling_target_is_met_when_the_next_stage_samples``).

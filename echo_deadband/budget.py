@@ -144,6 +144,7 @@ class Budget:
     tau_target_ns: float
     deadzone_in_mv: float
     offset_first_gain: float
+    offset_mv_allowed: float
     cap_ratio_mv: float
     injection_mv: float
     offset_mv: float
@@ -177,7 +178,10 @@ def build(design, cin_ff=None, first_gain=None):
 
     residue = share["full_scale_residue_v"]
     gain = gain_for_error(residue, share["gain_error_mv"] * 1e-3, beta)
-    tau_target = settling(t=t_amp, bits=math.log2(residue / (share["settling_error_mv"] * 1e-3)))
+    # The next stage may freeze its sample freeze_lead_ns before ck2 falls, so the settling share
+    # must be met by then.
+    t_frozen = t_amp - design.clock["freeze_lead_ns"]
+    tau_target = settling(t=t_frozen, bits=math.log2(residue / (share["settling_error_mv"] * 1e-3)))
 
     swing = stage["vref"] - stage["thresholds"]
     cap_sigma = cap_ratio_sigma(share["cap_mismatch_coeff"], cs, swing) * 1e3
@@ -216,6 +220,7 @@ def build(design, cin_ff=None, first_gain=None):
         tau_target_ns=tau_target,
         deadzone_in_mv=deadzone_width_bound(share["deadzone_error_mv"], beta),
         offset_first_gain=offset_gain,
+        offset_mv_allowed=offset_allowed,
         cap_ratio_mv=cap_sigma,
         injection_mv=injection,
         offset_mv=offset,

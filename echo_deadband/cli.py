@@ -23,9 +23,18 @@ def _build_dir(args, d):
 
 def cmd_size(args):
     d = _design(args)
-    sizing = sizing_module.solve(d)
+    sizing = sizing_module.solve(d, rounds=args.rounds)
     path = sizing_module.write(sizing, _build_dir(args, d) / "sizing.json")
     print(f"wrote {path}")
+    report = Path(args.build) / "reports" / "sizing.md"
+    report.parent.mkdir(parents=True, exist_ok=True)
+    report.write_text(sizing_module.report(sizing))
+    print(f"wrote {report}")
+    if args.commit:
+        committed = Path(args.commit) / "sizing.md"
+        committed.parent.mkdir(parents=True, exist_ok=True)
+        committed.write_text(report.read_text())
+        print(f"copied {committed}")
     return 0
 
 
@@ -69,6 +78,22 @@ def cmd_layout(args):
     return 0
 
 
+def cmd_benches(args):
+    from . import benches
+    d = _design(args)
+    out_dir = Path(args.build) / "benches"
+    try:
+        for path in benches.build(d, out_dir, source=Path(os.path.relpath(args.design)).as_posix()):
+            print(f"wrote {path}")
+        if args.commit:
+            for path in benches.commit(out_dir, args.commit):
+                print(f"copied {path}")
+    except benches.BenchError as error:
+        print(f"echo-deadband: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
 def cmd_gmid(args):
     from . import gmid
     command = "echo-deadband gmid"
@@ -82,19 +107,27 @@ def main(argv=None):
     parser.add_argument("--design", default="designs/mdac15.toml")
     parser.add_argument("--build", default="build")
     commands = parser.add_subparsers(dest="command", required=True)
-    commands.add_parser("size", help="size the cells from the budget, write sizing.json")
+    size = commands.add_parser("size", help="size the cells from the budget and the gm/ID tables, write sizing.json")
+    size.add_argument("--rounds", type=int, default=0,
+                      help="rounds of coordinate search on the table model (0 keeps the starting sizes)")
+    size.add_argument("--commit", nargs="?", const="reports", metavar="DIR",
+                      help="then copy the sizing report into DIR (default reports/)")
     commands.add_parser("cells", help="write the device lists of every cell, cells.json")
     views = commands.add_parser("views", help="xschem schematics and symbols, netlisted by xschem")
     views.add_argument("--commit", nargs="?", const="views", metavar="DIR",
                        help="then copy them into DIR (default views/)")
     commands.add_parser("layout", help="Magic device generators, then placement and wiring in klayout.db")
+    bench = commands.add_parser("benches", help="ngspice testbenches of the stage")
+    bench.add_argument("--commit", nargs="?", const="benches", metavar="DIR",
+                       help="then copy them into DIR (default benches/)")
     gm = commands.add_parser("gmid", help="sweep the kit's devices at the five corners into gm/ID tables")
     gm.add_argument("--tables", default="data/gmid")
     args = parser.parse_args(argv)
-    handler = {"gmid": cmd_gmid, "size": cmd_size, "cells": cmd_cells, "views": cmd_views, "layout": cmd_layout}[args.command]
+    handler = {"gmid": cmd_gmid, "size": cmd_size, "cells": cmd_cells, "views": cmd_views, "layout": cmd_layout,
+               "benches": cmd_benches}[args.command]
     try:
         return handler(args)
-    except (DesignError, BudgetError, FileNotFoundError, RuntimeError) as error:
+    except (DesignError, BudgetError, FileNotFoundError, RuntimeError, ValueError) as error:
         print(f"echo-deadband: {error}", file=sys.stderr)
         return 2
 

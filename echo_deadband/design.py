@@ -20,7 +20,7 @@ REQUIRED = {
 }
 
 OPTIONAL = {
-    "clock": {"ckx_lead_ns": 4.5, "ckaz_lead_ns": 0.3, "edge_ns": 0.1},
+    "clock": {"ckx_lead_ns": 4.5, "ckaz_lead_ns": 0.3, "edge_ns": 0.1, "freeze_lead_ns": 1.0},
 }
 
 

@@ -1,140 +1,640 @@
-"""First-cut sizing of ringamp, cmfb and mdac15 from the budget.
+"""Sizing of ringamp, cmfb and mdac15 from the gm/ID tables at the five corners.
 
-Square-law estimates at tt with long-channel constants. The gm/ID sizing over
-the five corners replaces this.
+Every bias point is solved at every locked corner with the table model of devices.py, and
+each corner gets the checks of the plan: supply current (ck1 and ck2), output turn-on,
+first-stage stack, output rest current, phase margin at rest of the differential and
+common-mode loops, deadzone, gain, the offset term and the sampling time constant. The
+amplifier starts from START; a coordinate search on the table model can move it. Checks
+that fail are written into sizing.json and reports/sizing.md.
 """
 
+import cmath
 import json
 import math
+from dataclasses import asdict, dataclass, field
 from pathlib import Path
+
+import numpy as np
 
 from . import budget as budget_module
 from .circuit import cap_ff, cap_side
+from .devices import Mos, bisect, corners as locked_corners
 
-# tt, 27 C, square law; rough values for sky130 01v8 and g5v0d10v5 devices
-KP_N = 270e-6        # A/V2
-KP_P = 60e-6
-VTH_N = 0.50
-VTH_P = 0.55
-VTH_N_HV = 0.84
-VTH_P_HV = 0.85
-COX_FF_PER_UM2 = 8.5
 W_MIN = 0.42
+FINGER_MIN = 0.84         # narrowest finger of a multi-finger device in the layout
 FINGER_MAX = 5.0
+PAIR_FINGER_MIN = 1.3     # interleaved input pair
+JUNCTION_FF_PER_UM = 0.6  # drain junction and overlap, a rough figure for the x1 and summing nodes
+WIRING_FF = 5.0           # x1 and second-stage nodes
+AVT_MV_UM = 5.0           # threshold mismatch of sky130 01v8 devices, an estimate
+COX_FF_PER_UM2 = 8.5
+PHASE_MARGIN_MIN = 60.0
+REST_CURRENT_MIN_NA = 50.0
+TURN_ON_SHARE = 0.1       # output turn-on within a tenth of the amplify phase
+
+AMPLIFIER_KEYS = ("MN1", "MP1", "MPR", "MT", "MB", "MBR", "MP2", "MN4", "MN2", "MP3", "MCP", "MCN")
+KINDS = {
+    "MN1": "nfet_01v8", "MP1": "pfet_01v8", "MPR": "pfet_01v8", "MT": "nfet_01v8", "MB": "nfet_01v8",
+    "MBR": "nfet_01v8", "MP2": "pfet_01v8", "MN4": "nfet_01v8", "MN2": "nfet_01v8", "MP3": "pfet_01v8",
+    "MCP": "pfet_g5v0d10v5", "MCN": "nfet_g5v0d10v5",
+}
+
+# Starting sizes, W and L in um. The second stage is the set that kept the output rest current
+# between 0.15 and 1.1 uA at all five corners in transient exploration (doc/attempts).
+START = {
+    "MN1": (8.0, 0.3), "MP1": (12.0, 0.15), "MPR": (4.0, 0.15), "MT": (10.0, 0.5), "MB": (1.0, 0.5),
+    "MBR": (1.0, 0.15), "MP2": (1.0, 0.15), "MN4": (0.84, 0.5), "MN2": (1.0, 0.5), "MP3": (0.84, 0.15),
+    "MCP": (8.0, 0.5), "MCN": (2.0, 0.5),
+}
+FREE = ("MN1", "MP1", "MPR", "MP2", "MN4", "MN2", "MP3", "MCP", "MCN")
+LENGTHS = {"nfet_01v8": (0.15, 0.3, 0.5, 1.0), "pfet_01v8": (0.15, 0.3, 0.5, 1.0),
+           "nfet_g5v0d10v5": (0.5, 1.0), "pfet_g5v0d10v5": (0.5, 1.0)}
+WIDTH_STEPS = (0.7, 0.85, 1.2, 1.4)
+SAZ = {"w": 0.84, "l": 0.15}
+SAZ_DUMMY = {"w": 0.42, "l": 0.15}
+SWITCH_MAX = 20.0         # NMOS width of an input or ckx gate; past it only bootstrapping helps
+WEIGHTS = {"phase_margin": 10.0, "cm_phase_margin": 10.0, "rest_current": 3.0, "deadzone": 3.0,
+           "static_current": 3.0}
 
 
-def _round(value, step=0.01):
-    return round(math.ceil(value / step - 1e-9) * step, 2)
+class SizingError(RuntimeError):
+    pass
 
 
-def _fingers(w):
-    return max(1, math.ceil(w / FINGER_MAX - 1e-9))
+def fingers(w, minimum=FINGER_MIN):
+    count = max(1, math.ceil(w / FINGER_MAX - 1e-9))
+    while count > 1 and w / count < minimum:
+        count -= 1
+    return count
 
 
-def mos(w, l, nf=None):
-    w = max(W_MIN, _round(w))
-    nf = nf or _fingers(w)
-    if w / nf < W_MIN:
-        nf = max(1, int(w // W_MIN))
-    return {"w": _round(w / nf) * nf, "l": l, "nf": nf}
+def drawn(w, l, minimum=FINGER_MIN, even=False):
+    """Round W onto the 10 nm grid of each finger; returns {w, l, nf}."""
+    w = max(W_MIN, w)
+    count = fingers(w, minimum)
+    if even and count % 2:
+        count += 1
+    finger = max(W_MIN, round(w / count, 2))
+    return {"w": round(finger * count, 2), "l": l, "nf": count}
 
 
-def width_for(current, vov, l, kp):
-    return 2 * current * l / (kp * vov ** 2)
+@dataclass
+class Check:
+    name: str
+    corner: str
+    value: float
+    limit: float
+    sense: str          # "max" or "min"
+    unit: str
+
+    @property
+    def passed(self):
+        return self.value <= self.limit if self.sense == "max" else self.value >= self.limit
+
+    @property
+    def shortfall(self):
+        """Relative distance past the limit, zero when met."""
+        if self.passed:
+            return 0.0
+        scale = max(abs(self.limit), 1e-12)
+        return abs(self.value - self.limit) / scale
 
 
-def solve(design):
-    stage, caps, amp = design.stage, design.capacitors, design.amplifier
-    vdd, vcm = stage["vdd"], stage["vcm"]
+def spec_limit(row, bound, limits="signoff/mdac15.limits.toml"):
+    """A bound of a row of the locked specification."""
+    import tomllib
+    with open(limits, "rb") as handle:
+        rows = tomllib.load(handle)["spec"]
+    for spec in rows:
+        if spec["name"] == row and bound in spec:
+            return float(spec[bound])
+    raise SizingError(f"the specification has no {bound} for {row}")
 
-    # first stage, half the tail current a side, long enough channels for A1
-    i1 = amp["first_stage_ua"] * 1e-6 / 2
-    l1 = 0.3
-    mn1 = mos(width_for(i1, 0.15, l1, KP_N), l1)
-    mp1 = mos(width_for(i1, 0.20, l1, KP_P), l1)
-    r_deg = 0.1 / i1                         # 100 mV across the degeneration
-    mpr = mos(l1 / (KP_P * r_deg * (vdd - VTH_P)), l1)
 
-    # tail mirrored from the reference diode
-    ratio = round(amp["first_stage_ua"] / amp["iref_ua"])
-    lt = 0.5
-    mb_w = width_for(amp["iref_ua"] * 1e-6, 0.2, lt, KP_N)
-    mb = mos(mb_w, lt, 1)
-    mt = {"w": _round(mb["w"] * ratio), "l": lt, "nf": ratio}
-    mbr = mos(1.0, 0.15, 1)
+def limits(design, b):
+    """Every sizing check: (limit, sense, unit)."""
+    return {
+        "static_current": (spec_limit("static_current", "max"), "max", "uA"),
+        "turn_on": (TURN_ON_SHARE * b.t_amplify_ns, "max", "ns"),
+        "rest_current": (REST_CURRENT_MIN_NA, "min", "nA"),
+        "phase_margin": (PHASE_MARGIN_MIN, "min", "deg"),
+        "cm_phase_margin": (PHASE_MARGIN_MIN, "min", "deg"),
+        "gain": (b.gain_target_db, "min", "dB"),
+        "deadzone": (design.budget["deadzone_error_mv"], "max", "mV"),
+        "offset_term": (b.offset_mv_allowed, "max", "mV"),
+        "random_terms": (design.budget["random_mv"], "max", "mV"),
+        "sampling_tau": (b.sampling_tau_ns, "max", "ns"),
+    }
 
-    # second stage: strong input against a weak long load biased at VB = VCM
-    i2 = amp["second_branch_ua"] * 1e-6
-    l_load = 1.0
-    mn4 = mos(max(W_MIN, width_for(i2, vcm - VTH_N, l_load, KP_N)), l_load, 1)
-    mp3 = mos(max(W_MIN, width_for(i2, vdd - vcm - VTH_P, l_load, KP_P)), l_load, 1)
-    mp2 = mos(width_for(i2, 0.25, 0.15, KP_P), 0.15)
-    mn2 = mos(width_for(i2, 0.25, 0.15, KP_N), 0.15)
 
-    # output stage: slews Cc and the load by half the range in a tenth of the amplify phase
-    t_amp = (0.5e9 / stage["fs_hz"] - stage["t_nonoverlap_ns"]) * 1e-9
-    c_out = (caps["cc_ff"] + caps["load_ff"]) * 1e-15
-    i_slew = c_out * stage["input_range"] / 2 / (t_amp / 10)
-    l_out = 0.5
-    mcn = mos(width_for(i_slew, vdd - VTH_N_HV, l_out, KP_N / 2.5), l_out)
-    mcp = mos(width_for(i_slew, vdd - VTH_P_HV, l_out, KP_P / 2.5), l_out)
+def injection_sigma_mv(saz, dummy, cf_ff):
+    """Differential output sigma of the SAZ channel-charge spread on both summing nodes.
 
-    cin = COX_FF_PER_UM2 * (mn1["w"] + mp1["w"]) * l1
-    b = budget_module.build(design, cin_ff=cin)
+    Half of SAZ's channel charge and all of its half-size dummy's land on the summing node,
+    each with a threshold spread of AVT over the root of its area."""
+    def spread(device):
+        area = device["w"] * device["l"]
+        return COX_FF_PER_UM2 * 1e-15 * area * AVT_MV_UM * 1e-3 / math.sqrt(area)
+    per_node = math.hypot(0.5 * spread(saz), spread(dummy))
+    return budget_module.injection_sigma(per_node, cf_ff * 1e-15) * 1e3
 
-    # Switches start from the review's 10/20 um transmission gate. Their sampling time constant at
-    # ss_cold is checked, and sized, with the corner tables.
-    si = {"n": mos(10.0, 0.15), "p": mos(20.0, 0.15)}
-    sx = {"n": mos(10.0, 0.15), "p": mos(20.0, 0.15)}
-    sf = {"n": mos(4.0, 0.15), "p": mos(8.0, 0.15)}
-    sd = {"n": mos(4.0, 0.15), "p": mos(8.0, 0.15)}
-    so = {"n": mos(2.0, 0.15), "p": mos(4.0, 0.15)}
-    saz = mos(0.84, 0.15, 1)
-    sad = mos(0.42, 0.15, 1)
-    sw = {"n": mos(0.84, 0.15, 1), "p": mos(0.84, 0.15, 1)}
-    inv = {"n": mos(1.0, 0.15, 1), "p": mos(2.0, 0.15, 1)}
-    gate_load = (si["n"]["w"] + si["p"]["w"]) * 4
-    inv_ck1 = {"n": mos(gate_load / 16, 0.15), "p": mos(gate_load / 8, 0.15)}
 
-    # capacitors, Cs and Cf as two units each for the common-centroid array
+def random_terms_mv(design, first_gain, beta, saz, dummy):
+    """Worst-of-40 sum of the random residue terms, at the output."""
+    share = design.budget
+    swing = design.stage["vref"] - design.stage["thresholds"]
+    capacitor = budget_module.cap_ratio_sigma(share["cap_mismatch_coeff"], design.capacitors["cs_ff"], swing) * 1e3
+    injection = injection_sigma_mv(saz, dummy, design.capacitors["cf_ff"])
+    offset = budget_module.residual_offset(share["second_stage_offset_mv"], first_gain, beta)
+    return share["worst_of_sigma"] * math.sqrt(capacitor ** 2 + injection ** 2 + offset ** 2)
+
+
+def check(name, corner, value, limit, sense, unit):
+    if value is None or (isinstance(value, float) and not math.isfinite(value)):
+        value = math.inf if sense == "max" else -math.inf
+    return Check(name, corner, float(value), float(limit), sense, unit)
+
+
+def worst(checks, name):
+    """The check of this name that lies furthest past (or nearest to) its limit over corners."""
+    rows = [c for c in checks if c.name == name]
+    if not rows:
+        raise SizingError(f"no check named {name}")
+    if rows[0].sense == "max":
+        return max(rows, key=lambda c: c.value)
+    return min(rows, key=lambda c: c.value)
+
+
+# operating points
+
+@dataclass
+class FirstStage:
+    vbn: float
+    tail: float
+    current: float      # per side
+    trip: float         # self-bias point, x1 = in
+    xr: float
+    a1: float
+    gm: float
+    g_out: float
+    tail_vdsat: float
+    cin_ff: float
+
+
+@dataclass
+class Rest:
+    x1: float
+    vcp: float
+    vcn: float
+    current: float
+    g: float
+    a2p: float
+    a2n: float
+    g_out: float
+    window: float
+    branch_current: float
+
+
+@dataclass
+class Corner:
+    name: str
+    first: FirstStage
+    rest: Rest | None
+    gain_db: float
+    phase_margin: float
+    unity_mhz: float
+    turn_on_ns: float
+    supply_ua: float
+    ck1_ua: float
+    checks: list = field(default_factory=list)
+
+
+def devices_of(sizes):
+    return {key: Mos(KINDS[key], sizes[key]["w"], sizes[key]["l"]) for key in AMPLIFIER_KEYS}
+
+
+def first_stage(m, corner, iref):
+    vdd = corner.vdd
+    vbn = bisect(lambda v: m["MB"].current(corner, v, v) - iref, 0.05, vdd)
+    if vbn is None:
+        raise SizingError(f"{corner.name}: the reference diode cannot carry {iref * 1e6:.0f} uA")
+
+    def point(tail):
+        half = m["MT"].current(corner, vbn, tail) / 2
+        vgs = bisect(lambda v: m["MN1"].current(corner, v, v) - half, 0.0, vdd - tail)
+        if vgs is None:
+            return None
+        trip = tail + vgs
+        xr = bisect(lambda v: m["MPR"].current(corner, vdd, vdd - v) - half, trip, vdd)
+        if xr is None:
+            return None
+        return half, trip, xr
+
+    def residual(tail):
+        found = point(tail)
+        if found is None:
+            return -1.0
+        half, trip, xr = found
+        return m["MP1"].current(corner, xr - trip, xr - trip) - half
+
+    tail = bisect(residual, 1e-3, vdd / 2)
+    if tail is None:
+        tail = 1e-3
+    found = point(tail)
+    if found is None:
+        raise SizingError(f"{corner.name}: no self-bias point of the first stage")
+    half, trip, xr = found
+
+    gm_n = m["MN1"].gm(corner, trip - tail, trip - tail)
+    gds_n = m["MN1"].gds(corner, trip - tail, trip - tail)
+    gm_p = m["MP1"].gm(corner, xr - trip, xr - trip)
+    gds_p = m["MP1"].gds(corner, xr - trip, xr - trip)
+    g_r = m["MPR"].gds(corner, vdd, vdd - xr)
+    degeneration = 1 + (gm_p + gds_p) / max(g_r, 1e-12)
+    gm = gm_n + gm_p / degeneration
+    g_out = gds_n + gds_p / degeneration
+    cin = (m["MN1"].cgg(corner, trip - tail) + m["MP1"].cgg(corner, xr - trip)) * 1e15
+    vdsat = max(m["MT"].curve(corner).at(vbn, "vdsat"), 4 * corner.ut)
+    return FirstStage(vbn, tail, half, trip, xr, gm / g_out, gm, g_out, vdsat, cin)
+
+
+def second_stage(m, corner, x1, vb):
+    """vcp and vcn at a first-stage output x1; a branch whose load always wins sits at the load's rail."""
+    vdd = corner.vdd
+    low, high = 1e-4, vdd - 1e-4
+
+    def p_branch(v):
+        return m["MP2"].current(corner, vdd - x1, vdd - v) - m["MN4"].current(corner, vb, v)
+
+    def n_branch(v):
+        return m["MN2"].current(corner, x1, v) - m["MP3"].current(corner, vdd - vb, vdd - v)
+
+    vcp = bisect(p_branch, low, high)
+    if vcp is None:
+        vcp = vdd if p_branch(0.5 * vdd) > 0 else 0.0
+    vcn = bisect(n_branch, low, high)
+    if vcn is None:
+        vcn = 0.0 if n_branch(0.5 * vdd) > 0 else vdd
+    return vcp, vcn
+
+
+def output_currents(m, corner, vcp, vcn, vout):
+    vdd = corner.vdd
+    return (m["MCP"].current(corner, vdd - vcp, vdd - vout), m["MCN"].current(corner, vcn, vout))
+
+
+def rest_point(m, corner, vb, vout):
+    vdd = corner.vdd
+
+    def net(x1):
+        vcp, vcn = second_stage(m, corner, x1, vb)
+        up, down = output_currents(m, corner, vcp, vcn, vout)
+        return up - down
+
+    x1 = bisect(net, 0.0, vdd)
+    if x1 is None:
+        return None
+    vcp, vcn = second_stage(m, corner, x1, vb)
+    up, down = output_currents(m, corner, vcp, vcn, vout)
+    step = 2e-3
+    g = (net(x1 + step) - net(x1 - step)) / (2 * step)
+    high = second_stage(m, corner, x1 + step, vb)
+    low = second_stage(m, corner, x1 - step, vb)
+    a2p = -(high[0] - low[0]) / (2 * step)
+    a2n = -(high[1] - low[1]) / (2 * step)
+    g_out = (m["MCP"].gds(corner, vdd - vcp, vdd - vout) + m["MCN"].gds(corner, vcn, vout))
+
+    # deadzone: MCP below threshold for x1 < x_p, MCN below threshold for x1 > x_n
+    vthp = m["MCP"].vth(corner, vdd - vcp)
+    vthn = m["MCN"].vth(corner, vcn)
+    x_p = bisect(lambda x: (vdd - vthp) - second_stage(m, corner, x, vb)[0], 0.0, vdd)
+    x_n = bisect(lambda x: second_stage(m, corner, x, vb)[1] - vthn, 0.0, vdd)
+    window = max(0.0, (x_p or x1) - (x_n or x1))
+    branches = m["MN4"].current(corner, vb, vcp) + m["MP3"].current(corner, vdd - vb, vdd - vcn)
+    return Rest(x1, vcp, vcn, up, g, a2p, a2n, g_out, window, branches)
+
+
+def loop_gain(m, corner, first, rest, beta, c_load, c_x1, frequency):
+    s = 2j * math.pi * frequency
+    vdd = corner.vdd
+    c_cp = m["MCP"].cgg(corner, vdd - rest.vcp) + WIRING_FF * 1e-15
+    c_cn = m["MCN"].cgg(corner, rest.vcn) + WIRING_FF * 1e-15
+    gm_p2 = m["MP2"].gm(corner, vdd - rest.x1, vdd - rest.vcp)
+    gm_n2 = m["MN2"].gm(corner, rest.x1, rest.vcn)
+    g_cp = gm_p2 / max(rest.a2p, 1e-9)
+    g_cn = gm_n2 / max(rest.a2n, 1e-9)
+    gm_cp = m["MCP"].gm(corner, vdd - rest.vcp, vdd - 0.5 * vdd)
+    gm_cn = m["MCN"].gm(corner, rest.vcn, 0.5 * vdd)
+    stage1 = first.gm / (first.g_out + s * c_x1)
+    stage2 = gm_p2 * gm_cp / (g_cp + s * c_cp) + gm_n2 * gm_cn / (g_cn + s * c_cn)
+    return beta * stage1 * stage2 / (rest.g_out + s * c_load)
+
+
+def phase_margin(gain_at):
+    """(margin in degrees, crossing in MHz) of a loop gain function of frequency."""
+    frequencies = np.logspace(3, 11, 801)
+    values = np.array([gain_at(f) for f in frequencies])
+    magnitude = np.abs(values)
+    if magnitude[0] < 1:
+        return 180.0, 0.0
+    below = np.where(magnitude < 1)[0]
+    if len(below) == 0:
+        return -180.0, float("inf")
+    phase = np.degrees(np.unwrap(np.angle(values)))
+    k = below[0]
+    fraction = (math.log(magnitude[k - 1])) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
+    crossing = frequencies[k - 1] * (frequencies[k] / frequencies[k - 1]) ** fraction
+    at_crossing = phase[k - 1] + fraction * (phase[k] - phase[k - 1])
+    return 180.0 + at_crossing, crossing / 1e6
+
+
+def cm_loop_ratio(m, corner, first, beta, design):
+    """Common-mode loop gain over the differential one: the tail drives both sides instead of
+    the input pair, and the CMFB capacitors feed the output common mode back to vfb."""
+    gm_tail = m["MT"].gm(corner, first.vbn, first.tail)
+    c_sense = 2 * 2 * design.capacitors["cmfb_ff"] * 1e-15
+    c_vfb = m["MT"].cgg(corner, first.vbn)
+    beta_cm = c_sense / (c_sense + c_vfb)
+    return (gm_tail / 2) / first.gm * beta_cm / beta
+
+
+def turn_on(m, corner, vb):
+    """Time for the weak loads to bring an output device to threshold from off."""
+    vdd = corner.vdd
+    c_cn = m["MCN"].cgg(corner, 0.5 * vdd) + WIRING_FF * 1e-15
+    c_cp = m["MCP"].cgg(corner, 0.5 * vdd) + WIRING_FF * 1e-15
+    vthn = m["MCN"].vth(corner, 0.5 * vdd)
+    vthp = m["MCP"].vth(corner, 0.5 * vdd)
+    pull_up = m["MP3"].current(corner, vdd - vb, vdd - 0.5 * vthn)
+    pull_down = m["MN4"].current(corner, vb, vdd - 0.5 * vthp)
+    return max(c_cn * vthn / max(pull_up, 1e-15), c_cp * vthp / max(pull_down, 1e-15))
+
+
+def evaluate(design, sizes, corner, b, c_load, c_switch_ff):
+    amp = design.amplifier
+    stage = design.stage
+    m = devices_of(sizes)
+    iref = amp["iref_ua"] * 1e-6
+    vcm = stage["vcm"]
+    first = first_stage(m, corner, iref)
+    beta = budget_module.feedback_factor(design.capacitors["cs_ff"], design.capacitors["cf_ff"],
+                                         first.cin_ff, design.budget["summing_parasitic_ff"] + c_switch_ff)
+    rest = rest_point(m, corner, vcm, vcm)
+    c_x1 = (m["MP2"].cgg(corner, corner.vdd - first.trip) + m["MN2"].cgg(corner, first.trip)
+            + JUNCTION_FF_PER_UM * 1e-15 * (sizes["MN1"]["w"] + sizes["MP1"]["w"]) + WIRING_FF * 1e-15)
+
+    if rest is None:
+        gain_db, margin, unity = -math.inf, -180.0, 0.0
+    else:
+        open_loop = first.a1 * (rest.g / rest.g_out)
+        gain_db = 20 * math.log10(max(open_loop, 1e-12))
+        margin, unity = phase_margin(lambda f: loop_gain(m, corner, first, rest, beta, c_load, c_x1, f))
+
+    # currents: the rest point of ck2, and ck1 with x1 at the trip point and the outputs held at VCM
+    tail = 2 * first.current
+    if rest is not None:
+        ck2 = tail + 2 * rest.branch_current + 2 * rest.current + iref
+    else:
+        ck2 = math.inf
+    vcp1, vcn1 = second_stage(m, corner, first.trip, vcm)
+    up, down = output_currents(m, corner, vcp1, vcn1, vcm)
+    branches1 = (m["MN4"].current(corner, vcm, vcp1)
+                 + m["MP3"].current(corner, corner.vdd - vcm, corner.vdd - vcn1))
+    ck1 = tail + 2 * branches1 + 2 * (up + down) + iref
+    supply = 0.5 * (ck1 + ck2)
+
+    t_on = turn_on(m, corner, vcm)
+    result = Corner(corner.name, first, rest, gain_db, margin, unity, t_on * 1e9, supply * 1e6, ck1 * 1e6)
+
+    bounds = limits(design, b)
+
+    def row(name, value):
+        limit, sense, unit = bounds[name]
+        return check(name, corner.name, value, limit, sense, unit)
+
+    checks = [
+        row("static_current", supply * 1e6),
+        row("turn_on", t_on * 1e9),
+        check("tail_headroom", corner.name, first.tail, first.tail_vdsat, "min", "V"),
+        row("rest_current", rest.current * 1e9 if rest else 0.0),
+        row("phase_margin", margin),
+        row("gain", gain_db),
+    ]
+    if rest is not None:
+        checks.append(row("deadzone", rest.window / first.a1 / beta * 1e3))
+        checks.append(row("offset_term",
+                          budget_module.residual_offset(design.budget["second_stage_offset_mv"], first.a1, beta)))
+        checks.append(row("random_terms", random_terms_mv(design, first.a1, beta, SAZ, SAZ_DUMMY)))
+        cm_ratio = cm_loop_ratio(m, corner, first, beta, design)
+        cm_margin, _ = phase_margin(
+            lambda f: cm_ratio * loop_gain(m, corner, first, rest, beta, c_load, c_x1, f))
+        checks.append(row("cm_phase_margin", cm_margin))
+    else:
+        checks.append(row("deadzone", math.inf))
+    result.checks = checks
+    return result, beta
+
+
+# switches
+
+def switch_resistance(corner, n, p, node):
+    """Transmission gate at a node voltage, VDS of 10 mV, from the table model."""
+    vds = 0.01
+    conductance = 0.0
+    if n:
+        conductance += n.current(corner, corner.vdd - node, vds) / vds
+    if p:
+        conductance += p.current(corner, node, vds) / vds
+    return 1 / max(conductance, 1e-15)
+
+
+def size_switches(design, corner, b):
+    """Input and ckx gates for the sampling time constant at one corner (ss_cold)."""
+    caps = design.capacitors
+    vcm = design.stage["vcm"]
+    c_plate = caps["cs_ff"] * 1e-15
+    c_sum = (caps["cs_ff"] + caps["cf_ff"]) * 1e-15
+
+    def tau(width):
+        n = Mos("nfet_01v8", width, 0.15)
+        p = Mos("pfet_01v8", 2 * width, 0.15)
+        r = switch_resistance(corner, n, p, vcm)
+        return r * c_plate + r * c_sum
+
+    width = 2.0
+    while tau(width) > b.sampling_tau_ns * 1e-9 and width < SWITCH_MAX:
+        width = min(SWITCH_MAX, width * 1.25)
+    return width, tau(width) * 1e9
+
+
+# whole search
+
+def cost(results):
+    total = 0.0
+    for corner in results:
+        for c in corner.checks:
+            weight = WEIGHTS.get(c.name, 1.0)
+            total += weight * (min(c.shortfall, 10.0) + (1.0 if not c.passed else 0.0))
+    return total
+
+
+def run_corners(design, sizes, corners, b, c_load, c_switch_ff):
+    results, betas = [], []
+    for corner in corners:
+        result, beta = evaluate(design, sizes, corner, b, c_load, c_switch_ff)
+        results.append(result)
+        betas.append(beta)
+    return results, min(betas)
+
+
+def neighbours(sizes):
+    for key in FREE:
+        w, l = sizes[key]["w"], sizes[key]["l"]
+        for factor in WIDTH_STEPS:
+            yield key, {"w": round(max(W_MIN, w * factor), 2), "l": l}
+        for other in LENGTHS[KINDS[key]]:
+            if other != l:
+                yield key, {"w": w, "l": other}
+
+
+def search(design, corners, b, c_load, c_switch_ff, rounds=0):
+    sizes = {key: {"w": w, "l": l} for key, (w, l) in START.items()}
+    ratio = design.amplifier["first_stage_ua"] / design.amplifier["iref_ua"]
+    sizes["MT"] = {"w": round(sizes["MB"]["w"] * ratio, 2), "l": sizes["MB"]["l"]}
+    best_results, _ = run_corners(design, sizes, corners, b, c_load, c_switch_ff)
+    best = cost(best_results)
+    for _ in range(rounds):
+        improved = False
+        for key, candidate in list(neighbours(sizes)):
+            trial = dict(sizes)
+            trial[key] = candidate
+            try:
+                results, _ = run_corners(design, trial, corners, b, c_load, c_switch_ff)
+            except SizingError:
+                continue
+            score = cost(results)
+            if score < best - 1e-6:
+                sizes, best, best_results, improved = trial, score, results, True
+        if not improved:
+            break
+    return sizes, best_results, best
+
+
+def solve(design, rounds=0):
+    corners = locked_corners()
+    caps = design.capacitors
+    b0 = budget_module.build(design)
+    ss_cold = next(c for c in corners if c.name == "ss_cold")
+    switch_w, sampling_tau = size_switches(design, ss_cold, b0)
+    c_switch_ff = JUNCTION_FF_PER_UM * 3 * switch_w        # ckx gate on the summing node
+    beta0 = b0.beta
+    c_load = (caps["cc_ff"] + caps["load_ff"] + caps["cf_ff"] * (1 - beta0) + 2 * caps["cmfb_ff"]) * 1e-15
+
+    b = budget_module.build(design, cin_ff=20.0)
+    sizes, results, score = search(design, corners, b, c_load, c_switch_ff, rounds)
+    tt = next(r for r in results if r.name == "tt")
+    b = budget_module.build(design, cin_ff=tt.first.cin_ff)
+
+    checks = [c for r in results for c in r.checks]
+    limit, sense, unit = limits(design, b)["sampling_tau"]
+    checks.append(check("sampling_tau", "ss_cold", sampling_tau, limit, sense, unit))
+    margin_whole = evaluate_whole_amplifier(design, sizes, corners, b, c_load, c_switch_ff)
+
+    amp = {key: drawn(value["w"], value["l"]) for key, value in sizes.items()}
+    amp["MN1"] = drawn(sizes["MN1"]["w"], sizes["MN1"]["l"], PAIR_FINGER_MIN, even=True)
+    ratio = round(design.amplifier["first_stage_ua"] / design.amplifier["iref_ua"])
+    amp["MT"] = {"w": round(amp["MB"]["w"] * ratio, 2), "l": amp["MB"]["l"], "nf": ratio * amp["MB"]["nf"]}
+    amp["CC"] = {"w": cap_side(caps["cc_ff"]), "l": cap_side(caps["cc_ff"]), "mult": 1}
+
+    switch = drawn(switch_w, 0.15)
+    switch_p = drawn(2 * switch_w, 0.15)
     unit_cs = cap_side(caps["cs_ff"] / 2)
     unit_cf = cap_side(caps["cf_ff"] / 2)
+    small = {"n": drawn(0.84, 0.15), "p": drawn(0.84, 0.15)}
     cells = {
-        "ringamp": {
-            "MN1": mn1, "MP1": mp1, "MPR": mpr, "MT": mt, "MB": mb, "MBR": mbr,
-            "MP2": mp2, "MN4": mn4, "MN2": mn2, "MP3": mp3, "MCP": mcp, "MCN": mcn,
-            "CC": {"w": cap_side(caps["cc_ff"]), "l": cap_side(caps["cc_ff"]), "mult": 1},
-        },
-        "cmfb": {
-            "CM": {"w": cap_side(caps["cmfb_ff"]), "l": cap_side(caps["cmfb_ff"]), "mult": 1},
-            "SW": sw,
-        },
+        "ringamp": amp,
+        "cmfb": {"CM": {"w": cap_side(caps["cmfb_ff"]), "l": cap_side(caps["cmfb_ff"]), "mult": 1}, "SW": small},
         "mdac15": {
             "CS": {"w": unit_cs, "l": unit_cs, "mult": 2},
             "CF": {"w": unit_cf, "l": unit_cf, "mult": 2},
-            "SI": si, "SX": sx, "SF": sf, "SD": sd, "SO": so, "SAZ": saz, "SAD": sad,
-            "INV": inv, "INV_CK1": inv_ck1,
+            "SI": {"n": switch, "p": switch_p},
+            "SX": {"n": switch, "p": switch_p},
+            "SF": {"n": drawn(4.0, 0.15), "p": drawn(8.0, 0.15)},
+            "SD": {"n": drawn(4.0, 0.15), "p": drawn(8.0, 0.15)},
+            "SO": {"n": drawn(2.0, 0.15), "p": drawn(4.0, 0.15)},
+            "SAZ": drawn(SAZ["w"], SAZ["l"]),
+            "SAD": drawn(SAZ_DUMMY["w"], SAZ_DUMMY["l"]),
+            "INV": {"n": drawn(1.0, 0.15), "p": drawn(2.0, 0.15)},
+            "INV_CK1": {"n": drawn(switch["w"] / 4, 0.15), "p": drawn(switch_p["w"] / 4, 0.15)},
         },
-    }
-    drawn = {
-        "cs_ff": cap_ff(unit_cs, unit_cs, 2),
-        "cf_ff": cap_ff(unit_cf, unit_cf, 2),
-        "cc_ff": cap_ff(cells["ringamp"]["CC"]["w"], cells["ringamp"]["CC"]["l"]),
-        "cin_ff": cin,
     }
     return {
         "design": design.path,
-        "method": "first cut, square law at tt",
+        "method": ("gm/ID tables at the five locked corners" +
+                   (f", {rounds} rounds of coordinate search" if rounds else ", starting sizes kept")),
         "budget": b.as_dict(),
-        "drawn": drawn,
-        "bias": {"i_first_side_ua": i1 * 1e6, "i_second_branch_ua": i2 * 1e6,
-                 "i_slew_ua": i_slew * 1e6, "tail_ratio": ratio},
+        "drawn": {"cs_ff": cap_ff(unit_cs, unit_cs, 2), "cf_ff": cap_ff(unit_cf, unit_cf, 2),
+                  "cc_ff": cap_ff(amp["CC"]["w"], amp["CC"]["l"]), "cin_ff": tt.first.cin_ff},
+        "corners": {r.name: summary(r) for r in results},
+        "whole_amplifier_margin_deg": margin_whole,
+        "checks": [asdict(c) | {"passed": c.passed} for c in checks],
+        "failed": sorted({c.name for c in checks if not c.passed}),
+        "score": score,
         "cells": cells,
     }
+
+
+def evaluate_whole_amplifier(design, sizes, corners, b, c_load, c_switch_ff):
+    """Worst phase margin of the unity-gain loop that whole-amplifier auto-zero closes in ck1."""
+    margins = {}
+    m = devices_of(sizes)
+    for corner in corners:
+        first = first_stage(m, corner, design.amplifier["iref_ua"] * 1e-6)
+        rest = rest_point(m, corner, design.stage["vcm"], design.stage["vcm"])
+        if rest is None:
+            margins[corner.name] = -180.0
+            continue
+        c_x1 = m["MP2"].cgg(corner, corner.vdd - first.trip) + m["MN2"].cgg(corner, first.trip)
+        margins[corner.name] = phase_margin(
+            lambda f: loop_gain(m, corner, first, rest, 1.0, c_load, c_x1, f))[0]
+    return margins
+
+
+def summary(result):
+    first, rest = result.first, result.rest
+    out = {
+        "vbn": first.vbn, "tail_v": first.tail, "first_side_ua": first.current * 1e6, "trip_v": first.trip,
+        "a1": first.a1, "gm1_ms": first.gm * 1e3, "cin_ff": first.cin_ff,
+        "gain_db": result.gain_db, "phase_margin_deg": result.phase_margin, "unity_mhz": result.unity_mhz,
+        "turn_on_ns": result.turn_on_ns, "supply_ua": result.supply_ua, "ck1_ua": result.ck1_ua,
+    }
+    if rest is not None:
+        out.update({"x1_rest": rest.x1, "vcp": rest.vcp, "vcn": rest.vcn, "vos": rest.vcp - rest.vcn,
+                    "rest_na": rest.current * 1e9, "g_us": rest.g * 1e6, "window_mv": rest.window * 1e3,
+                    "branches_ua": rest.branch_current * 1e6})
+    return out
 
 
 def write(sizing, path):
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(json.dumps(sizing, indent=2, sort_keys=True) + "\n")
+    path.write_text(json.dumps(sizing, indent=2, sort_keys=True, default=float) + "\n")
     return path
+
+
+def report(sizing):
+    """The sizing report as Markdown."""
+    import jinja2
+
+    environment = jinja2.Environment(loader=jinja2.PackageLoader("echo_deadband", "templates"),
+                                     trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+
+    def fmt(value, pattern):
+        return "n/a" if value is None else pattern % value
+
+    failing = [type("Row", (), c) for c in sizing["checks"] if not c["passed"]]
+    corners = {name: type("Row", (), {**{k: None for k in ("x1_rest", "vos", "rest_na", "window_mv")}, **c})
+               for name, c in sizing["corners"].items()}
+    return environment.get_template("sizing.md.j2").render(
+        design=sizing["design"], method=sizing["method"], corners=corners, failing=failing,
+        whole=sizing["whole_amplifier_margin_deg"], amplifier=sizing["cells"]["ringamp"], fmt=fmt)

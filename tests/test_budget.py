@@ -166,3 +166,10 @@ def test_feedback_factor_rejects_nonsense():
         budget.feedback_factor(0.0, 360.0, 0.0, 0.0)
     with pytest.raises(budget.BudgetError):
         budget.feedback_factor(360.0, 360.0, -1.0, 0.0)
+
+
+def test_settling_target_is_met_when_the_next_stage_samples(point):
+    # 10.5 ns to settle 1 V to 0.2 mV: 10.5 / ln(5000)
+    b = budget.build(point)
+    assert b.tau_target_ns == pytest.approx(10.5 / math.log(5000), rel=1e-6)
+    assert budget.settling_error(10.5, b.tau_target_ns) == pytest.approx(0.2e-3, rel=1e-6)

@@ -1,5 +1,4 @@
 import json
-import shutil
 import stat
 import sys
 from pathlib import Path
@@ -12,13 +11,12 @@ from echo_deadband.layout import magic, tech
 from echo_deadband.layout.geometry import LayoutError, centroid
 from echo_deadband.layout.magic import DeviceSpec
 
-needs_magic = pytest.mark.skipif(shutil.which("magic") is None, reason="Magic is not installed")
 
 
 @pytest.fixture(scope="module")
 def cells_json(tmp_path_factory):
     folder = tmp_path_factory.mktemp("build")
-    assert cli.main(["--build", str(folder), "size"]) == 0
+    assert cli.main(["--build", str(folder), "size", "--rounds", "0"]) == 0
     assert cli.main(["--build", str(folder), "cells"]) == 0
     return folder / "mdac15" / "cells.json"
 
@@ -49,7 +47,6 @@ def test_mirror_check_catches_an_asymmetric_pair():
 
 # the built layout
 
-@needs_magic
 def test_every_cell_is_mirror_symmetric(built):
     summary, _, _ = built
     for name, cell in summary.items():
@@ -57,7 +54,6 @@ def test_every_cell_is_mirror_symmetric(built):
         assert mirrored(cell["placements"], cell["partners"]), name
 
 
-@needs_magic
 def test_shared_items_sit_on_the_axis(built):
     summary, _, _ = built
     assert summary["ringamp"]["placements"]["MN1p+MN1n"][0] == pytest.approx(0.0)
@@ -65,7 +61,6 @@ def test_shared_items_sit_on_the_axis(built):
     assert summary["mdac15"]["placements"]["XCM"][0] == pytest.approx(0.0)
 
 
-@needs_magic
 def test_arrays_are_common_centroid(built):
     summary, _, _ = built
     arrays = summary["mdac15"]["arrays"]
@@ -74,7 +69,6 @@ def test_arrays_are_common_centroid(built):
         assert centroid(grid, "A") == pytest.approx(centroid(grid, "B"))
 
 
-@needs_magic
 def test_every_port_is_labelled_on_metal_in_the_top_cell(built):
     _, paths, cells = built
     for cell in cells:

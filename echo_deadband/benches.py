@@ -1,0 +1,294 @@
+"""Testbenches of the stage, written from the design file."""
+
+import math
+import re
+import shutil
+import tomllib
+from dataclasses import dataclass, replace
+from pathlib import Path
+
+import jinja2
+
+from . import circuit
+
+CELL = "mdac15"
+
+# settle and its variants at the clock source's limits of the ckx and ckaz leads
+SETTLE_VARIANTS = {
+    "settle": {},
+    "settle_az_short": {"ckx_lead_ns": 3.5, "ckaz_lead_ns": 1.0},
+    "settle_ckx_long": {"ckx_lead_ns": 6.0},
+}
+
+START_NS = 0.5
+WARM_UP_PERIODS = 2
+THRESHOLD_STEP_V = 0.01
+SMALL_INPUT_V = 0.1
+
+RINGING_WINDOW_NS = 2.0
+
+# No figure is printed unless the output common mode is in range, because a residue taken
+# against a drifting common mode says nothing about the stage.
+OUTPUT_CM_MAX_MV = 50.0
+CM_RINGING_MAX_MV = 5.0
+
+LOAD_SWITCH_OHM = 1.0
+MAX_STEP_PS = 15
+WAVEFORMS = "settle_waves.txt"
+
+TEMPLATES = jinja2.Environment(
+    loader=jinja2.PackageLoader("echo_deadband", "templates"),
+    undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+
+
+class BenchError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Timing:
+    period_ns: float
+    high_ns: float
+    gap_ns: float
+    ckx_lead_ns: float
+    ckaz_lead_ns: float
+    edge_ns: float
+    freeze_lead_ns: float
+    start_ns: float = START_NS
+
+    def ck1_rise(self, period):
+        return self.start_ns + period * self.period_ns
+
+    def ck1_fall(self, period):
+        return self.ck1_rise(period) + self.high_ns
+
+    def ck2_rise(self, period):
+        return self.ck1_fall(period) + self.gap_ns
+
+    def ck2_fall(self, period):
+        return self.ck2_rise(period) + self.high_ns
+
+    def ckx_fall(self, period):
+        return self.ck1_fall(period) - self.ckx_lead_ns
+
+    def ckaz_fall(self, period):
+        return self.ck1_fall(period) - self.ckaz_lead_ns
+
+    def input_change(self, period):
+        """Middle of the ck2 phase before the period, where the input switches are open."""
+        return self.ck1_rise(period) - self.gap_ns - self.high_ns / 2
+
+    def settled(self, period):
+        """Last instant of ck2, where its falling edge starts."""
+        return self.ck2_fall(period) - self.edge_ns / 2
+
+
+@dataclass(frozen=True)
+class Period:
+    index: int
+    vin: float
+    decision: int
+    ideal: float
+    early_ns: float
+    end_ns: float
+    window_ns: float
+
+
+def _check_clock_stated(path):
+    """design.py fills a missing [clock] key from its defaults, but the benches want every edge stated."""
+    try:
+        raw = tomllib.loads(Path(path).read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise BenchError(f"{path}: cannot read the design file: {error}") from None
+    stated = raw.get("clock", {})
+    missing = [key for key in ("ckx_lead_ns", "ckaz_lead_ns", "edge_ns", "freeze_lead_ns") if key not in stated]
+    if missing:
+        raise BenchError(f"{path}: [clock] lacks {missing[0]}, which the benches take their timing from")
+
+
+def timing(d, **changes):
+    _check_clock_stated(d.path)
+    period = 1e9 / d.stage["fs_hz"]
+    gap = d.stage["t_nonoverlap_ns"]
+    found = Timing(period_ns=period, high_ns=period / 2 - gap, gap_ns=gap, ckx_lead_ns=d.clock["ckx_lead_ns"],
+                   ckaz_lead_ns=d.clock["ckaz_lead_ns"], edge_ns=d.clock["edge_ns"],
+                   freeze_lead_ns=d.clock["freeze_lead_ns"])
+    found = replace(found, **changes)
+
+    where = d.path
+    if not 0 < found.edge_ns < found.gap_ns:
+        raise BenchError(f"{where}: [clock] edge_ns must be positive and shorter than the gap "
+                         f"t_nonoverlap_ns ({found.gap_ns:g} ns), got {found.edge_ns:g}")
+    if not found.edge_ns <= found.ckaz_lead_ns < found.ckx_lead_ns < found.high_ns - found.edge_ns:
+        raise BenchError(f"{where}: the leads must satisfy edge_ns <= ckaz_lead_ns < ckx_lead_ns < ck1 high time "
+                         f"({found.high_ns:g} ns), got ckaz {found.ckaz_lead_ns:g} ns and ckx {found.ckx_lead_ns:g} ns")
+    if not found.edge_ns / 2 < found.freeze_lead_ns < found.high_ns:
+        raise BenchError(f"{where}: [clock] freeze_lead_ns must be longer than half an edge and shorter than "
+                         f"the ck2 high time ({found.high_ns:g} ns), got {found.freeze_lead_ns:g}")
+    if found.high_ns <= RINGING_WINDOW_NS + found.edge_ns:
+        raise BenchError(f"{where}: ck2 is high for only {found.high_ns:g} ns")
+    return found
+
+
+def decision(vin, threshold):
+    return 1 if vin > threshold else -1 if vin < -threshold else 0
+
+
+def measured_inputs(d):
+    """Every full-scale input after its opposite, residues of about +-0.5 V beside the thresholds, mid-scale last."""
+    full = d.stage["input_range"]
+    near = d.stage["thresholds"]
+    above, below = near + THRESHOLD_STEP_V, near - THRESHOLD_STEP_V
+    return [-full, full, -full / 2, full / 2, -above, above, -below, below, -SMALL_INPUT_V, 0.0, 0.0]
+
+
+def periods(d, phases):
+    stage = d.stage
+    inputs = [stage["input_range"]] * WARM_UP_PERIODS + measured_inputs(d)
+    found = []
+    for index, vin in enumerate(inputs):
+        code = decision(vin, stage["thresholds"])
+        end = phases.settled(index)
+        found.append(Period(index=index, vin=vin, decision=code, ideal=2 * vin - code * stage["vref"],
+                            early_ns=phases.ck2_fall(index) - phases.freeze_lead_ns, end_ns=end,
+                            window_ns=end - RINGING_WINDOW_NS))
+    return found
+
+
+def _number(value):
+    return f"{round(value, 6):g}"
+
+
+def _ns(value):
+    return f"{_number(value)}n"
+
+
+def _volts(value):
+    return f"{round(value, 9):g}"
+
+
+def _pulse(rise, fall, phases):
+    """A clock of the supply's swing, whose edges are centred on rise and fall."""
+    edge = phases.edge_ns
+    return (f"PULSE(0 {{vdd}} {_ns(rise - edge / 2)} {_ns(edge)} {_ns(edge)} {_ns(fall - rise - edge)} "
+            f"{_ns(phases.period_ns)})")
+
+
+def _pwl(points):
+    return "PWL(" + " ".join(f"{_ns(time)} {value}" for time, value in points) + ")"
+
+
+def _input_pwl(d, phases, found, sign):
+    vcm, edge = d.stage["vcm"], phases.edge_ns
+    points = [(0.0, _volts(vcm + sign * found[0].vin / 2))]
+    for before, period in zip(found, found[1:]):
+        if period.vin != before.vin:
+            change = phases.input_change(period.index)
+            points += [(change - edge / 2, _volts(vcm + sign * before.vin / 2)),
+                       (change + edge / 2, _volts(vcm + sign * period.vin / 2))]
+    return _pwl(points)
+
+
+def _decision_pwl(phases, found, code):
+    edge = phases.edge_ns
+    points = [(0.0, "0")]
+    for period in found:
+        if period.decision == code:
+            rise, fall = phases.ck2_rise(period.index), phases.ck2_fall(period.index)
+            points += [(rise - edge / 2, "0"), (rise + edge / 2, "{vdd}"), (fall - edge / 2, "{vdd}"),
+                       (fall + edge / 2, "0")]
+    return _pwl(points)
+
+
+def _largest(names):
+    """ngspice's max takes two values, so the largest of many is nested."""
+    return names[0] if len(names) == 1 else f"max({names[0]}, {_largest(names[1:])})"
+
+
+def settle_text(d, name="settle", source=None):
+    if name not in SETTLE_VARIANTS:
+        raise BenchError(f"unknown settle bench {name!r}; known: {', '.join(SETTLE_VARIANTS)}")
+    phases = timing(d, **SETTLE_VARIANTS[name])
+    found = periods(d, phases)
+    measured = [period.index for period in found[WARM_UP_PERIODS:]]
+    last = found[-1].index
+    stage = d.stage
+
+    clocks = {
+        "ck1": _pulse(phases.ck1_rise(0), phases.ck1_fall(0), phases),
+        "ckx": _pulse(phases.ck1_rise(0), phases.ckx_fall(0), phases),
+        "ckaz": _pulse(phases.ck1_rise(0), phases.ckaz_fall(0), phases),
+        "ck2": _pulse(phases.ck2_rise(0), phases.ck2_fall(0), phases),
+    }
+    decisions = {"dp": _decision_pwl(phases, found, 1), "dz": _decision_pwl(phases, found, 0),
+                 "dn": _decision_pwl(phases, found, -1)}
+    return TEMPLATES.get_template("settle.sp.j2").render(
+        name=name, cell=CELL, source=source or d.path,
+        nets=["0" if port == "vss" else port for port, _ in circuit.MDAC15_PORTS],
+        vdd=_volts(stage["vdd"]), vcm=_volts(stage["vcm"]),
+        vrefp=_volts(stage["vcm"] + stage["vref"] / 2), vrefn=_volts(stage["vcm"] - stage["vref"] / 2),
+        iref=f"{_number(d.amplifier['iref_ua'])}u", load=f"{_number(d.capacitors['load_ff'])}f",
+        load_ff=_number(d.capacitors["load_ff"]), ringing_window_ns=RINGING_WINDOW_NS,
+        switch_ohm=f"{LOAD_SWITCH_OHM:g}",
+        timing=phases, clocks=clocks, decisions=decisions,
+        inp=_input_pwl(d, phases, found, 1), inn=_input_pwl(d, phases, found, -1),
+        periods=found[WARM_UP_PERIODS:], ns=_ns, number=_number, volts=_volts,
+        residue_max=_largest([f"residue_mv{index}" for index in measured]),
+        ringing_max=_largest([f"ringing_mv{index}" for index in measured]),
+        cm_max=_largest([f"abs(cm_end{index})" for index in measured]),
+        cm_ringing_max=_largest([f"cm_pp{index}" for index in measured]),
+        current_from=_ns(phases.ck1_rise(last)), current_to=_ns(phases.ck1_rise(last + 1)),
+        stop=_ns(phases.ck1_rise(last + 1)), step=f"{MAX_STEP_PS:g}p", step_ps=f"{MAX_STEP_PS:g}",
+        output_cm_max=f"{OUTPUT_CM_MAX_MV:g}", cm_ringing_max_mv=f"{CM_RINGING_MAX_MV:g}",
+        waveforms=WAVEFORMS)
+
+
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
+
+
+def read_figures(text, names):
+    """{name: value} of the lines 'name = number' that ngspice printed, for every name asked."""
+    wanted = {name.lower() for name in names}
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match[1].lower() not in wanted:
+            continue
+        name = match[1].lower()
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise BenchError(f"{name} is not a number: {line.strip()!r}") from None
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not finite: {line.strip()!r}")
+        if name in found and found[name] != value:
+            raise BenchError(f"{name} was printed twice, as {found[name]:g} and {value:g}")
+        found[name] = value
+    missing = sorted(wanted - set(found))
+    if missing:
+        raise BenchError(f"no line '{missing[0]} = number' was printed")
+    return found
+
+
+def build(d, out_dir, source=None):
+    out_dir = Path(out_dir)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name in SETTLE_VARIANTS:
+        path = out_dir / f"{name}.sp"
+        path.write_text(settle_text(d, name, source))
+        written.append(path)
+    return written
+
+
+def commit(out_dir, benches_dir):
+    built = sorted(Path(out_dir).glob("*.sp"))
+    if not built:
+        raise BenchError(f"{out_dir} holds no benches, run echo-deadband benches first")
+    benches_dir = Path(benches_dir)
+    benches_dir.mkdir(parents=True, exist_ok=True)
+    copied = []
+    for path in built:
+        shutil.copyfile(path, benches_dir / path.name)
+        copied.append(benches_dir / path.name)
+    return copied
