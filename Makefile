@@ -11,7 +11,7 @@ DESIGN := designs/mdac15.toml
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all size cells views layout benches build signoff test unit check-budget clean
+.PHONY: all size cells views layout benches build signoff test unit check-budget predict clean
 
 all: signoff
 
@@ -32,7 +32,8 @@ views: cells
 layout: cells
 	$(TOOL) --design $(DESIGN) layout
 
-benches: $(SETUP)
+# gain copies the output stage's sizes
+benches: size
 	$(TOOL) --design $(DESIGN) benches
 
 build: views layout benches
@@ -45,6 +46,10 @@ unit: $(SETUP)
 
 check-budget: $(SETUP)
 	$(PYTHON) -m pytest -q tests/test_budget.py
+
+# Needs the views and layout of `make build`; the budget is held to its hand values before anything is read.
+predict: $(SETUP)
+	$(TOOL) --design $(DESIGN) predict
 
 test: unit build
 	@status=0; for config in $(CONFIGS); do \

@@ -24,7 +24,7 @@ The plan was read against its requirements for ordinary operation, for limits an
      - high
      - The amplifier input is the summing node itself, self-biased in ck1, so the offset is stored on Cs and Cf. Cc becomes the output compensation load of Cc + CLA > 2 C1.
      - Noise bench ``sampled_uv`` against the kT/C hand value at tt, and ``input_noise`` at ss_hot and ff_hot.
-     - Circuit built as fixed (Cc is ``CCp``, ``CCn`` in ringamp, from output to ground). Noise bench open.
+     - Circuit built as fixed (Cc is ``CCp``, ``CCn`` in ringamp, from output to ground). The noise bench holds ck1 before SAZ opens, and its sampled term at tt on the schematic lies within 4 % of the 107 uV hand value (tests/test_noise.py). ``input_noise`` is unmet at ss_hot and ss_cold (the ck2 amplifier term) and is listed.
    * - 3
      - The second-stage loads see VDD/2 on their gates, so a load of 27.6 uA at tt carries 2.2 uA at ss_cold and 69.5 uA at ff_hot. At ss_cold and 1.71 V the first-stage stack leaves the tail 18 to 26 mV of drain voltage.
      - high
@@ -36,19 +36,19 @@ The plan was read against its requirements for ordinary operation, for limits an
      - high
      - The input-referred deadzone is bounded by its residue share, the output rest current is kept above 50 nA, and the gain bench states gmin and is run at two values.
      - ``predict`` deadzone row, gain test at two gmin values.
-     - The sizing checks the deadzone window and a 50 nA rest-current floor at every corner. Predictions and the gain bench at two gmin values are not built yet.
+     - The sizing checks the deadzone window and a 50 nA rest-current floor at every corner. ``echo-deadband predict`` reports the input-referred deadzone and the deadzone condition on MCN and MCP at all five corners (MCP is 1 mV past its threshold at ss_cold on the schematic). The gain bench states gmin and is tested at two values.
    * - 5
      - The ck2 noise hold has no DC path, so the output devices settle near a rail and vfb follows leakage, and the noise row can pass or fail for the wrong reason.
      - high
      - A noiseless resistor across every capacitor of the hold, vfb from an ideal common-mode loop, and no noise figure printed unless the operating point is in range.
      - Noise bench range check, and a case without the common-mode loop that must fail.
-     - Open (noise bench not built).
+     - Fixed in the noise bench: noiseless resistors across every capacitor of the ck2 hold, vfb from an ideal common-mode loop, and no figure printed unless the output common mode and each output device's rest current are in range. A hold without the common-mode loop prints nothing (tests/test_noise.py).
    * - 6
      - With ln2 dropped the sizing aims at 1.045 ns, and a check that compares the sizing with ngspice runs of the same sizing still agrees.
      - medium
      - The budget is first held to its hand values at the design point, and the settled accuracy is reported through the budget's own settling function.
      - The ``ln2_dropped`` fault, and later ``echo-deadband predict``.
-     - Fault caught by ``make check-budget`` (the hand-value tests in tests/test_budget.py). The prediction command is open.
+     - ``echo-deadband predict`` first holds the budget to its hand values, and the ``ln2_dropped`` fault now runs ``make predict``, which stops with the tau hand value off (1.045 ns against 1.508 ns). The settled accuracy is reported through ``budget.settling_error`` in reports/predictions.md.
    * - 7
      - With a feedback factor of 0.369, a gain of 2048 and the tau bound, a 1 V residue already carries 1.81 mV before the deadzone and injection.
      - medium
@@ -96,7 +96,7 @@ The plan was read against its requirements for ordinary operation, for limits an
      - medium
      - The bench reads the held charge through a controlled source and weights first-stage noise by 4 sin^2(pi f dt).
      - Sampled term against the kT/C hand value at tt.
-     - Open (noise bench not built).
+     - Fixed in the noise bench: the held charge is read through a controlled source, and the first stage's noise (found per device) is weighted by 4 sin^2(pi f dt) with dt = 12.8 ns, the mean of the two holds booked half to each term.
    * - 15
      - The residue budget had no line for Cs to Cf ratio mismatch, 3.5e-4 for 360 fF, 0.27 mV sigma and about 0.6 mV worst of 40.
      - medium
@@ -121,8 +121,8 @@ A second reading of the plan and the specification raised five cases. Each was c
      - Status
    * - 1
      - The ck2 amplifier noise integrated only up to the amplify bandwidth misses the noise above it, which the next stage samples too. A one-pole loop integrated to its -3 dB frequency catches half the power, so a true 323 uV total could print 244 uV.
-     - The noise bench, when built, integrates the ck2 output noise over all frequencies, to well beyond every loop pole, and scales any trnoise source to that total. The rule stands in the ``noise:ck2_hold`` row of the pending list.
-     - Not built yet (noise bench).
+     - The noise bench integrates both holds from 1 Hz to 100 GHz and prints nothing if the top decade holds more than 2 % of the noise power. The trnoise study, not built yet, must be scaled to that total (``noise:trnoise`` in the pending list).
+     - Fixed (noise bench). The trnoise part is not built yet.
    * - 2
      - Nothing observes the real common-mode loop. The gain bench and the ck2 noise hold replace it with an ideal one, and settle reports only differential figures, so the outputs could ring or sit off VCM together and still pass.
      - Settle prints none of its spec figures unless the output common mode at the end of ck2 is within 50 mV of VCM and its peak-to-peak over the last 2 ns of ck2 is within 5 mV. The sizing checks the common-mode loop's phase margin at every corner (``cm_phase_margin``).

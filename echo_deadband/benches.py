@@ -1,5 +1,6 @@
 """Testbenches of the stage, written from the design file."""
 
+import json
 import math
 import re
 import shutil
@@ -243,6 +244,69 @@ def settle_text(d, name="settle", source=None):
         waveforms=WAVEFORMS)
 
 
+# gain: the open-loop amplifier at mid-scale
+GAIN_CELL = "ringamp"
+GMIN = 1e-12
+DC_LOOP_H = 1e15
+COUPLING_F = 1.0
+CM_GAIN = 1e4
+GAIN_HZ = 1e-4
+PHASE_MAX_DEG = 5.0
+GAIN_CM_MAX_MV = 1.0
+COPY_MULT = 1e6
+
+
+def output_stage(d, build_dir):
+    """Sizes of MCP and MCN from the sizing in build_dir, which the gain bench copies."""
+    path = Path(build_dir) / d.name / "sizing.json"
+    try:
+        sizes = json.loads(path.read_text())["cells"][GAIN_CELL]
+        return {name: {"w": sizes[name]["w"], "l": sizes[name]["l"], "nf": int(sizes[name].get("nf", 1))}
+                for name in ("MCP", "MCN")}
+    except FileNotFoundError:
+        raise BenchError(f"{path} is missing, run echo-deadband size first") from None
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"{path}: no size of the output stage ({error})") from None
+
+
+def feedback_share_ff(d):
+    """Cf in series with Cs and the summing-node wiring, as the output sees it in ck2."""
+    caps = d.capacitors
+    rest = caps["cs_ff"] + d.budget["summing_parasitic_ff"]
+    return caps["cf_ff"] * rest / (caps["cf_ff"] + rest)
+
+
+def _scientific(value):
+    if value == 0 or 1e-3 <= abs(value) < 1e5:
+        return f"{value:g}"
+    mantissa, exponent = f"{value:e}".split("e")
+    return f"{mantissa.rstrip('0').rstrip('.')}e{int(exponent)}"
+
+
+def gain_text(d, sizes, source=None):
+    stage, caps = d.stage, d.capacitors
+    feedback = feedback_share_ff(d)
+    cmfb = 2 * caps["cmfb_ff"]
+    nets = {port: port for port, _ in circuit.RINGAMP_PORTS} | {"vb": "vcm", "vss": "0"}
+    trip = nets | {"inp": "tripp", "inn": "tripn", "x1p": "tripp", "x1n": "tripn", "outp": "trip_outp",
+                   "outn": "trip_outn", "vfb": "trip_vbn", "vbn": "trip_vbn", "iref": "trip_iref"}
+
+    def size(name):
+        return {key: _number(value) for key, value in sizes[name].items()}
+
+    ports = [port for port, _ in circuit.RINGAMP_PORTS]
+    return TEMPLATES.get_template("gain.sp.j2").render(
+        name="gain", cell=GAIN_CELL, source=source or d.path,
+        nets=[nets[port] for port in ports], trip_nets=[trip[port] for port in ports],
+        vdd=_volts(stage["vdd"]), vcm=_volts(stage["vcm"]), iref=f"{_number(d.amplifier['iref_ua'])}u",
+        gmin=_scientific(GMIN), inductance=_scientific(DC_LOOP_H), coupling=_scientific(COUPLING_F),
+        cm_gain=_scientific(CM_GAIN), frequency=_scientific(GAIN_HZ),
+        load=f"{_number(caps['load_ff'] + feedback + cmfb)}f", load_ff=_number(caps["load_ff"]),
+        feedback_ff=_number(round(feedback, 2)), cmfb_ff=_number(cmfb),
+        mcp=size("MCP"), mcn=size("MCN"), copy_mult=_scientific(COPY_MULT),
+        phase_max_deg=f"{PHASE_MAX_DEG:g}", output_cm_max_mv=f"{GAIN_CM_MAX_MV:g}")
+
+
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
 
 
@@ -278,6 +342,14 @@ def build(d, out_dir, source=None):
         path = out_dir / f"{name}.sp"
         path.write_text(settle_text(d, name, source))
         written.append(path)
+
+    path = out_dir / "gain.sp"
+    path.write_text(gain_text(d, output_stage(d, out_dir.parent), source))
+    written.append(path)
+
+    # noise_bench builds on this module, so it is imported late
+    from . import noise_bench
+    written += noise_bench.build(d, out_dir, source)
     return written
 
 

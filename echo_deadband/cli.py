@@ -102,6 +102,15 @@ def cmd_gmid(args):
     return 0
 
 
+def cmd_predict(args):
+    from . import predict
+    d = _design(args)
+    problems = predict.run(d, build=args.build, report_path=args.report, pending=args.pending, jobs=args.jobs)
+    for problem in problems:
+        print(f"echo-deadband: {problem}", file=sys.stderr)
+    return 1 if problems else 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="echo-deadband")
     parser.add_argument("--design", default="designs/mdac15.toml")
@@ -122,9 +131,14 @@ def main(argv=None):
                        help="then copy them into DIR (default benches/)")
     gm = commands.add_parser("gmid", help="sweep the kit's devices at the five corners into gm/ID tables")
     gm.add_argument("--tables", default="data/gmid")
+    prediction = commands.add_parser(
+        "predict", help="hold the budget to its hand values, then set the sizing's predictions against ngspice")
+    prediction.add_argument("--report", default="reports/predictions.md")
+    prediction.add_argument("--pending", default="signoff/pending")
+    prediction.add_argument("--jobs", type=int, default=None, help="ngspice runs at once, one thread each")
     args = parser.parse_args(argv)
     handler = {"gmid": cmd_gmid, "size": cmd_size, "cells": cmd_cells, "views": cmd_views, "layout": cmd_layout,
-               "benches": cmd_benches}[args.command]
+               "benches": cmd_benches, "predict": cmd_predict}[args.command]
     try:
         return handler(args)
     except (DesignError, BudgetError, FileNotFoundError, RuntimeError, ValueError) as error:

@@ -26,7 +26,7 @@ The design itself is described in doc/ (the review table is doc/design_review.rs
 
 The first `make` creates a virtual environment in .venv and installs the package and its test dependency from PyPI. Every package the tool imports is served there, so no substitute was needed. xschem is run with its own HOME under build/, so an empty HOME works.
 
-Single steps: `make size`, `make views`, `make layout`, `make benches`, and `.venv/bin/echo-deadband --help`.
+Single steps: `make size`, `make views`, `make layout`, `make benches`, `make predict` (after a build; it writes reports/predictions.md), and `.venv/bin/echo-deadband --help`.
 
 ## Layout of the repository
 
@@ -41,6 +41,14 @@ Single steps: `make size`, `make views`, `make layout`, `make benches`, and `.ve
 | signoff/ | sign-off configurations, the locked limits copied unchanged, and the pending list |
 | tests/ | unit tests, planted faults (tests/faults), cases and fixtures |
 | doc/ | design notes, the review table, and the recorded sizing attempts (doc/attempts) |
+
+## Known test misses
+
+These tests fail on the current design and stay in as expected failures (pytest `xfail(strict=True)`), so CI does not fail on them but does fail if one starts to pass unnoticed.
+
+| Test | Why it fails |
+|---|---|
+| tests/test_gain.py, the closed-loop cross-check of the gain in a long ck2 hold of mdac15 | the stage oscillates in the hold (65 mV peak to peak at the output), so no closed-loop ratio exists; the same hold with an ideal amplifier in place of ringamp reads the expected gain |
 
 ## Last full sign-off run
 
