@@ -3,7 +3,6 @@
 import json
 import math
 import re
-import shutil
 import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
@@ -11,6 +10,7 @@ from pathlib import Path
 import jinja2
 
 from . import circuit
+from .files import copy_built
 
 CELL = "mdac15"
 
@@ -357,10 +357,4 @@ def commit(out_dir, benches_dir):
     built = sorted(Path(out_dir).glob("*.sp"))
     if not built:
         raise BenchError(f"{out_dir} holds no benches, run echo-deadband benches first")
-    benches_dir = Path(benches_dir)
-    benches_dir.mkdir(parents=True, exist_ok=True)
-    copied = []
-    for path in built:
-        shutil.copyfile(path, benches_dir / path.name)
-        copied.append(benches_dir / path.name)
-    return copied
+    return copy_built(built, benches_dir)

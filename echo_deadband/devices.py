@@ -8,12 +8,7 @@ import numpy as np
 
 from . import gmid
 
-BOLTZMANN_Q = 8.617333e-5
 FOLDER = "data/gmid"
-
-
-def thermal_voltage(temp_c):
-    return BOLTZMANN_Q * (temp_c + 273.15)
 
 
 @lru_cache(maxsize=None)
@@ -21,20 +16,8 @@ def table(kind, corner_name, folder=None):
     return gmid.Table(gmid.table_path(folder or FOLDER, kind, corner_name))
 
 
-@dataclass(frozen=True)
-class Corner:
-    name: str
-    process: str
-    vdd: float
-    temp: float
-
-    @property
-    def ut(self):
-        return thermal_voltage(self.temp)
-
-
-def corners(limits=gmid.LIMITS):
-    return [Corner(c.name, c.process, c.vdd, c.temp) for c in gmid.corners(limits)]
+Corner = gmid.Corner
+corners = gmid.corners
 
 
 class Curve:

@@ -30,12 +30,20 @@ class TableError(RuntimeError):
     pass
 
 
+BOLTZMANN_Q = 8.617333e-5
+
+
 @dataclass(frozen=True)
 class Corner:
     name: str
     process: str
     vdd: float
     temp: float
+
+    @property
+    def ut(self):
+        """Thermal voltage."""
+        return BOLTZMANN_Q * (self.temp + 273.15)
 
 
 def corners(limits=LIMITS):

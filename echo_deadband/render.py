@@ -3,7 +3,6 @@
 import json
 import os
 import re
-import shutil
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -11,6 +10,7 @@ from pathlib import Path
 import jinja2
 
 from .circuit import CAP_KINDS, MOS_KINDS, Cell, Device, Instance
+from .files import copy_built
 
 XSCHEM_VERSION = "3.4.7"
 VIEW_SUFFIXES = (".sch", ".sym", ".spice")
@@ -540,10 +540,4 @@ def commit(out_dir, views_dir):
     built = sorted(path for path in Path(out_dir).iterdir() if path.suffix in VIEW_SUFFIXES)
     if not built:
         raise RenderError(f"{out_dir} holds no views, run echo-deadband views first")
-    views_dir = Path(views_dir)
-    views_dir.mkdir(parents=True, exist_ok=True)
-    copied = []
-    for path in built:
-        shutil.copyfile(path, views_dir / path.name)
-        copied.append(views_dir / path.name)
-    return copied
+    return copy_built(built, views_dir)

@@ -52,9 +52,11 @@ These tests fail on the current design and stay in as expected failures (pytest 
 
 ## Last full sign-off run
 
-Taken from `bash .ci/run` on a clean clone with an empty HOME. Wall time is the whole CI run, pip install included. Thread-minutes are the sum of the checks' seconds in each report.json.
+Taken from `bash .ci/run` on a clean clone of commit 901d33c with an empty HOME, on a machine with 8 cores that ran other simulations at the same time. Wall time is the whole CI run, pip install and unit tests included. The check seconds are the sum of the checks' `seconds` in report.json (wall time of each check). The CPU minutes are the user time of the whole CI run, which is the thread-minute figure the CI budget of the plan counts; report.json gives no per-run CPU time.
 
-| Configuration | Commit | Wall time | Thread-minutes | Verdict |
-|---|---|---|---|---|
-| mdac15 | fa4c6df | 56 s for the CI run | 0.43 | SIGNOFF OPEN |
-| clockgen | fa4c6df | (same run) | 0.00 | SIGNOFF OPEN |
+| Configuration | Commit | Wall time of CI | Check seconds (report.json) | CPU minutes (whole CI run) | Verdict |
+|---|---|---|---|---|---|
+| mdac15 | 901d33c | 9 min 50 s | 472 (spec 291, faults 170, drc 7, lvs 2, pex 2) | 44.6 | SIGNOFF OPEN |
+| clockgen | 901d33c | (same run) | 0 | (same run) | SIGNOFF OPEN |
+
+On 2 cores the same CPU time comes to about 23 minutes, inside the 60 minutes of the specification. One settle run on the extracted stage at ss_cold takes 31 s on one thread.
