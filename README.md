@@ -59,4 +59,4 @@ Taken from `bash .ci/run` on a clean clone of commit 901d33c with an empty HOME,
 | mdac15 | 901d33c | 9 min 50 s | 472 (spec 291, faults 170, drc 7, lvs 2, pex 2) | 44.6 | SIGNOFF OPEN |
 | clockgen | 901d33c | (same run) | 0 | (same run) | SIGNOFF OPEN |
 
-On 2 cores the same CPU time comes to about 23 minutes, inside the 60 minutes of the specification. One settle run on the extracted stage at ss_cold takes 31 s on one thread.
+Spread over 2 cores the same CPU time would come to about 23 minutes, inside the 60 minutes of the specification; this is an estimate, since CI was not run on a 2-core machine. One settle run on the extracted stage at ss_cold took 33 s on one thread (`signoff sim signoff/mdac15.toml settle --corner ss_cold` at commit c29ab73, from its run folder's file times, with other runs sharing the machine).
