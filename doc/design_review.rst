@@ -66,7 +66,7 @@ The plan was read against its requirements for ordinary operation, for limits an
      - medium
      - A 90 thread-minute budget, both configurations in CI, and the settle period count fixed after timing the extracted stage at ss_cold.
      - The thread-minutes of each CI run, from signoff's report, kept in the README.
-     - CI runs both configurations (clockgen has no cells yet). One extracted settle run at ss_cold takes 31 s on one thread, and the whole CI run of commit 901d33c took 44.6 CPU minutes (README).
+     - CI runs both configurations (clockgen has no cells yet). One extracted settle run at ss_cold took 33 s on one thread, and the whole CI run of commit 901d33c took 44.6 CPU minutes (README).
    * - 10
      - In ascending order the largest residue step is 1.48 V, while a column ADC sees full-scale steps at every image edge.
      - medium-low
