@@ -1,7 +1,7 @@
 Design review of the ring-amplifier MDAC
 ========================================
 
-The plan was read against its requirements for ordinary operation, for limits and mode changes, and for its budgets. The fifteen findings below are the ones the plan now carries a fix for. This table keeps each with the test or run that must show the fix holds and where that cover stands today. A status of *open* means the covering part is not built yet and the item is listed in ``signoff/pending``.
+The architecture was read against its requirements for ordinary operation, for limits and mode changes, and for its budgets. The fifteen findings below are the ones the architecture now carries a fix for. This table keeps each with the test or run that must show the fix holds and where that cover stands today. A status of *open* means the covering part is not built yet and the item is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +109,7 @@ The review also noted that the output NMOS width fault moves the MCN threshold b
 Cases from a second review
 --------------------------
 
-A second reading of the plan and the specification raised five cases. Each was checked against what the project builds, and those that held for the plan are kept here with their handling.
+A second reading of the architecture and the specification raised five cases. Each was checked against what the project builds, and those that held for the architecture are kept here with their handling.
 
 .. list-table::
    :header-rows: 1

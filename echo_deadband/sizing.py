@@ -1,7 +1,7 @@
 """Sizing of ringamp, cmfb and mdac15 from the gm/ID tables at the five corners.
 
 Every bias point is solved at every locked corner with the table model of devices.py, and
-each corner gets the checks of the plan: supply current (ck1 and ck2), output turn-on,
+each corner gets these checks: supply current (ck1 and ck2), output turn-on,
 first-stage stack, output rest current, phase margin at rest of the differential and
 common-mode loops, deadzone, gain, the offset term and the sampling time constant. The
 amplifier starts from START; a coordinate search on the table model can move it. Checks

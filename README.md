@@ -52,7 +52,7 @@ These tests fail on the current design and stay in as expected failures (pytest 
 
 ## Last full sign-off run
 
-Taken from `bash .ci/run` on a clean clone of commit 901d33c with an empty HOME, on a machine with 8 cores that ran other simulations at the same time. Wall time is the whole CI run, pip install and unit tests included. The check seconds are the sum of the checks' `seconds` in report.json (wall time of each check). The CPU minutes are the user time of the whole CI run, which is the thread-minute figure the CI budget of the plan counts; report.json gives no per-run CPU time.
+Taken from `bash .ci/run` on a clean clone of commit 901d33c with an empty HOME, on a machine with 8 cores that ran other simulations at the same time. Wall time is the whole CI run, pip install and unit tests included. The check seconds are the sum of the checks' `seconds` in report.json (wall time of each check). The CPU minutes are the user time of the whole CI run, which is the thread-minute figure the CI budget of the architecture counts; report.json gives no per-run CPU time.
 
 | Configuration | Commit | Wall time of CI | Check seconds (report.json) | CPU minutes (whole CI run) | Verdict |
 |---|---|---|---|---|---|

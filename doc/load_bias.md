@@ -44,4 +44,4 @@ At tt, ss_hot and ff_cold every attempt with a rest current of 50 nA or more osc
 
 ## A change that would address the load bias
 
-With MP3's gate taken from a pfet diode fed by 5 uA instead of VCM (a current-mirror load bias), the same N-branch transient took 3.9 ns at ss_cold, 3.4 ns at tt and 3.2 ns at ff_hot with MCN of 2 um, and the branch current is 5 uA at every corner. This was measured on the output stage alone, not in the full stage, and it changes the ringamp's vb port. It does not fix the deadzone tracking or the stability at rest. The plan keeps VB = VCM, so the rows stay listed until a change of the load bias is decided.
+With MP3's gate taken from a pfet diode fed by 5 uA instead of VCM (a current-mirror load bias), the same N-branch transient took 3.9 ns at ss_cold, 3.4 ns at tt and 3.2 ns at ff_hot with MCN of 2 um, and the branch current is 5 uA at every corner. This was measured on the output stage alone, not in the full stage, and it changes the ringamp's vb port. It does not fix the deadzone tracking or the stability at rest. The architecture keeps VB = VCM, so the rows stay listed until a change of the load bias is decided.
