@@ -7,10 +7,10 @@ import tomllib
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-import jinja2
 
 from . import circuit
 from .files import copy_built
+from .templating import environment
 
 CELL = "mdac15"
 
@@ -37,9 +37,7 @@ LOAD_SWITCH_OHM = 1.0
 MAX_STEP_PS = 15
 WAVEFORMS = "settle_waves.txt"
 
-TEMPLATES = jinja2.Environment(
-    loader=jinja2.PackageLoader("echo_deadband", "templates"),
-    undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+TEMPLATES = environment()
 
 
 class BenchError(ValueError):

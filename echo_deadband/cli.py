@@ -17,6 +17,11 @@ def _design(args):
     return d
 
 
+def _source(args):
+    """The design file as named in generated files, relative and with forward slashes."""
+    return Path(os.path.relpath(args.design)).as_posix()
+
+
 def _build_dir(args, d):
     return Path(args.build) / d.name
 
@@ -54,15 +59,10 @@ def cmd_views(args):
     d = _design(args)
     folder = _build_dir(args, d)
     out_dir = Path(args.build) / "views"
-    try:
-        render.build(folder / "cells.json", out_dir, source=Path(os.path.relpath(args.design)).as_posix(),
-                     kit=design_module.kit_root(d))
-        if args.commit:
-            for path in render.commit(out_dir, args.commit):
-                print(f"copied {path}")
-    except render.RenderError as error:
-        print(f"echo-deadband: {error}", file=sys.stderr)
-        return 2
+    render.build(folder / "cells.json", out_dir, source=_source(args), kit=design_module.kit_root(d))
+    if args.commit:
+        for path in render.commit(out_dir, args.commit):
+            print(f"copied {path}")
     return 0
 
 
@@ -70,11 +70,7 @@ def cmd_layout(args):
     from . import layout
     d = _design(args)
     folder = _build_dir(args, d)
-    try:
-        layout.build(folder / "cells.json", folder / "layout", Path(args.build) / "gds")
-    except layout.LayoutError as error:
-        print(f"echo-deadband: {error}", file=sys.stderr)
-        return 2
+    layout.build(folder / "cells.json", folder / "layout", Path(args.build) / "gds")
     return 0
 
 
@@ -82,15 +78,11 @@ def cmd_benches(args):
     from . import benches
     d = _design(args)
     out_dir = Path(args.build) / "benches"
-    try:
-        for path in benches.build(d, out_dir, source=Path(os.path.relpath(args.design)).as_posix()):
-            print(f"wrote {path}")
-        if args.commit:
-            for path in benches.commit(out_dir, args.commit):
-                print(f"copied {path}")
-    except benches.BenchError as error:
-        print(f"echo-deadband: {error}", file=sys.stderr)
-        return 2
+    for path in benches.build(d, out_dir, source=_source(args)):
+        print(f"wrote {path}")
+    if args.commit:
+        for path in benches.commit(out_dir, args.commit):
+            print(f"copied {path}")
     return 0
 
 
@@ -141,6 +133,7 @@ def main(argv=None):
                "benches": cmd_benches, "predict": cmd_predict}[args.command]
     try:
         return handler(args)
+    # every module's own error derives from RuntimeError or ValueError
     except (DesignError, BudgetError, FileNotFoundError, RuntimeError, ValueError) as error:
         print(f"echo-deadband: {error}", file=sys.stderr)
         return 2

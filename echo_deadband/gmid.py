@@ -7,8 +7,9 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
+
+from .templating import environment
 
 LENGTHS = {
     "nfet_01v8": (0.15, 0.3, 0.5, 1.0),
@@ -21,9 +22,7 @@ STEP = 0.02
 QUANTITIES = ("id", "gm", "gds", "vth", "vdsat", "cgg")
 COLUMNS = ("l", "vgs", "gm_id", "id_w", "gm_gds", "ft", "vth", "vdsat", "cgg_w")
 LIMITS = "signoff/mdac15.limits.toml"
-TEMPLATES = jinja2.Environment(
-    loader=jinja2.PackageLoader("echo_deadband", "templates"),
-    undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+TEMPLATES = environment()
 
 
 class TableError(RuntimeError):

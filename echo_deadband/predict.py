@@ -19,11 +19,11 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 import numpy as np
 
 from . import budget as budget_module, circuit, gmid, sizing as sizing_module
 from .devices import Mos, corners as locked_corners
+from .templating import environment
 
 BAND = 0.15
 CORNER = "tt"
@@ -38,9 +38,7 @@ SWEEP = {"start": -0.02, "stop": 0.02, "step": 2e-5}
 TIMEOUT_S = 900
 SIDES = ("p", "n")
 
-TEMPLATES = jinja2.Environment(
-    loader=jinja2.PackageLoader("echo_deadband", "templates"),
-    undefined=jinja2.StrictUndefined, trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+TEMPLATES = environment()
 TEMPLATES.filters["percent"] = lambda ratio: f"{round(ratio * 100, 1) + 0.0:+.1f} %"
 
 

@@ -624,10 +624,7 @@ def write(sizing, path):
 
 def report(sizing):
     """The sizing report as Markdown."""
-    import jinja2
-
-    environment = jinja2.Environment(loader=jinja2.PackageLoader("echo_deadband", "templates"),
-                                     trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True)
+    from .templating import environment
 
     def fmt(value, pattern):
         return "n/a" if value is None else pattern % value
@@ -635,6 +632,6 @@ def report(sizing):
     failing = [type("Row", (), c) for c in sizing["checks"] if not c["passed"]]
     corners = {name: type("Row", (), {**{k: None for k in ("x1_rest", "vos", "rest_na", "window_mv")}, **c})
                for name, c in sizing["corners"].items()}
-    return environment.get_template("sizing.md.j2").render(
+    return environment().get_template("sizing.md.j2").render(
         design=sizing["design"], method=sizing["method"], corners=corners, failing=failing,
         whole=sizing["whole_amplifier_margin_deg"], amplifier=sizing["cells"]["ringamp"], fmt=fmt)

@@ -14,14 +14,6 @@ from echo_deadband.layout.magic import DeviceSpec
 
 
 @pytest.fixture(scope="module")
-def cells_json(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("build")
-    assert cli.main(["--build", str(folder), "size", "--rounds", "0"]) == 0
-    assert cli.main(["--build", str(folder), "cells"]) == 0
-    return folder / "mdac15" / "cells.json"
-
-
-@pytest.fixture(scope="module")
 def built(cells_json, tmp_path_factory):
     work, gds = tmp_path_factory.mktemp("layout"), tmp_path_factory.mktemp("gds")
     paths = layout.build(cells_json, work, gds)

@@ -24,14 +24,6 @@ def _build(cells_json, out_dir, home):
 
 
 @pytest.fixture(scope="module")
-def cells_json(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("build")
-    assert cli.main(["--build", str(folder), "size", "--rounds", "0"]) == 0
-    assert cli.main(["--build", str(folder), "cells"]) == 0
-    return folder / "mdac15" / "cells.json"
-
-
-@pytest.fixture(scope="module")
 def views(cells_json, tmp_path_factory):
     out_dir = tmp_path_factory.mktemp("views")
     _build(cells_json, out_dir, tmp_path_factory.mktemp("home"))

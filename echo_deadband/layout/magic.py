@@ -6,8 +6,8 @@ import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-import jinja2
 
+from ..templating import environment
 from .geometry import LayoutError
 
 TIMEOUT_S = 300
@@ -60,11 +60,9 @@ def kit_root():
 
 
 def script(specs, folder):
-    environment = jinja2.Environment(loader=jinja2.PackageLoader("echo_deadband", "templates"),
-                                     undefined=jinja2.StrictUndefined, keep_trailing_newline=True)
     devices = [{"name": spec.name, "generator": spec.generator, "parameters": spec.parameters,
                 "path": str((folder / f"{spec.name}.gds").resolve())} for spec in specs]
-    return environment.get_template("devices.tcl.j2").render(devices=devices)
+    return environment().get_template("devices.tcl.j2").render(devices=devices)
 
 
 def generate(specs, folder, command=None):
