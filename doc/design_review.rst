@@ -60,7 +60,7 @@ The architecture was read against its requirements for ordinary operation, for l
      - medium
      - Input and ckx switches sized at ss_cold or bootstrapped, with the sampling time constant checked at ss_cold and their gate charge in the mismatch runs.
      - Budget test of the sampling time constant, and settle at ss_cold.
-     - The sizing checks the sampling time constant at ss_cold (``sampling_tau``). A 10/20 um gate is 11.1 kohm there in ngspice, so plain gates cannot meet it and bootstrapping is needed. The check fails and settle at ss_cold is listed.
+     - The sizing checks the sampling time constant at ss_cold (``sampling_tau``). A 10/20 um gate is 11.1 kohm there (ngspice operating point, doc/load_bias.md), so plain gates cannot meet it and bootstrapping is needed. The check fails and settle at ss_cold is listed.
    * - 9
      - Benches, samples and faults add up to 58 to 70 minutes on 2 cores, and CI never ran the clock source.
      - medium
@@ -90,7 +90,7 @@ The architecture was read against its requirements for ordinary operation, for l
      - high
      - A 50 nA rest-current floor from gmin only, the margin at rest checked at every corner against 60 degrees, and whole-amplifier auto-zero if offset and margin cannot both hold.
      - Sizing test of the margin at each corner, and ``ringing`` at ff_hot.
-     - The sizing computes the phase margin at rest of the differential and common-mode loops at every corner. The table model gives 24 degrees at ss_hot, and settle on the extracted stage rings by 64 to 633 mV at every corner, so ``ringing`` is listed.
+     - The sizing computes the phase margin at rest of the differential and common-mode loops at every corner. The table model gives 24 degrees at ss_hot, and settle on the extracted stage rings by 64 to 633 mV at every corner (sign-off run in CI of commit f4216c6), so ``ringing`` is listed.
    * - 14
      - Reading v(inp, inn) in the ck1 hold gave 365 to 400 uV, a false fail, where the held charge gave 174 to 184 uV, of which 128 to 133 uV is flicker that the auto-zero cancels.
      - medium

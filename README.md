@@ -48,7 +48,7 @@ These tests fail on the current design and stay in as expected failures (pytest 
 
 | Test | Why it fails |
 |---|---|
-| tests/test_gain.py, the closed-loop cross-check of the gain in a long ck2 hold of mdac15 | the stage oscillates in the hold (65 mV peak to peak at the output), so no closed-loop ratio exists; the same hold with an ideal amplifier in place of ringamp reads the expected gain |
+| tests/test_gain.py, the closed-loop cross-check of the gain in a long ck2 hold of mdac15 | the stage oscillates in the hold (65 mV peak to peak at the output, seen in that test's run at tt on the schematic), so no closed-loop ratio exists; the same hold with an ideal amplifier in place of ringamp reads the expected gain |
 
 ## Last full sign-off run
 

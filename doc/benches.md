@@ -22,6 +22,8 @@ tests/test_gain.py checks the bench at tt on the schematic. Rerunning it with gm
 
 ### Results on the extracted stage
 
+The corner figures and the tt samples are from the sign-off run in CI of commit f4216c6. The ff_hot samples come from `signoff sim signoff/mdac15.toml gain --corner ff_hot` on the tree of commit 901d33c.
+
 | Corner | gain_db | Output devices (nA) |
 |---|---|---|
 | tt | 74.2 | 160 |
@@ -78,6 +80,8 @@ Note that a noise figure says nothing about stability. `.noise` gives the same s
 tests/test_noise.py runs both holds at tt on the committed schematic netlist. The sampled term must lie within 10 % of the budget's sqrt(2kT/(Cs+Cf)), 107 uV at 27 C, and it comes out at 103 uV. Without the common-mode loop the same run must print no noise figure. The script must fail on each missing input and on a truncated or garbled one.
 
 ### Results on the extracted stage
+
+The figures below and the 40 samples are from the sign-off run in CI of commit f4216c6.
 
 | Corner | sampled_uv | amplifier_uv | input_noise_uv |
 |---|---|---|---|
