@@ -22,7 +22,7 @@ tests/test_gain.py checks the bench at tt on the schematic. Rerunning it with gm
 
 ### Results on the extracted stage
 
-The corner figures and the tt samples are from the sign-off run in CI of commit f4216c6. The ff_hot samples come from `signoff sim signoff/mdac15.toml gain --corner ff_hot` on the tree of commit 901d33c.
+The corner figures and the tt samples are from the sign-off run in CI of commit f4216c6. The ff_hot samples come from `signoff sim signoff/mdac15.toml gain --corner ff_hot` on the working tree that was then committed as 901d33c.
 
 | Corner | gain_db | Output devices (nA) |
 |---|---|---|
