@@ -76,8 +76,15 @@ def stability(cc, cla, c1):
 
 
 def deadzone_condition(vthn, vthp, vos, vdd):
-    """VTHN + |VTHP| + VOS > VDD, with each output device below threshold on its own."""
+    """VTHN + |VTHP| + VOS > VDD. The sum can hold while one output device conducts, which
+    output_margins shows."""
     return vthn + abs(vthp) + vos > vdd
+
+
+def output_margins(vthn, vthp, vcp, vcn, vdd):
+    """(VTHN + |VTHP| + VOS - VDD, VTHN - vcn, |VTHP| - (VDD - vcp)): how far the sum clears VDD
+    and how far MCN and MCP each sit below threshold, in volts."""
+    return vthn + abs(vthp) + (vcp - vcn) - vdd, vthn - vcn, abs(vthp) - (vdd - vcp)
 
 
 def deadzone_width_bound(share, beta):
@@ -114,15 +121,6 @@ def gain_for_error(residue, error, beta):
 def sampling_time_constant(r_input, c_input, r_summing, c_summing):
     """Bottom-plate switch on its own capacitor, and the summing-node switch on both."""
     return r_input * c_input + r_summing * c_summing
-
-
-def worst(values, key=None, largest=True):
-    """(name, value) of the worst entry of a mapping."""
-    if not values:
-        raise BudgetError("nothing to pick a worst from")
-    pick = max if largest else min
-    name = pick(values, key=lambda k: values[k] if key is None else key(values[k]))
-    return name, values[name]
 
 
 @dataclass(frozen=True)

@@ -3,12 +3,12 @@
 Every bias point is solved at every locked corner with the table model of devices.py, and
 each corner gets these checks: supply current (ck1 and ck2), output turn-on,
 first-stage stack, output rest current, phase margin at rest of the differential and
-common-mode loops, deadzone, gain, the offset term and the sampling time constant. The
-amplifier starts from START; a coordinate search on the table model can move it. Checks
-that fail are written into sizing.json and reports/sizing.md.
+common-mode loops, deadzone width, deadzone condition, gain, the offset term and the
+sampling time constant. The amplifier starts from START; a coordinate search on the table
+model can move it. Checks that fail, and bias points that cannot be solved, are written
+into sizing.json and reports/sizing.md as failed checks with their reasons.
 """
 
-import cmath
 import json
 import math
 from dataclasses import asdict, dataclass, field
@@ -86,9 +86,12 @@ class Check:
     limit: float
     sense: str          # "max" or "min"
     unit: str
+    reason: str = ""    # why it fails whatever the value says
 
     @property
     def passed(self):
+        if self.reason:
+            return False
         return self.value <= self.limit if self.sense == "max" else self.value >= self.limit
 
     @property
@@ -96,8 +99,8 @@ class Check:
         """Relative distance past the limit, zero when met."""
         if self.passed:
             return 0.0
-        scale = max(abs(self.limit), 1e-12)
-        return abs(self.value - self.limit) / scale
+        distance = abs(self.value - self.limit) / max(abs(self.limit), 1e-12)
+        return distance if math.isfinite(distance) else math.inf
 
 
 def spec_limit(row, bound, limits="signoff/mdac15.limits.toml"):
@@ -149,20 +152,32 @@ def random_terms_mv(design, first_gain, beta, saz, dummy):
     return share["worst_of_sigma"] * math.sqrt(capacitor ** 2 + injection ** 2 + offset ** 2)
 
 
-def check(name, corner, value, limit, sense, unit):
+def check(name, corner, value, limit, sense, unit, reason=""):
     if value is None or (isinstance(value, float) and not math.isfinite(value)):
         value = math.inf if sense == "max" else -math.inf
-    return Check(name, corner, float(value), float(limit), sense, unit)
+    return Check(name, corner, float(value), float(limit), sense, unit, reason)
 
 
-def worst(checks, name):
-    """The check of this name that lies furthest past (or nearest to) its limit over corners."""
-    rows = [c for c in checks if c.name == name]
-    if not rows:
-        raise SizingError(f"no check named {name}")
-    if rows[0].sense == "max":
-        return max(rows, key=lambda c: c.value)
-    return min(rows, key=lambda c: c.value)
+def deadzone_check(corner, value, limit):
+    """Output-referred deadzone window in mV, signed, against its share of the residue row."""
+    # A negative window is an overlap: both output devices conduct at rest. That is the opposite
+    # failure to a wide deadzone, not a small one, so we fail it on its sign instead of judging
+    # its magnitude against the share.
+    reason = "overlap, both output devices conduct at rest" if value < 0 else ""
+    return check("deadzone", corner, value, limit, "max", "mV", reason)
+
+
+def condition_check(corner, vthn, vthp, vcp, vcn, vdd):
+    """VTHN + |VTHP| + VOS > VDD, with MCN and MCP each below threshold. The value is the least
+    of the three margins in mV."""
+    total, mcn, mcp = budget_module.output_margins(vthn, vthp, vcp, vcn, vdd)
+    problems = []
+    if not budget_module.deadzone_condition(vthn, vthp, vcp - vcn, vdd):
+        problems.append(f"VTHN + abs(VTHP) + VOS is {-total * 1e3:.1f} mV short of VDD")
+    for device, margin in (("MCN", mcn), ("MCP", mcp)):
+        if not margin > 0:
+            problems.append(f"{device} is {-margin * 1e3:.1f} mV past its threshold")
+    return check("deadzone_condition", corner, min(total, mcn, mcp) * 1e3, 0.0, "min", "mV", ", ".join(problems))
 
 
 # operating points
@@ -191,22 +206,26 @@ class Rest:
     a2p: float
     a2n: float
     g_out: float
-    window: float
+    window: float       # negative for an overlap
     branch_current: float
+    vthn: float
+    vthp: float
 
 
 @dataclass
 class Corner:
     name: str
-    first: FirstStage
+    vdd: float
+    first: FirstStage | None
     rest: Rest | None
-    gain_db: float
-    phase_margin: float
-    unity_mhz: float
+    gain_db: float | None
+    phase_margin: float | None
+    unity_mhz: float | None
     turn_on_ns: float
-    supply_ua: float
-    ck1_ua: float
+    supply_ua: float | None
+    ck1_ua: float | None
     checks: list = field(default_factory=list)
+    unsolved: str = ""
 
 
 def devices_of(sizes):
@@ -237,11 +256,12 @@ def first_stage(m, corner, iref):
         half, trip, xr = found
         return m["MP1"].current(corner, xr - trip, xr - trip) - half
 
+    # Where MN1 or MPR cannot carry the tail current the residual is -1, so a sign change can
+    # also be the edge of that region. Only a point where MP1 really carries the side current
+    # is taken.
     tail = bisect(residual, 1e-3, vdd / 2)
-    if tail is None:
-        tail = 1e-3
-    found = point(tail)
-    if found is None:
+    found = None if tail is None else point(tail)
+    if found is None or abs(residual(tail)) > 1e-4 * found[0]:
         raise SizingError(f"{corner.name}: no self-bias point of the first stage")
     half, trip, xr = found
 
@@ -293,7 +313,7 @@ def rest_point(m, corner, vb, vout):
 
     x1 = bisect(net, 0.0, vdd)
     if x1 is None:
-        return None
+        raise SizingError(f"{corner.name}: the output currents balance nowhere on x1 from 0 to VDD")
     vcp, vcn = second_stage(m, corner, x1, vb)
     up, down = output_currents(m, corner, vcp, vcn, vout)
     step = 2e-3
@@ -308,10 +328,13 @@ def rest_point(m, corner, vb, vout):
     vthp = m["MCP"].vth(corner, vdd - vcp)
     vthn = m["MCN"].vth(corner, vcn)
     x_p = bisect(lambda x: (vdd - vthp) - second_stage(m, corner, x, vb)[0], 0.0, vdd)
+    if x_p is None:
+        raise SizingError(f"{corner.name}: MCP reaches its threshold nowhere on x1 from 0 to VDD")
     x_n = bisect(lambda x: second_stage(m, corner, x, vb)[1] - vthn, 0.0, vdd)
-    window = max(0.0, (x_p or x1) - (x_n or x1))
+    if x_n is None:
+        raise SizingError(f"{corner.name}: MCN reaches its threshold nowhere on x1 from 0 to VDD")
     branches = m["MN4"].current(corner, vb, vcp) + m["MP3"].current(corner, vdd - vb, vdd - vcn)
-    return Rest(x1, vcp, vcn, up, g, a2p, a2n, g_out, window, branches)
+    return Rest(x1, vcp, vcn, up, g, a2p, a2n, g_out, x_p - x_n, branches, vthn, vthp)
 
 
 def loop_gain(m, corner, first, rest, beta, c_load, c_x1, frequency):
@@ -334,12 +357,14 @@ def phase_margin(gain_at):
     """(margin in degrees, crossing in MHz) of a loop gain function of frequency."""
     frequencies = np.logspace(3, 11, 801)
     values = np.array([gain_at(f) for f in frequencies])
+    if not np.all(np.isfinite(values)):
+        raise SizingError("the loop gain is not finite at every frequency")
     magnitude = np.abs(values)
     if magnitude[0] < 1:
-        return 180.0, 0.0
+        raise SizingError(f"the loop gain is {magnitude[0]:.3g} at 1 kHz, under one, so it has no crossing")
     below = np.where(magnitude < 1)[0]
     if len(below) == 0:
-        return -180.0, float("inf")
+        raise SizingError("the loop gain stays above one up to 100 GHz")
     phase = np.degrees(np.unwrap(np.angle(values)))
     k = below[0]
     fraction = (math.log(magnitude[k - 1])) / (math.log(magnitude[k - 1]) - math.log(magnitude[k]))
@@ -370,69 +395,93 @@ def turn_on(m, corner, vb):
     return max(c_cn * vthn / max(pull_up, 1e-15), c_cp * vthp / max(pull_down, 1e-15))
 
 
+CORNER_CHECKS = ("static_current", "turn_on", "tail_headroom", "rest_current", "phase_margin", "gain", "deadzone",
+                 "deadzone_condition", "offset_term", "random_terms", "cm_phase_margin")
+UNSOLVED_LIMITS = {"tail_headroom": (math.nan, "min", "V"), "deadzone_condition": (0.0, "min", "mV")}
+
+
 def evaluate(design, sizes, corner, b, c_load, c_switch_ff):
-    amp = design.amplifier
-    stage = design.stage
+    """Bias point and checks at one corner. Where the first stage or the rest point cannot be
+    solved, every check that needs it fails with the reason."""
     m = devices_of(sizes)
-    iref = amp["iref_ua"] * 1e-6
-    vcm = stage["vcm"]
-    first = first_stage(m, corner, iref)
-    beta = budget_module.feedback_factor(design.capacitors["cs_ff"], design.capacitors["cf_ff"],
-                                         first.cin_ff, design.budget["summing_parasitic_ff"] + c_switch_ff)
-    rest = rest_point(m, corner, vcm, vcm)
-    c_x1 = (m["MP2"].cgg(corner, corner.vdd - first.trip) + m["MN2"].cgg(corner, first.trip)
-            + JUNCTION_FF_PER_UM * 1e-15 * (sizes["MN1"]["w"] + sizes["MP1"]["w"]) + WIRING_FF * 1e-15)
+    iref = design.amplifier["iref_ua"] * 1e-6
+    vcm = design.stage["vcm"]
+    bounds = limits(design, b)
+    found = {}
 
-    if rest is None:
-        gain_db, margin, unity = -math.inf, -180.0, 0.0
-    else:
-        open_loop = first.a1 * (rest.g / rest.g_out)
-        gain_db = 20 * math.log10(max(open_loop, 1e-12))
-        margin, unity = phase_margin(lambda f: loop_gain(m, corner, first, rest, beta, c_load, c_x1, f))
-
-    # currents: the rest point of ck2, and ck1 with x1 at the trip point and the outputs held at VCM
-    tail = 2 * first.current
-    if rest is not None:
-        ck2 = tail + 2 * rest.branch_current + 2 * rest.current + iref
-    else:
-        ck2 = math.inf
-    vcp1, vcn1 = second_stage(m, corner, first.trip, vcm)
-    up, down = output_currents(m, corner, vcp1, vcn1, vcm)
-    branches1 = (m["MN4"].current(corner, vcm, vcp1)
-                 + m["MP3"].current(corner, corner.vdd - vcm, corner.vdd - vcn1))
-    ck1 = tail + 2 * branches1 + 2 * (up + down) + iref
-    supply = 0.5 * (ck1 + ck2)
+    def row(name, value, reason=""):
+        limit, sense, unit = bounds[name]
+        found[name] = check(name, corner.name, value, limit, sense, unit, reason)
 
     t_on = turn_on(m, corner, vcm)
-    result = Corner(corner.name, first, rest, gain_db, margin, unity, t_on * 1e9, supply * 1e6, ck1 * 1e6)
+    result = Corner(corner.name, corner.vdd, None, None, None, None, None, t_on * 1e9, None, None)
+    row("turn_on", t_on * 1e9)
 
-    bounds = limits(design, b)
+    # bias points
+    unsolved = []
+    try:
+        result.first = first_stage(m, corner, iref)
+    except SizingError as error:
+        unsolved.append(str(error))
+    try:
+        result.rest = rest_point(m, corner, vcm, vcm)
+    except SizingError as error:
+        unsolved.append(str(error))
+    result.unsolved = "; ".join(unsolved)
+    first, rest = result.first, result.rest
 
-    def row(name, value):
-        limit, sense, unit = bounds[name]
-        return check(name, corner.name, value, limit, sense, unit)
+    if first is not None:
+        beta = budget_module.feedback_factor(design.capacitors["cs_ff"], design.capacitors["cf_ff"],
+                                             first.cin_ff, design.budget["summing_parasitic_ff"] + c_switch_ff)
+        found["tail_headroom"] = check("tail_headroom", corner.name, first.tail, first.tail_vdsat, "min", "V")
+        row("offset_term", budget_module.residual_offset(design.budget["second_stage_offset_mv"], first.a1, beta))
+        row("random_terms", random_terms_mv(design, first.a1, beta, SAZ, SAZ_DUMMY))
 
-    checks = [
-        row("static_current", supply * 1e6),
-        row("turn_on", t_on * 1e9),
-        check("tail_headroom", corner.name, first.tail, first.tail_vdsat, "min", "V"),
-        row("rest_current", rest.current * 1e9 if rest else 0.0),
-        row("phase_margin", margin),
-        row("gain", gain_db),
-    ]
+        # ck1 current, x1 at the trip point and the outputs held at VCM
+        vcp1, vcn1 = second_stage(m, corner, first.trip, vcm)
+        up, down = output_currents(m, corner, vcp1, vcn1, vcm)
+        branches1 = (m["MN4"].current(corner, vcm, vcp1)
+                     + m["MP3"].current(corner, corner.vdd - vcm, corner.vdd - vcn1))
+        ck1 = 2 * first.current + 2 * branches1 + 2 * (up + down) + iref
+        result.ck1_ua = ck1 * 1e6
+
     if rest is not None:
-        checks.append(row("deadzone", rest.window / first.a1 / beta * 1e3))
-        checks.append(row("offset_term",
-                          budget_module.residual_offset(design.budget["second_stage_offset_mv"], first.a1, beta)))
-        checks.append(row("random_terms", random_terms_mv(design, first.a1, beta, SAZ, SAZ_DUMMY)))
+        row("rest_current", rest.current * 1e9)
+        found["deadzone_condition"] = condition_check(corner.name, rest.vthn, rest.vthp, rest.vcp, rest.vcn,
+                                                      corner.vdd)
+
+    if first is not None and rest is not None:
+        ck2 = 2 * first.current + 2 * rest.branch_current + 2 * rest.current + iref
+        result.supply_ua = 0.5 * (ck1 + ck2) * 1e6
+        result.gain_db = 20 * math.log10(max(first.a1 * (rest.g / rest.g_out), 1e-12))
+        row("static_current", result.supply_ua)
+        row("gain", result.gain_db)
+        found["deadzone"] = deadzone_check(corner.name, rest.window / first.a1 / beta * 1e3, bounds["deadzone"][0])
+
+        # loops at rest
+        c_x1 = (m["MP2"].cgg(corner, corner.vdd - first.trip) + m["MN2"].cgg(corner, first.trip)
+                + JUNCTION_FF_PER_UM * 1e-15 * (sizes["MN1"]["w"] + sizes["MP1"]["w"]) + WIRING_FF * 1e-15)
+        try:
+            result.phase_margin, result.unity_mhz = phase_margin(
+                lambda f: loop_gain(m, corner, first, rest, beta, c_load, c_x1, f))
+            row("phase_margin", result.phase_margin)
+        except SizingError as error:
+            row("phase_margin", None, str(error))
         cm_ratio = cm_loop_ratio(m, corner, first, beta, design)
-        cm_margin, _ = phase_margin(
-            lambda f: cm_ratio * loop_gain(m, corner, first, rest, beta, c_load, c_x1, f))
-        checks.append(row("cm_phase_margin", cm_margin))
-    else:
-        checks.append(row("deadzone", math.inf))
-    result.checks = checks
-    return result, beta
+        try:
+            cm_margin, _ = phase_margin(
+                lambda f: cm_ratio * loop_gain(m, corner, first, rest, beta, c_load, c_x1, f))
+            row("cm_phase_margin", cm_margin)
+        except SizingError as error:
+            row("cm_phase_margin", None, f"common-mode loop: {error}")
+
+    # checks left without a value
+    for name in CORNER_CHECKS:
+        if name not in found:
+            limit, sense, unit = UNSOLVED_LIMITS.get(name) or bounds[name]
+            found[name] = check(name, corner.name, None, limit, sense, unit, result.unsolved)
+    result.checks = [found[name] for name in CORNER_CHECKS]
+    return result
 
 
 # switches
@@ -479,12 +528,7 @@ def cost(results):
 
 
 def run_corners(design, sizes, corners, b, c_load, c_switch_ff):
-    results, betas = [], []
-    for corner in corners:
-        result, beta = evaluate(design, sizes, corner, b, c_load, c_switch_ff)
-        results.append(result)
-        betas.append(beta)
-    return results, min(betas)
+    return [evaluate(design, sizes, corner, b, c_load, c_switch_ff) for corner in corners]
 
 
 def neighbours(sizes):
@@ -501,7 +545,7 @@ def search(design, corners, b, c_load, c_switch_ff, rounds=0):
     sizes = {key: {"w": w, "l": l} for key, (w, l) in START.items()}
     ratio = design.amplifier["first_stage_ua"] / design.amplifier["iref_ua"]
     sizes["MT"] = {"w": round(sizes["MB"]["w"] * ratio, 2), "l": sizes["MB"]["l"]}
-    best_results, _ = run_corners(design, sizes, corners, b, c_load, c_switch_ff)
+    best_results = run_corners(design, sizes, corners, b, c_load, c_switch_ff)
     best = cost(best_results)
     for _ in range(rounds):
         improved = False
@@ -509,7 +553,7 @@ def search(design, corners, b, c_load, c_switch_ff, rounds=0):
             trial = dict(sizes)
             trial[key] = candidate
             try:
-                results, _ = run_corners(design, trial, corners, b, c_load, c_switch_ff)
+                results = run_corners(design, trial, corners, b, c_load, c_switch_ff)
             except SizingError:
                 continue
             score = cost(results)
@@ -533,12 +577,14 @@ def solve(design, rounds=0):
     b = budget_module.build(design, cin_ff=20.0)
     sizes, results, score = search(design, corners, b, c_load, c_switch_ff, rounds)
     tt = next(r for r in results if r.name == "tt")
+    if tt.first is None:
+        raise SizingError(f"{tt.unsolved}, and the budget needs the input capacitance at tt")
     b = budget_module.build(design, cin_ff=tt.first.cin_ff)
 
     checks = [c for r in results for c in r.checks]
     limit, sense, unit = limits(design, b)["sampling_tau"]
     checks.append(check("sampling_tau", "ss_cold", sampling_tau, limit, sense, unit))
-    margin_whole = evaluate_whole_amplifier(design, sizes, corners, b, c_load, c_switch_ff)
+    margin_whole, whole_unsolved = evaluate_whole_amplifier(design, sizes, corners, c_load)
 
     amp = {key: drawn(value["w"], value["l"]) for key, value in sizes.items()}
     amp["MN1"] = drawn(sizes["MN1"]["w"], sizes["MN1"]["l"], PAIR_FINGER_MIN, even=True)
@@ -577,6 +623,7 @@ def solve(design, rounds=0):
                   "cc_ff": cap_ff(amp["CC"]["w"], amp["CC"]["l"]), "cin_ff": tt.first.cin_ff},
         "corners": {r.name: summary(r) for r in results},
         "whole_amplifier_margin_deg": margin_whole,
+        "whole_amplifier_unsolved": whole_unsolved,
         "checks": [asdict(c) | {"passed": c.passed} for c in checks],
         "failed": sorted({c.name for c in checks if not c.passed}),
         "score": score,
@@ -584,34 +631,46 @@ def solve(design, rounds=0):
     }
 
 
-def evaluate_whole_amplifier(design, sizes, corners, b, c_load, c_switch_ff):
-    """Worst phase margin of the unity-gain loop that whole-amplifier auto-zero closes in ck1."""
-    margins = {}
+def evaluate_whole_amplifier(design, sizes, corners, c_load):
+    """Phase margin of the unity-gain loop that whole-amplifier auto-zero closes in ck1, by corner,
+    and the reason for each corner where it cannot be found."""
+    margins, unsolved = {}, {}
     m = devices_of(sizes)
     for corner in corners:
-        first = first_stage(m, corner, design.amplifier["iref_ua"] * 1e-6)
-        rest = rest_point(m, corner, design.stage["vcm"], design.stage["vcm"])
-        if rest is None:
-            margins[corner.name] = -180.0
-            continue
-        c_x1 = m["MP2"].cgg(corner, corner.vdd - first.trip) + m["MN2"].cgg(corner, first.trip)
-        margins[corner.name] = phase_margin(
-            lambda f: loop_gain(m, corner, first, rest, 1.0, c_load, c_x1, f))[0]
-    return margins
+        try:
+            first = first_stage(m, corner, design.amplifier["iref_ua"] * 1e-6)
+            rest = rest_point(m, corner, design.stage["vcm"], design.stage["vcm"])
+            c_x1 = m["MP2"].cgg(corner, corner.vdd - first.trip) + m["MN2"].cgg(corner, first.trip)
+            margins[corner.name] = phase_margin(
+                lambda f: loop_gain(m, corner, first, rest, 1.0, c_load, c_x1, f))[0]
+        except SizingError as error:
+            margins[corner.name] = None
+            unsolved[corner.name] = str(error)
+    return margins, unsolved
+
+
+SUMMARY_KEYS = ("vbn", "tail_v", "first_side_ua", "trip_v", "a1", "gm1_ms", "cin_ff", "x1_rest", "vcp", "vcn", "vos",
+                "vthn", "vthp", "rest_na", "g_us", "window_mv", "branches_ua", "condition_mv", "mcn_margin_mv",
+                "mcp_margin_mv")
 
 
 def summary(result):
     first, rest = result.first, result.rest
-    out = {
-        "vbn": first.vbn, "tail_v": first.tail, "first_side_ua": first.current * 1e6, "trip_v": first.trip,
-        "a1": first.a1, "gm1_ms": first.gm * 1e3, "cin_ff": first.cin_ff,
-        "gain_db": result.gain_db, "phase_margin_deg": result.phase_margin, "unity_mhz": result.unity_mhz,
-        "turn_on_ns": result.turn_on_ns, "supply_ua": result.supply_ua, "ck1_ua": result.ck1_ua,
-    }
+    out = dict.fromkeys(SUMMARY_KEYS)
+    out.update({
+        "vdd": result.vdd, "gain_db": result.gain_db, "phase_margin_deg": result.phase_margin,
+        "unity_mhz": result.unity_mhz, "turn_on_ns": result.turn_on_ns, "supply_ua": result.supply_ua,
+        "ck1_ua": result.ck1_ua, "unsolved": result.unsolved,
+    })
+    if first is not None:
+        out.update({"vbn": first.vbn, "tail_v": first.tail, "first_side_ua": first.current * 1e6,
+                    "trip_v": first.trip, "a1": first.a1, "gm1_ms": first.gm * 1e3, "cin_ff": first.cin_ff})
     if rest is not None:
+        total, mcn, mcp = budget_module.output_margins(rest.vthn, rest.vthp, rest.vcp, rest.vcn, result.vdd)
         out.update({"x1_rest": rest.x1, "vcp": rest.vcp, "vcn": rest.vcn, "vos": rest.vcp - rest.vcn,
-                    "rest_na": rest.current * 1e9, "g_us": rest.g * 1e6, "window_mv": rest.window * 1e3,
-                    "branches_ua": rest.branch_current * 1e6})
+                    "vthn": rest.vthn, "vthp": abs(rest.vthp), "rest_na": rest.current * 1e9, "g_us": rest.g * 1e6,
+                    "window_mv": rest.window * 1e3, "branches_ua": rest.branch_current * 1e6,
+                    "condition_mv": total * 1e3, "mcn_margin_mv": mcn * 1e3, "mcp_margin_mv": mcp * 1e3})
     return out
 
 
@@ -627,11 +686,17 @@ def report(sizing):
     from .templating import environment
 
     def fmt(value, pattern):
-        return "n/a" if value is None else pattern % value
+        if value is None or not math.isfinite(value):
+            return "n/a"
+        return pattern % value
 
-    failing = [type("Row", (), c) for c in sizing["checks"] if not c["passed"]]
-    corners = {name: type("Row", (), {**{k: None for k in ("x1_rest", "vos", "rest_na", "window_mv")}, **c})
-               for name, c in sizing["corners"].items()}
+    def row(mapping):
+        return type("Row", (), mapping)
+
+    failing = [row(c) for c in sizing["checks"] if not c["passed"]]
+    conditions = {c["corner"]: c["passed"] for c in sizing["checks"] if c["name"] == "deadzone_condition"}
+    corners = {name: row(c | {"condition": conditions[name]}) for name, c in sizing["corners"].items()}
     return environment().get_template("sizing.md.j2").render(
         design=sizing["design"], method=sizing["method"], corners=corners, failing=failing,
-        whole=sizing["whole_amplifier_margin_deg"], amplifier=sizing["cells"]["ringamp"], fmt=fmt)
+        whole=sizing["whole_amplifier_margin_deg"], whole_unsolved=sizing["whole_amplifier_unsolved"],
+        amplifier=sizing["cells"]["ringamp"], fmt=fmt)

@@ -103,6 +103,17 @@ def test_deadzone_condition_just_past():
     assert not budget.deadzone_condition(0.84, -0.85, 0.1099, 1.8)
 
 
+def test_output_margins_hand_values():
+    # VDD 1.71 V, VTHN 0.971 V, VTHP 1.097 V, vcp 0.612 V, vcn 0.953 V: the sum clears VDD by
+    # 17 mV while MCP sits 1 mV past its threshold
+    for vthp in (1.097, -1.097):
+        total, mcn, mcp = budget.output_margins(0.971, vthp, 0.612, 0.953, 1.71)
+        assert total == pytest.approx(0.017, abs=1e-9)
+        assert mcn == pytest.approx(0.018, abs=1e-9)
+        assert mcp == pytest.approx(-0.001, abs=1e-9)
+        assert total == pytest.approx(mcn + mcp, abs=1e-12)
+
+
 def test_gain_error_just_past_share():
     beta = 0.46
     gain = budget.gain_for_error(1.0, 0.35e-3, beta)
@@ -131,23 +142,6 @@ def test_random_share_exhausted_fails(point):
     raw = open("designs/mdac15.toml").read().replace("saz_injection_mv = 0.05", "saz_injection_mv = 0.5")
     with pytest.raises(budget.BudgetError, match="use up the random share"):
         budget.build(design.parse(raw))
-
-
-# worst picked in both orders
-
-def test_worst_largest_both_orders():
-    assert budget.worst({"ss_cold": 2.0, "ff_hot": 1.0}) == ("ss_cold", 2.0)
-    assert budget.worst({"ss_cold": 1.0, "ff_hot": 2.0}) == ("ff_hot", 2.0)
-
-
-def test_worst_least_both_orders():
-    assert budget.worst({"tt": 70.0, "ss_hot": 66.5}, largest=False) == ("ss_hot", 66.5)
-    assert budget.worst({"tt": 66.5, "ss_hot": 70.0}, largest=False) == ("tt", 66.5)
-
-
-def test_worst_of_nothing_fails():
-    with pytest.raises(budget.BudgetError):
-        budget.worst({})
 
 
 # bad input

@@ -19,6 +19,35 @@ def corner(name):
     return next(c for c in devices.corners() if c.name == name)
 
 
+def start_sizes(**changes):
+    sizes = {key: {"w": w, "l": l} for key, (w, l) in sizing.START.items()}
+    sizes["MT"] = {"w": 10.0, "l": 0.5}
+    sizes.update({key: {"w": w, "l": l} for key, (w, l) in changes.items()})
+    return sizes
+
+
+def start_devices(**changes):
+    return sizing.devices_of(start_sizes(**changes))
+
+
+class ShiftedThreshold(devices.Mos):
+    """The table device with its threshold moved by shift volts."""
+
+    def __init__(self, device, shift):
+        super().__init__(device.kind, device.w, device.l)
+        object.__setattr__(self, "shift", shift)
+
+    def vth(self, corner, vgs):
+        return super().vth(corner, vgs) + self.shift
+
+
+class Strong(devices.Mos):
+    """Carries 1 mA whenever it is on, so it always outruns the side current."""
+
+    def current(self, corner, vgs, vds):
+        return 1e-3 if vgs > 0 and vds > 0 else 0.0
+
+
 # each check just past its limit
 
 @pytest.mark.parametrize("name", ["static_current", "turn_on", "rest_current", "phase_margin", "random_terms",
@@ -39,25 +68,77 @@ def test_unmeasured_value_fails():
     assert not sizing.check("deadzone", "tt", math.nan, 0.35, "max", "mV").passed
 
 
-# worst over corners, both orders
-
-def test_worst_of_a_maximum_in_both_orders():
-    a = sizing.check("static_current", "ss_cold", 200.0, 240.0, "max", "uA")
-    b = sizing.check("static_current", "ff_hot", 260.0, 240.0, "max", "uA")
-    assert sizing.worst([a, b], "static_current").corner == "ff_hot"
-    assert sizing.worst([b, a], "static_current").corner == "ff_hot"
+def test_check_with_a_reason_fails_inside_its_limit():
+    failed = sizing.check("phase_margin", "tt", 70.0, 60.0, "min", "deg", "no crossing")
+    assert not failed.passed
+    assert failed.shortfall > 0
 
 
-def test_worst_of_a_minimum_in_both_orders():
-    a = sizing.check("phase_margin", "tt", 70.0, 60.0, "min", "deg")
-    b = sizing.check("phase_margin", "ff_hot", 40.0, 60.0, "min", "deg")
-    assert sizing.worst([a, b], "phase_margin").corner == "ff_hot"
-    assert sizing.worst([b, a], "phase_margin").corner == "ff_hot"
+# deadzone width, signed
+
+def test_deadzone_just_inside_and_just_past_its_share():
+    assert sizing.deadzone_check("tt", 0.349, 0.35).passed
+    assert not sizing.deadzone_check("tt", 0.351, 0.35).passed
 
 
-def test_worst_of_an_unknown_check_fails():
-    with pytest.raises(sizing.SizingError):
-        sizing.worst([], "phase_margin")
+def test_overlap_is_reported_negative_and_fails():
+    for value in (-0.001, -0.30):
+        overlap = sizing.deadzone_check("ss_cold", value, 0.35)
+        assert overlap.value == value
+        assert not overlap.passed
+        assert "overlap" in overlap.reason
+
+
+def test_garbled_deadzone_fails():
+    assert not sizing.deadzone_check("tt", math.nan, 0.35).passed
+
+
+def test_rest_point_keeps_the_window_signed():
+    # MCP's threshold lowered by 0.2 V at tt turns the 23.5 mV window into an overlap
+    m = start_devices()
+    m["MCP"] = ShiftedThreshold(m["MCP"], -0.2)
+    rest = sizing.rest_point(m, corner("tt"), 0.9, 0.9)
+    assert rest.window < 0
+
+
+@pytest.mark.parametrize("device", ["MCN", "MCP"])
+def test_missing_deadzone_edge_fails(device):
+    # a threshold 2 V below the table's is crossed nowhere on x1 from 0 to VDD
+    m = start_devices()
+    m[device] = ShiftedThreshold(m[device], -2.0)
+    with pytest.raises(sizing.SizingError, match=f"{device} reaches its threshold nowhere"):
+        sizing.rest_point(m, corner("tt"), 0.9, 0.9)
+
+
+# deadzone condition, VDD 1.8 V, VTHN 0.85 V, VTHP -0.86 V
+
+def test_condition_just_inside():
+    # sum 1.801 V, MCN and MCP each 0.5 mV below threshold
+    inside = sizing.condition_check("tt", 0.85, -0.86, 0.9405, 0.8495, 1.8)
+    assert inside.passed
+    assert inside.value == pytest.approx(0.5)
+
+
+def test_condition_just_past():
+    # sum 1.799 V, MCN and MCP each 0.5 mV past threshold
+    past = sizing.condition_check("tt", 0.85, -0.86, 0.9395, 0.8505, 1.8)
+    assert not past.passed
+    assert past.value == pytest.approx(-1.0)
+    assert "short of VDD" in past.reason
+
+
+@pytest.mark.parametrize("vcp, vcn, device", [(1.0, 0.851, "MCN"), (0.939, 0.75, "MCP")])
+def test_condition_fails_with_one_device_on(vcp, vcn, device):
+    # the sum clears VDD by some 50 mV, but one device sits 1 mV past its threshold
+    assert budget.deadzone_condition(0.85, -0.86, vcp - vcn, 1.8)
+    one_on = sizing.condition_check("tt", 0.85, -0.86, vcp, vcn, 1.8)
+    assert not one_on.passed
+    assert one_on.value == pytest.approx(-1.0)
+    assert one_on.reason == f"{device} is 1.0 mV past its threshold"
+
+
+def test_condition_of_garbled_thresholds_fails():
+    assert not sizing.condition_check("tt", math.nan, -0.86, 0.9405, 0.8495, 1.8).passed
 
 
 # bias points
@@ -80,6 +161,34 @@ def test_rest_point_balances_the_output(point):
     up, down = sizing.output_currents(m, tt, rest.vcp, rest.vcn, 0.9)
     assert up == pytest.approx(down, rel=1e-3)
     assert rest.g > 0
+
+
+def test_self_bias_that_cannot_be_solved_fails():
+    # a 0.42/1.0 MP1 cannot carry the side current at ss_cold
+    m = start_devices(MP1=(0.42, 1.0))
+    with pytest.raises(sizing.SizingError, match="ss_cold: no self-bias point"):
+        sizing.first_stage(m, corner("ss_cold"), 10e-6)
+
+
+def test_self_bias_at_the_edge_of_the_solved_region_fails():
+    # MP1 outruns the side current wherever a point exists, so the bisection ends on the edge
+    # where MPR runs out of headroom, which is no root
+    m = start_devices()
+    m["MP1"] = Strong("pfet_01v8", 12.0, 0.15)
+    with pytest.raises(sizing.SizingError, match="no self-bias point"):
+        sizing.first_stage(m, corner("ss_cold"), 10e-6)
+
+
+def test_unsolved_first_stage_fails_its_checks(point):
+    b = budget.build(point, cin_ff=20.0)
+    result = sizing.evaluate(point, start_sizes(MP1=(0.42, 1.0)), corner("ss_cold"), b, 1e-12, 1.0)
+    assert result.first is None
+    checks = {c.name: c for c in result.checks}
+    assert set(checks) == set(sizing.CORNER_CHECKS)
+    for name in ("static_current", "tail_headroom", "phase_margin", "gain", "deadzone", "offset_term",
+                 "random_terms", "cm_phase_margin"):
+        assert not checks[name].passed, name
+        assert "no self-bias point" in checks[name].reason, name
 
 
 def test_first_stage_self_bias_carries_the_tail(point):
@@ -113,6 +222,34 @@ def test_phase_margin_of_a_known_loop():
     assert margin == pytest.approx(51.8, abs=1.0)
 
 
+def test_loop_under_one_at_the_first_frequency_fails():
+    def small(f):
+        return 0.5 / (1 + 1j * f / 1e6)
+    with pytest.raises(sizing.SizingError, match="under one"):
+        sizing.phase_margin(small)
+
+
+def test_loop_that_never_crosses_fails():
+    with pytest.raises(sizing.SizingError, match="stays above one"):
+        sizing.phase_margin(lambda f: 10.0 + 0j)
+
+
+def test_garbled_loop_fails():
+    with pytest.raises(sizing.SizingError, match="not finite"):
+        sizing.phase_margin(lambda f: complex(math.nan, 0.0))
+
+
+def test_margin_that_cannot_be_found_fails_its_checks(point, monkeypatch):
+    monkeypatch.setattr(sizing, "loop_gain", lambda *args: 0.5 + 0j)
+    b = budget.build(point, cin_ff=20.0)
+    result = sizing.evaluate(point, start_sizes(), corner("tt"), b, 1e-12, 1.0)
+    assert result.phase_margin is None
+    checks = {c.name: c for c in result.checks}
+    for name in ("phase_margin", "cm_phase_margin"):
+        assert not checks[name].passed
+        assert "under one" in checks[name].reason
+
+
 # the drawn sizes
 
 def test_capacitors_match_the_design_file(result, point):
@@ -142,10 +279,39 @@ def test_tail_mirrors_the_reference(result):
 
 def test_every_corner_is_reported(result):
     assert set(result["corners"]) == {"tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"}
-    names = {c["name"] for c in result["checks"]}
-    assert {"static_current", "turn_on", "tail_headroom", "rest_current", "phase_margin", "gain",
-            "deadzone", "sampling_tau"} <= names
+    for name in result["corners"]:
+        names = {c["name"] for c in result["checks"] if c["corner"] == name}
+        assert {"static_current", "turn_on", "tail_headroom", "rest_current", "phase_margin", "gain",
+                "deadzone", "deadzone_condition", "offset_term", "random_terms", "cm_phase_margin"} <= names
+    assert "sampling_tau" in {c["name"] for c in result["checks"]}
     assert result["failed"] == sorted({c["name"] for c in result["checks"] if not c["passed"]})
+
+
+def test_deadzone_rows_keep_their_sign(result):
+    for c in result["checks"]:
+        if c["name"] == "deadzone":
+            window = result["corners"][c["corner"]]["window_mv"]
+            assert (c["value"] < 0) == (window < 0), c["corner"]
+            if c["passed"]:
+                assert c["value"] >= 0, c["corner"]
+
+
+def test_condition_rows_match_the_bias_points(result):
+    for c in result["checks"]:
+        if c["name"] == "deadzone_condition":
+            point = result["corners"][c["corner"]]
+            least = min(point["condition_mv"], point["mcn_margin_mv"], point["mcp_margin_mv"])
+            assert c["value"] == pytest.approx(least)
+            assert c["passed"] == (least > 0)
+
+
+def test_report_names_its_command_and_every_failure(result):
+    text = sizing.report(result)
+    assert text.splitlines()[0].startswith("<!-- generated by echo-deadband size from ")
+    assert "## Deadzone condition" in text
+    for c in result["checks"]:
+        if not c["passed"]:
+            assert f"| {c['name']} | {c['corner']} |" in text
 
 
 def test_sides_are_mirror_images(result):
