@@ -1,16 +1,12 @@
 """Testbenches of the stage, written from the design file."""
 
 import json
-import math
-import re
-import tomllib
-from dataclasses import dataclass, replace
+from dataclasses import dataclass
 from pathlib import Path
 
-
-from . import circuit
+from . import circuit, noise_bench
+from .deck import OUTPUT_CM_MAX_MV, RINGING_WINDOW_NS, TEMPLATES, BenchError, number, ns, timing, volts
 from .files import copy_built
-from .templating import environment
 
 CELL = "mdac15"
 
@@ -21,65 +17,16 @@ SETTLE_VARIANTS = {
     "settle_ckx_long": {"ckx_lead_ns": 6.0},
 }
 
-START_NS = 0.5
 WARM_UP_PERIODS = 2
 THRESHOLD_STEP_V = 0.01
 SMALL_INPUT_V = 0.1
 
-RINGING_WINDOW_NS = 2.0
-
-# No figure is printed unless the output common mode is in range, because a residue taken
-# against a drifting common mode says nothing about the stage.
-OUTPUT_CM_MAX_MV = 50.0
+# common-mode ringing allowed before the figures are withheld
 CM_RINGING_MAX_MV = 5.0
 
 LOAD_SWITCH_OHM = 1.0
 MAX_STEP_PS = 15
 WAVEFORMS = "settle_waves.txt"
-
-TEMPLATES = environment()
-
-
-class BenchError(ValueError):
-    pass
-
-
-@dataclass(frozen=True)
-class Timing:
-    period_ns: float
-    high_ns: float
-    gap_ns: float
-    ckx_lead_ns: float
-    ckaz_lead_ns: float
-    edge_ns: float
-    freeze_lead_ns: float
-    start_ns: float = START_NS
-
-    def ck1_rise(self, period):
-        return self.start_ns + period * self.period_ns
-
-    def ck1_fall(self, period):
-        return self.ck1_rise(period) + self.high_ns
-
-    def ck2_rise(self, period):
-        return self.ck1_fall(period) + self.gap_ns
-
-    def ck2_fall(self, period):
-        return self.ck2_rise(period) + self.high_ns
-
-    def ckx_fall(self, period):
-        return self.ck1_fall(period) - self.ckx_lead_ns
-
-    def ckaz_fall(self, period):
-        return self.ck1_fall(period) - self.ckaz_lead_ns
-
-    def input_change(self, period):
-        """Middle of the ck2 phase before the period, where the input switches are open."""
-        return self.ck1_rise(period) - self.gap_ns - self.high_ns / 2
-
-    def settled(self, period):
-        """Last instant of ck2, where its falling edge starts."""
-        return self.ck2_fall(period) - self.edge_ns / 2
 
 
 @dataclass(frozen=True)
@@ -91,42 +38,6 @@ class Period:
     early_ns: float
     end_ns: float
     window_ns: float
-
-
-def _check_clock_stated(path):
-    """design.py fills a missing [clock] key from its defaults, but the benches want every edge stated."""
-    try:
-        raw = tomllib.loads(Path(path).read_text())
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise BenchError(f"{path}: cannot read the design file: {error}") from None
-    stated = raw.get("clock", {})
-    missing = [key for key in ("ckx_lead_ns", "ckaz_lead_ns", "edge_ns", "freeze_lead_ns") if key not in stated]
-    if missing:
-        raise BenchError(f"{path}: [clock] lacks {missing[0]}, which the benches take their timing from")
-
-
-def timing(d, **changes):
-    _check_clock_stated(d.path)
-    period = 1e9 / d.stage["fs_hz"]
-    gap = d.stage["t_nonoverlap_ns"]
-    found = Timing(period_ns=period, high_ns=period / 2 - gap, gap_ns=gap, ckx_lead_ns=d.clock["ckx_lead_ns"],
-                   ckaz_lead_ns=d.clock["ckaz_lead_ns"], edge_ns=d.clock["edge_ns"],
-                   freeze_lead_ns=d.clock["freeze_lead_ns"])
-    found = replace(found, **changes)
-
-    where = d.path
-    if not 0 < found.edge_ns < found.gap_ns:
-        raise BenchError(f"{where}: [clock] edge_ns must be positive and shorter than the gap "
-                         f"t_nonoverlap_ns ({found.gap_ns:g} ns), got {found.edge_ns:g}")
-    if not found.edge_ns <= found.ckaz_lead_ns < found.ckx_lead_ns < found.high_ns - found.edge_ns:
-        raise BenchError(f"{where}: the leads must satisfy edge_ns <= ckaz_lead_ns < ckx_lead_ns < ck1 high time "
-                         f"({found.high_ns:g} ns), got ckaz {found.ckaz_lead_ns:g} ns and ckx {found.ckx_lead_ns:g} ns")
-    if not found.edge_ns / 2 < found.freeze_lead_ns < found.high_ns:
-        raise BenchError(f"{where}: [clock] freeze_lead_ns must be longer than half an edge and shorter than "
-                         f"the ck2 high time ({found.high_ns:g} ns), got {found.freeze_lead_ns:g}")
-    if found.high_ns <= RINGING_WINDOW_NS + found.edge_ns:
-        raise BenchError(f"{where}: ck2 is high for only {found.high_ns:g} ns")
-    return found
 
 
 def decision(vin, threshold):
@@ -154,37 +65,25 @@ def periods(d, phases):
     return found
 
 
-def _number(value):
-    return f"{round(value, 6):g}"
-
-
-def _ns(value):
-    return f"{_number(value)}n"
-
-
-def _volts(value):
-    return f"{round(value, 9):g}"
-
-
 def _pulse(rise, fall, phases):
     """A clock of the supply's swing, whose edges are centred on rise and fall."""
     edge = phases.edge_ns
-    return (f"PULSE(0 {{vdd}} {_ns(rise - edge / 2)} {_ns(edge)} {_ns(edge)} {_ns(fall - rise - edge)} "
-            f"{_ns(phases.period_ns)})")
+    return (f"PULSE(0 {{vdd}} {ns(rise - edge / 2)} {ns(edge)} {ns(edge)} {ns(fall - rise - edge)} "
+            f"{ns(phases.period_ns)})")
 
 
 def _pwl(points):
-    return "PWL(" + " ".join(f"{_ns(time)} {value}" for time, value in points) + ")"
+    return "PWL(" + " ".join(f"{ns(time)} {value}" for time, value in points) + ")"
 
 
 def _input_pwl(d, phases, found, sign):
     vcm, edge = d.stage["vcm"], phases.edge_ns
-    points = [(0.0, _volts(vcm + sign * found[0].vin / 2))]
+    points = [(0.0, volts(vcm + sign * found[0].vin / 2))]
     for before, period in zip(found, found[1:]):
         if period.vin != before.vin:
             change = phases.input_change(period.index)
-            points += [(change - edge / 2, _volts(vcm + sign * before.vin / 2)),
-                       (change + edge / 2, _volts(vcm + sign * period.vin / 2))]
+            points += [(change - edge / 2, volts(vcm + sign * before.vin / 2)),
+                       (change + edge / 2, volts(vcm + sign * period.vin / 2))]
     return _pwl(points)
 
 
@@ -200,8 +99,14 @@ def _decision_pwl(phases, found, code):
 
 
 def _largest(names):
-    """ngspice's max takes two values, so the largest of many is nested."""
-    return names[0] if len(names) == 1 else f"max({names[0]}, {_largest(names[1:])})"
+    """ngspice's max takes two values, so the largest of many is a tree of pairs.
+
+    The tree is kept balanced because ngspice parses a nest of max in a time that grows exponentially
+    with its depth (about 0.3 s at a depth of 11 and 4 s at 13)."""
+    if len(names) == 1:
+        return names[0]
+    half = (len(names) + 1) // 2
+    return f"max({_largest(names[:half])}, {_largest(names[half:])})"
 
 
 def settle_text(d, name="settle", source=None):
@@ -224,20 +129,20 @@ def settle_text(d, name="settle", source=None):
     return TEMPLATES.get_template("settle.sp.j2").render(
         name=name, cell=CELL, source=source or d.path,
         nets=["0" if port == "vss" else port for port, _ in circuit.MDAC15_PORTS],
-        vdd=_volts(stage["vdd"]), vcm=_volts(stage["vcm"]),
-        vrefp=_volts(stage["vcm"] + stage["vref"] / 2), vrefn=_volts(stage["vcm"] - stage["vref"] / 2),
-        iref=f"{_number(d.amplifier['iref_ua'])}u", load=f"{_number(d.capacitors['load_ff'])}f",
-        load_ff=_number(d.capacitors["load_ff"]), ringing_window_ns=RINGING_WINDOW_NS,
+        vdd=volts(stage["vdd"]), vcm=volts(stage["vcm"]),
+        vrefp=volts(stage["vcm"] + stage["vref"] / 2), vrefn=volts(stage["vcm"] - stage["vref"] / 2),
+        iref=f"{number(d.amplifier['iref_ua'])}u", load=f"{number(d.capacitors['load_ff'])}f",
+        load_ff=number(d.capacitors["load_ff"]), ringing_window_ns=RINGING_WINDOW_NS,
         switch_ohm=f"{LOAD_SWITCH_OHM:g}",
         timing=phases, clocks=clocks, decisions=decisions,
         inp=_input_pwl(d, phases, found, 1), inn=_input_pwl(d, phases, found, -1),
-        periods=found[WARM_UP_PERIODS:], ns=_ns, number=_number, volts=_volts,
+        periods=found[WARM_UP_PERIODS:], ns=ns, number=number, volts=volts,
         residue_max=_largest([f"residue_mv{index}" for index in measured]),
         ringing_max=_largest([f"ringing_mv{index}" for index in measured]),
         cm_max=_largest([f"abs(cm_end{index})" for index in measured]),
         cm_ringing_max=_largest([f"cm_pp{index}" for index in measured]),
-        current_from=_ns(phases.ck1_rise(last)), current_to=_ns(phases.ck1_rise(last + 1)),
-        stop=_ns(phases.ck1_rise(last + 1)), step=f"{MAX_STEP_PS:g}p", step_ps=f"{MAX_STEP_PS:g}",
+        current_from=ns(phases.ck1_rise(last)), current_to=ns(phases.ck1_rise(last + 1)),
+        stop=ns(phases.ck1_rise(last + 1)), step=f"{MAX_STEP_PS:g}p", step_ps=f"{MAX_STEP_PS:g}",
         output_cm_max=f"{OUTPUT_CM_MAX_MV:g}", cm_ringing_max_mv=f"{CM_RINGING_MAX_MV:g}",
         waveforms=WAVEFORMS)
 
@@ -290,46 +195,19 @@ def gain_text(d, sizes, source=None):
                    "outn": "trip_outn", "vfb": "trip_vbn", "vbn": "trip_vbn", "iref": "trip_iref"}
 
     def size(name):
-        return {key: _number(value) for key, value in sizes[name].items()}
+        return {key: number(value) for key, value in sizes[name].items()}
 
     ports = [port for port, _ in circuit.RINGAMP_PORTS]
     return TEMPLATES.get_template("gain.sp.j2").render(
         name="gain", cell=GAIN_CELL, source=source or d.path,
         nets=[nets[port] for port in ports], trip_nets=[trip[port] for port in ports],
-        vdd=_volts(stage["vdd"]), vcm=_volts(stage["vcm"]), iref=f"{_number(d.amplifier['iref_ua'])}u",
+        vdd=volts(stage["vdd"]), vcm=volts(stage["vcm"]), iref=f"{number(d.amplifier['iref_ua'])}u",
         gmin=_scientific(GMIN), inductance=_scientific(DC_LOOP_H), coupling=_scientific(COUPLING_F),
         cm_gain=_scientific(CM_GAIN), frequency=_scientific(GAIN_HZ),
-        load=f"{_number(caps['load_ff'] + feedback + cmfb)}f", load_ff=_number(caps["load_ff"]),
-        feedback_ff=_number(round(feedback, 2)), cmfb_ff=_number(cmfb),
+        load=f"{number(caps['load_ff'] + feedback + cmfb)}f", load_ff=number(caps["load_ff"]),
+        feedback_ff=number(round(feedback, 2)), cmfb_ff=number(cmfb),
         mcp=size("MCP"), mcn=size("MCN"), copy_mult=_scientific(COPY_MULT),
         phase_max_deg=f"{PHASE_MAX_DEG:g}", output_cm_max_mv=f"{GAIN_CM_MAX_MV:g}")
-
-
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S*)")
-
-
-def read_figures(text, names):
-    """{name: value} of the lines 'name = number' that ngspice printed, for every name asked."""
-    wanted = {name.lower() for name in names}
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match or match[1].lower() not in wanted:
-            continue
-        name = match[1].lower()
-        try:
-            value = float(match[2])
-        except ValueError:
-            raise BenchError(f"{name} is not a number: {line.strip()!r}") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is not finite: {line.strip()!r}")
-        if name in found and found[name] != value:
-            raise BenchError(f"{name} was printed twice, as {found[name]:g} and {value:g}")
-        found[name] = value
-    missing = sorted(wanted - set(found))
-    if missing:
-        raise BenchError(f"no line '{missing[0]} = number' was printed")
-    return found
 
 
 def build(d, out_dir, source=None):
@@ -345,8 +223,6 @@ def build(d, out_dir, source=None):
     path.write_text(gain_text(d, output_stage(d, out_dir.parent), source))
     written.append(path)
 
-    # noise_bench builds on this module, so it is imported late
-    from . import noise_bench
     written += noise_bench.build(d, out_dir, source)
     return written
 

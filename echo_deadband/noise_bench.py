@@ -3,7 +3,8 @@
 import math
 from pathlib import Path
 
-from . import benches, circuit, noise_post
+from . import circuit, noise_post
+from .deck import OUTPUT_CM_MAX_MV, TEMPLATES, number, timing, volts
 
 NAME = "noise"
 CELL = "mdac15"
@@ -41,11 +42,11 @@ def _nets(hold):
 
 
 def _farad(value_ff):
-    return f"{benches._number(value_ff)}f"
+    return f"{number(value_ff)}f"
 
 
-def noise_text(d, source=None, common_mode_loop=True):
-    phases = benches.timing(d)
+def noise_text(d, source=None):
+    phases = timing(d)
     stage, caps, amplifier = d.stage, d.capacitors, d.amplifier
     cs, cf, cp = caps["cs_ff"], caps["cf_ff"], d.budget["summing_parasitic_ff"]
 
@@ -57,22 +58,21 @@ def noise_text(d, source=None, common_mode_loop=True):
     rest_min_ua = amplifier["gmin_floor_na"] / 1e3
     rest_max_ua = amplifier["output_rest_ua"] / len(circuit.SIDES)
 
-    return benches.TEMPLATES.get_template("noise.sp.j2").render(
-        name=NAME, cell=CELL, source=source or d.path, timing=phases, number=benches._number,
-        vdd=benches._volts(stage["vdd"]), vcm=benches._volts(stage["vcm"]),
-        vrefp=benches._volts(stage["vcm"] + stage["vref"] / 2),
-        vrefn=benches._volts(stage["vcm"] - stage["vref"] / 2),
-        iref=f"{benches._number(amplifier['iref_ua'])}u",
+    return TEMPLATES.get_template("noise.sp.j2").render(
+        name=NAME, cell=CELL, source=source or d.path, timing=phases, number=number,
+        vdd=volts(stage["vdd"]), vcm=volts(stage["vcm"]),
+        vrefp=volts(stage["vcm"] + stage["vref"] / 2), vrefn=volts(stage["vcm"] - stage["vref"] / 2),
+        iref=f"{number(amplifier['iref_ua'])}u",
         sides=circuit.SIDES, instances=noise_post.HOLD_INSTANCE, nets={hold: _nets(hold) for hold in LEVELS},
         held=dict(zip(circuit.SIDES, noise_post.HELD_CHARGE)), output=dict(zip(circuit.SIDES, noise_post.OUTPUT)),
         cs=_farad(cs), cf=_farad(cf), cp=_farad(cp), cs_cf=_farad(cs + cf),
         tau_us=TAU_US, rs=resistor(cs), rf=resistor(cf), rc=resistor(caps["cc_ff"]), rl=resistor(caps["load_ff"]),
-        load=_farad(caps["load_ff"]), load_ff=benches._number(caps["load_ff"]),
-        common_mode_loop=common_mode_loop, loop_gain=f"{LOOP_GAIN:g}", loop_r=f"{LOOP_R_OHM:g}",
-        loop_c=f"{LOOP_C_F:g}", loop_hz=1 / (2 * math.pi * LOOP_R_OHM * LOOP_C_F),
+        load=_farad(caps["load_ff"]), load_ff=number(caps["load_ff"]),
+        loop_gain=f"{LOOP_GAIN:g}", loop_r=f"{LOOP_R_OHM:g}", loop_c=f"{LOOP_C_F:g}",
+        loop_hz=1 / (2 * math.pi * LOOP_R_OHM * LOOP_C_F),
         hold_ns=phases.ck2_fall(0) - phases.ckaz_fall(0), closed_loop_gain=(cs + cf) / cf,
         rest_min_ua=f"{rest_min_ua:g}", rest_max_ua=f"{rest_max_ua:g}",
-        output_cm_max_mv=f"{benches.OUTPUT_CM_MAX_MV:g}",
+        output_cm_max_mv=f"{OUTPUT_CM_MAX_MV:g}",
         points=SWEEP_POINTS, start=f"{SWEEP_START_HZ:g}", stop=f"{SWEEP_STOP_HZ:g}",
         files={"op": noise_post.OPERATING_POINT} | noise_post.SPECTRA)
 

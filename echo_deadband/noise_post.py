@@ -375,6 +375,19 @@ def _write_summary(path, rows):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+def withheld(settings, output_cm_mv, currents, share):
+    """Why the operating point or the sweep gives no noise figure; empty when both are in range."""
+    low, high = settings["rest_min_ua"], settings["rest_max_ua"]
+    reasons = []
+    if abs(output_cm_mv) > settings["output_cm_max_mv"]:
+        reasons.append(f"the ck2 output common mode is {output_cm_mv:.1f} mV from vcm")
+    reasons += [f"{role}{side} carries {value:.4g} uA" for (role, side), value in currents.items()
+                if not low <= value <= high]
+    if share > TOP_DECADE_SHARE_MAX:
+        reasons.append(f"the top decade of the sweep holds {100 * share:.2g} % of the noise power")
+    return reasons
+
+
 def main():
     place = os.environ.get("SIGNOFF_DIR")
     if not place:
@@ -391,17 +404,10 @@ def main():
     for name in SPECTRA.values():
         (Path(place) / name).unlink(missing_ok=True)
 
-    low, high = settings["rest_min_ua"], settings["rest_max_ua"]
     lines = [f"output_cm_mv = {output_cm_mv:.6e}"]
     lines += [f"{role.lower()}_{side}_ua = {value:.6e}" for (role, side), value in currents.items()]
     lines.append(f"top_decade_share = {share:.6e}")
-    reasons = []
-    if abs(output_cm_mv) > settings["output_cm_max_mv"]:
-        reasons.append(f"the ck2 output common mode is {output_cm_mv:.1f} mV from vcm")
-    reasons += [f"{role}{side} carries {value:.4g} uA" for (role, side), value in currents.items()
-                if not low <= value <= high]
-    if share > TOP_DECADE_SHARE_MAX:
-        reasons.append(f"the top decade of the sweep holds {100 * share:.2g} % of the noise power")
+    reasons = withheld(settings, output_cm_mv, currents, share)
     if reasons:
         lines.append("no noise figure: " + "; ".join(reasons))
     else:

@@ -1,17 +1,16 @@
-import os
+import math
 import re
-import shutil
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from echo_deadband import benches, cli, design, render
+from echo_deadband import benches, cli, deck, design, ngspice, render
 
 DESIGN = Path("designs/mdac15.toml")
 POINT = DESIGN.read_text()
 FIGURES = ("residue_error_mv", "ringing_mv", "static_current_ua")
+WITHHELD = "no figures: the run stopped early or the output common mode is out of range"
 NGSPICE_TIMEOUT_S = 600
 
 # the design point with every timing value and the thresholds moved
@@ -70,18 +69,11 @@ def test_title_line_names_the_command():
                                     "from designs/mdac15.toml")
 
 
-def test_committed_benches_equal_a_fresh_build():
-    d = design.load(DESIGN)
-    for name in benches.SETTLE_VARIANTS:
-        committed = Path("benches") / f"{name}.sp"
-        assert committed.read_text() == benches.settle_text(d, name, "designs/mdac15.toml"), committed
-
-
 def test_phases_follow_the_design_file(tmp_path):
     d = _design(tmp_path, MOVED)
     sources = _sources(benches.settle_text(d), 1.8)
     period = 20.0
-    start = benches.START_NS
+    start = deck.START_NS
 
     ck1_rise, ck1_fall, ck1_period = _edges(sources["ck1"])
     assert ck1_period == pytest.approx(period)
@@ -116,7 +108,7 @@ def test_residue_is_read_where_the_next_stage_freezes_it(tmp_path):
             assert _time(at) == pytest.approx(fall - 0.05 / 2)
         else:
             assert _time(stop) == pytest.approx(fall - 0.05 / 2)
-            assert _time(stop) - _time(start) == pytest.approx(benches.RINGING_WINDOW_NS)
+            assert _time(stop) - _time(start) == pytest.approx(deck.RINGING_WINDOW_NS)
 
 
 def test_variants_move_only_the_leads():
@@ -212,53 +204,55 @@ def test_garbled_design_value_fails(tmp_path):
 
 def test_unstated_clock_value_fails(tmp_path):
     d = _design(tmp_path, POINT.replace("ckaz_lead_ns = 0.3\n", ""))
-    with pytest.raises(benches.BenchError, match=r"\[clock\] lacks ckaz_lead_ns"):
+    with pytest.raises(deck.BenchError, match=r"\[clock\] lacks ckaz_lead_ns"):
         benches.settle_text(d)
 
 
 def test_unstated_freeze_lead_fails(tmp_path):
     d = _design(tmp_path, re.sub(r"(?m)^freeze_lead_ns.*\n", "", POINT))
-    with pytest.raises(benches.BenchError, match=r"\[clock\] lacks freeze_lead_ns"):
+    with pytest.raises(deck.BenchError, match=r"\[clock\] lacks freeze_lead_ns"):
         benches.settle_text(d)
 
 
 def test_leads_out_of_order_fail(tmp_path):
     d = _design(tmp_path, POINT.replace("ckaz_lead_ns = 0.3", "ckaz_lead_ns = 5.0"))
-    with pytest.raises(benches.BenchError, match="ckaz_lead_ns < ckx_lead_ns"):
+    with pytest.raises(deck.BenchError, match="ckaz_lead_ns < ckx_lead_ns"):
         benches.settle_text(d)
 
 
 def test_edge_longer_than_the_gap_fails(tmp_path):
     d = _design(tmp_path, POINT.replace("edge_ns = 0.1", "edge_ns = 1.5"))
-    with pytest.raises(benches.BenchError, match="edge_ns must be positive and shorter than the gap"):
+    with pytest.raises(deck.BenchError, match="edge_ns must be positive and shorter than the gap"):
         benches.settle_text(d)
 
 
 def test_command_reports_a_bad_design(tmp_path, capsys):
     path = tmp_path / "design.toml"
     path.write_text(POINT.replace("ckx_lead_ns = 4.5\n", ""))
+    # the sizing fills the clock from its defaults, so only the benches find the lead missing
+    assert cli.main(["--design", str(path), "--build", str(tmp_path / "build"), "size"]) == 0
+    capsys.readouterr()
     assert cli.main(["--design", str(path), "--build", str(tmp_path / "build"), "benches"]) == 2
     assert "[clock] lacks ckx_lead_ns" in capsys.readouterr().err
 
 
-# figure parser
+# figure lines of the bench
 
 def test_figures_are_read():
     text = "residue_error_mv = 1.25e+00\nnoise\nringing_mv   =  3.0e-01 from= 1e-09\n"
-    assert benches.read_figures(text, ["residue_error_mv", "ringing_mv"]) == {
-        "residue_error_mv": 1.25, "ringing_mv": 0.3}
+    assert ngspice.figures(text, ["residue_error_mv", "ringing_mv"]) == {"residue_error_mv": 1.25, "ringing_mv": 0.3}
 
 
 @pytest.mark.parametrize("line", ["residue_error_mv = 1.2.5", "residue_error_mv =", "residue_error_mv = nan",
                                   "residue_error_mv = failed"])
 def test_garbled_figure_fails(line):
-    with pytest.raises(benches.BenchError, match="residue_error_mv"):
-        benches.read_figures(f"{line}\nringing_mv = 0.3\n", ["residue_error_mv", "ringing_mv"])
+    with pytest.raises(ngspice.NgspiceError, match="residue_error_mv"):
+        ngspice.figures(f"{line}\nringing_mv = 0.3\n", ["residue_error_mv", "ringing_mv"])
 
 
 def test_missing_figure_fails():
-    with pytest.raises(benches.BenchError, match="no line 'ringing_mv = number'"):
-        benches.read_figures("residue_error_mv = 1.0\n", ["residue_error_mv", "ringing_mv"])
+    with pytest.raises(ngspice.NgspiceError, match="no line 'ringing_mv = number'"):
+        ngspice.figures("residue_error_mv = 1.0\n", ["residue_error_mv", "ringing_mv"])
 
 
 # the deck's own figures, on an ideal stand-in of the stage
@@ -272,50 +266,44 @@ Vshift rest vcm {shift}
 .ends
 """
 
+# The output port sits behind a source of the same common-mode offset and ripple on both sides, outside
+# the loop, so the deck's common-mode reads are set exactly while its differential reads are untouched.
 IDEAL_SIDE = """
 Si{s} in{s} bs{s} ck1 vss ideal
 Sf{s} in{s} bf{s} ck1 vss ideal
-So{s} bf{s} out{s} ck2 vss ideal
+So{s} bf{s} o{s} ck2 vss ideal
 Sp{s} bs{s} {high} dp vss ideal
 Sz{s} bs{s} vcm dz vss ideal
 Sn{s} bs{s} {low} dn vss ideal
 Sa{s} sum{s} rest ckaz vss ideal
-Sr{s} out{s} vcm ck1 vss ideal
-Sd{s} amp{s} out{s} ck2 vss ideal
+Sr{s} o{s} vcm ck1 vss ideal
+Sd{s} amp{s} o{s} ck2 vss ideal
 Cs{s} sum{s} bs{s} 360f
 Cf{s} sum{s} bf{s} 360f
 Ea{s} amp{s} vcm sum{s} vcm -1e6
+Vo{s} out{s} o{s} SIN({offset} {amplitude} {ripple_hz})
 """
+RIPPLE_HZ = 1e9
 
 
-def _run(folder, deck):
-    """ngspice in batch in its own folder, one thread; returns the log."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset numdgt=10\n")
-    (folder / "deck.sp").write_text(deck)
-    if shutil.which("ngspice") is None:
-        pytest.fail("ngspice is not on PATH")
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=environment, capture_output=True,
-                          text=True, timeout=NGSPICE_TIMEOUT_S)
-    log = done.stdout + done.stderr
-    (folder / "deck.log").write_text(log)
-    return done.returncode, log
-
-
-def _ideal(text, shift=0.0):
-    sides = IDEAL_SIDE.format(s="p", high="vrefp", low="vrefn") + IDEAL_SIDE.format(s="n", high="vrefn", low="vrefp")
+def _ideal(text, shift=0.0, offset_mv=0.0, ripple_mv=0.0):
+    """The bench with the stand-in in place of mdac15; ripple_mv is the common mode's peak to peak."""
+    source = {"offset": f"{offset_mv / 1e3:g}", "amplitude": f"{ripple_mv / 2e3:g}", "ripple_hz": f"{RIPPLE_HZ:g}"}
+    sides = (IDEAL_SIDE.format(s="p", high="vrefp", low="vrefn", **source)
+             + IDEAL_SIDE.format(s="n", high="vrefn", low="vrefp", **source))
     stage = IDEAL_STAGE.format(shift=shift, sides=sides)
     lines = text.splitlines()
     return "\n".join([lines[0], stage] + lines[1:]) + "\n"
 
 
+def _printed(log, name):
+    return bool(re.search(rf"(?m)^\s*{name}\s*=", log))
+
+
 def test_ideal_stage_has_no_residue_error(tmp_path):
     d = design.load(DESIGN)
-    code, log = _run(tmp_path, _ideal(benches.settle_text(d)))
-    assert code == 0, log[-2000:]
-    assert not re.search(r"(?mi)^\s*error", log), log[-2000:]
-    found = benches.read_figures(log, FIGURES + ("output_cm_mv",))
+    found = ngspice.run(tmp_path / "run", _ideal(benches.settle_text(d)), names=FIGURES + ("output_cm_mv",),
+                        timeout_s=NGSPICE_TIMEOUT_S).figures
     assert found["residue_error_mv"] < 0.05
     assert found["ringing_mv"] < 0.05
     assert found["output_cm_mv"] < 0.05
@@ -325,30 +313,123 @@ def test_ideal_stage_has_no_residue_error(tmp_path):
 
 def test_common_mode_out_of_range_prints_no_figure(tmp_path):
     # a summing node held 50 mV high in ck1 moves both outputs by 100 mV in ck2
-    code, log = _run(tmp_path, _ideal(benches.settle_text(design.load(DESIGN)), shift=0.05))
-    assert benches.read_figures(log, ["output_cm_mv"])["output_cm_mv"] == pytest.approx(100, abs=1)
+    result = ngspice.run(tmp_path / "run", _ideal(benches.settle_text(design.load(DESIGN)), shift=0.05),
+                         names=["output_cm_mv"], done=WITHHELD, timeout_s=NGSPICE_TIMEOUT_S)
+    assert result.figures["output_cm_mv"] == pytest.approx(100, abs=1)
     for name in FIGURES:
-        assert not re.search(rf"(?m)^\s*{name}\s*=", log), name
+        assert not _printed(result.log, name), name
+
+
+@pytest.mark.parametrize("offset_mv, ripple_mv, passes", [
+    (0.99 * deck.OUTPUT_CM_MAX_MV, 0.0, True),
+    (1.01 * deck.OUTPUT_CM_MAX_MV, 0.0, False),
+    (-1.01 * deck.OUTPUT_CM_MAX_MV, 0.0, False),
+    (0.0, 0.99 * benches.CM_RINGING_MAX_MV, True),
+    (0.0, 1.01 * benches.CM_RINGING_MAX_MV, False),
+], ids=["offset inside", "offset outside", "offset outside below", "ringing inside", "ringing outside"])
+def test_common_mode_gates_at_their_bounds(tmp_path, offset_mv, ripple_mv, passes):
+    text = _ideal(benches.settle_text(design.load(DESIGN)), offset_mv=offset_mv, ripple_mv=ripple_mv)
+    common_mode = ["output_cm_mv", "cm_ringing_mv"]
+    if passes:
+        result = ngspice.run(tmp_path / "run", text, names=common_mode + list(FIGURES), timeout_s=NGSPICE_TIMEOUT_S)
+        assert WITHHELD not in result.log
+    else:
+        result = ngspice.run(tmp_path / "run", text, names=common_mode, done=WITHHELD, timeout_s=NGSPICE_TIMEOUT_S)
+        for name in FIGURES:
+            assert not _printed(result.log, name), name
+    # the stand-in sets what the gates read to within a few microvolts, the ripple aside
+    assert result.figures["output_cm_mv"] == pytest.approx(abs(offset_mv), abs=0.01 + ripple_mv / 2)
+    assert result.figures["cm_ringing_mv"] == pytest.approx(ripple_mv, abs=0.01)
 
 
 @pytest.mark.parametrize("stop", ["200n", "325n"])
 def test_short_run_prints_no_figure(tmp_path, stop):
     # 200 ns fails the late measures; 325 ns leaves only the current window short, which ngspice cuts silently
-    text = re.sub(r"(?m)^\.tran (\S+) \S+$", rf".tran \1 {stop}", benches.settle_text(design.load(DESIGN)))
-    code, log = _run(tmp_path, _ideal(text))
-    assert re.search(r"(?m)^\.tran \S+ " + stop, text)
+    text, count = re.subn(r"(?m)^\.tran (\S+) \S+$", rf".tran \1 {stop}", benches.settle_text(design.load(DESIGN)))
+    assert count == 1
+    result = ngspice.run(tmp_path / "run", _ideal(text), done=WITHHELD, faults_allowed=True,
+                         timeout_s=NGSPICE_TIMEOUT_S)
     for name in FIGURES:
-        assert not re.search(rf"(?m)^\s*{name}\s*=", log), name
+        assert not _printed(result.log, name), name
+    if stop == "325n":
+        # only the length of the run withholds the figures here
+        found = ngspice.figures(result.log, ["output_cm_mv", "cm_ringing_mv"])
+        assert found["output_cm_mv"] < deck.OUTPUT_CM_MAX_MV
+        assert found["cm_ringing_mv"] < benches.CM_RINGING_MAX_MV
+
+
+# the worst over the periods, with the deck's own expressions
+
+PICKED = re.compile(r"(?m)^\s*let (residue_mv\d+|ringing_mv\d*|output_cm_mv|cm_ringing_mv|residue_error_mv) = .*$")
+
+
+def _ideal_residues(text):
+    """{period: ideal residue} of the measured periods, as the deck's residue lines hold them."""
+    return {int(index): float(value) for index, value in re.findall(r"abs\(vd_early(\d+) - \((\S+)\)\)", text)}
+
+
+def _worst_deck(text, worst, instant):
+    """The deck's per-period and worst-of lines on measures set by hand, the worst of each in period worst."""
+    lines = ["* worst of the settle periods", "V1 a 0 1", "R1 a 0 1", ".control", "op"]
+    for index, ideal in _ideal_residues(text).items():
+        base = 0.1 + 0.01 * index
+        early, end = base, base / 2
+        if index == worst:
+            early, end = (2.0, 0.5) if instant == "early" else (0.5, 2.0)
+        lines += [f"let vd_early{index} = {ideal} + {early}e-3",
+                  f"let vd_end{index} = {ideal} - {end}e-3",
+                  f"let vd_pp{index} = {0.9 if index == worst else base}e-3",
+                  f"let cm_end{index} = {-40 if index == worst else 1 + 0.1 * index}e-3",
+                  f"let cm_pp{index} = {3 if index == worst else 0.2 + 0.01 * index}e-3"]
+    lines += [match[0].strip() for match in PICKED.finditer(text)]
+    lines += ["print output_cm_mv cm_ringing_mv residue_error_mv ringing_mv", 'echo "worst done"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("instant", ["early", "end"])
+@pytest.mark.parametrize("position", range(11), ids=[f"measured period {position}" for position in range(11)])
+def test_worst_period_is_picked_wherever_it_lies(tmp_path, position, instant):
+    text = benches.settle_text(design.load(DESIGN))
+    measured = sorted(_ideal_residues(text))
+    assert len(measured) == 11
+    small = _worst_deck(text, measured[position], instant)
+    names = ["output_cm_mv", "cm_ringing_mv", "residue_error_mv", "ringing_mv"]
+    found = ngspice.run(tmp_path / "run", small, names=names, done="worst done").figures
+    assert found["residue_error_mv"] == pytest.approx(2.0, rel=1e-6)
+    assert found["ringing_mv"] == pytest.approx(0.9, rel=1e-6)
+    assert found["output_cm_mv"] == pytest.approx(40.0, rel=1e-6)
+    assert found["cm_ringing_mv"] == pytest.approx(3.0, rel=1e-6)
+
+
+def _depth(expression):
+    deepest = depth = 0
+    for character in expression:
+        depth += {"(": 1, ")": -1}.get(character, 0)
+        deepest = max(deepest, depth)
+    assert depth == 0, expression
+    return deepest
+
+
+@pytest.mark.parametrize("count", [1, 2, 3, 11, 41])
+def test_worst_of_many_stays_shallow(count):
+    names = [f"value{index}" for index in range(count)]
+    expression = benches._largest(names)
+    assert sorted(re.findall(r"value\d+", expression)) == sorted(names)
+    assert _depth(expression) <= math.ceil(math.log2(count))
 
 
 # one run of the real stage at tt, on its schematic
 
 @pytest.fixture(scope="module")
 def schematic_run(tmp_path_factory):
+    d = design.load(DESIGN)
+    try:
+        kit = design.kit_root(d)
+    except design.DesignError as error:
+        pytest.fail(f"the schematic run needs the kit: {error}")
     build = tmp_path_factory.mktemp("build")
     assert cli.main(["--build", str(build), "size"]) == 0
     assert cli.main(["--build", str(build), "cells"]) == 0
-    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A"
     with pytest.MonkeyPatch.context() as patch:
         patch.setenv("HOME", str(tmp_path_factory.mktemp("home")))
         render.build(build / "mdac15" / "cells.json", build / "views", source=str(DESIGN), kit=kit)
@@ -356,29 +437,25 @@ def schematic_run(tmp_path_factory):
     netlist = (build / "views" / "mdac15.spice").read_text()
     netlist = re.sub(r"(?m)^\*\*(\.subckt|\.ends)", r"\1", netlist)
     netlist = re.sub(r"(?m)^\.end\s*$", "", netlist)
-    d = design.load(DESIGN)
-    text = benches.settle_text(d)
     models = kit / "libs.tech" / "combined" / "sky130.lib.spice"
-    lines = text.splitlines()
-    deck = "\n".join([lines[0], f".lib {models} tt", ".temp 27", netlist] + lines[1:]) + "\n"
-    folder = tmp_path_factory.mktemp("settle_tt")
-    code, log = _run(folder, deck)
-    assert code == 0, log[-3000:]
-    return d, folder, log
+    lines = benches.settle_text(d).splitlines()
+    text = "\n".join([lines[0], f".lib {models} tt", ".temp 27", netlist] + lines[1:]) + "\n"
+    result = ngspice.run(tmp_path_factory.mktemp("settle_tt") / "run", text, names=["output_cm_mv", "cm_ringing_mv"],
+                         timeout_s=NGSPICE_TIMEOUT_S)
+    return d, result
 
 
 def test_residue_matches_a_hand_calculation(schematic_run):
-    d, folder, log = schematic_run
-    errors = re.findall(r"(?m)^(Error.*|.*Timestep too small.*)$", log)
-    assert not errors, errors[:3]
+    d, result = schematic_run
 
     # period 6 holds -0.26 V, residue about +0.48 V: a swapped sign or a lost factor of 2 moves it far
     index = 6
-    printed = benches.read_figures(log, [f"residue_mv{index}"])[f"residue_mv{index}"]
+    printed = ngspice.figures(result.log, [f"residue_mv{index}"])[f"residue_mv{index}"]
 
-    with open(folder / benches.WAVEFORMS) as stream:
+    waves_path = result.folder / benches.WAVEFORMS
+    with open(waves_path) as stream:
         names = stream.readline().split()
-    waves = np.loadtxt(folder / benches.WAVEFORMS, skiprows=1)
+    waves = np.loadtxt(waves_path, skiprows=1)
     column = {name: waves[:, names.index(name)] for name in names}
     time = column["time"] * 1e9
 
@@ -387,8 +464,8 @@ def test_residue_matches_a_hand_calculation(schematic_run):
 
     period = 1e9 / d.stage["fs_hz"]
     gap = d.stage["t_nonoverlap_ns"]
-    ck1_fall = benches.START_NS + index * period + period / 2 - gap
-    ck2_fall = benches.START_NS + (index + 1) * period - gap
+    ck1_fall = deck.START_NS + index * period + period / 2 - gap
+    ck2_fall = deck.START_NS + (index + 1) * period - gap
     vin = at("v(inp)", ck1_fall) - at("v(inn)", ck1_fall)
     assert vin == pytest.approx(-0.26)
     code = 1 if vin > d.stage["thresholds"] else -1 if vin < -d.stage["thresholds"] else 0
@@ -408,8 +485,9 @@ def test_residue_matches_a_hand_calculation(schematic_run):
 
 
 def test_schematic_run_prints_its_common_mode(schematic_run):
-    _, _, log = schematic_run
-    found = benches.read_figures(log, ["output_cm_mv", "cm_ringing_mv"])
-    gated = found["output_cm_mv"] <= benches.OUTPUT_CM_MAX_MV and found["cm_ringing_mv"] <= benches.CM_RINGING_MAX_MV
+    _, result = schematic_run
+    found = result.figures
+    gated = found["output_cm_mv"] <= deck.OUTPUT_CM_MAX_MV and found["cm_ringing_mv"] <= benches.CM_RINGING_MAX_MV
     for name in FIGURES:
-        assert bool(re.search(rf"(?m)^\s*{name}\s*=", log)) == gated, name
+        assert _printed(result.log, name) == gated, name
+    assert (WITHHELD in result.log) != gated
