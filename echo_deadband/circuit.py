@@ -213,28 +213,3 @@ def build(sizing):
     """All cells, bottom up, from sizing['cells']."""
     cells = sizing["cells"]
     return [ringamp(cells["ringamp"]), cmfb(cells["cmfb"]), mdac15(cells["mdac15"])]
-
-
-def _fmt(value):
-    return f"{value:g}"
-
-
-def spice_subckt(cell):
-    """Plain SPICE of one cell, in the pin order and parameter style of the kit's xschem symbols."""
-    lines = [f".subckt {cell.name} {' '.join(cell.port_names())}"]
-    for d in cell.devices:
-        pins = " ".join(d.nets[p] for p in d.pins())
-        if d.is_mos:
-            lines.append(f"X{d.name} {pins} sky130_fd_pr__{d.kind} L={_fmt(d.l)} W={_fmt(d.w)} "
-                         f"nf={d.nf} m={d.mult}")
-        else:
-            lines.append(f"X{d.name} {pins} sky130_fd_pr__{d.kind} W={_fmt(d.w)} L={_fmt(d.l)} "
-                         f"m={d.mult}")
-    for i in cell.instances:
-        ports = CELL_PORTS[i.cell]
-        lines.append(f"{i.name} {' '.join(i.nets[p] for p, _ in ports)} {i.cell}")
-    lines.append(f".ends {cell.name}")
-    return "\n".join(lines) + "\n"
-
-
-CELL_PORTS = {"ringamp": RINGAMP_PORTS, "cmfb": CMFB_PORTS, "mdac15": MDAC15_PORTS}

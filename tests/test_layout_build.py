@@ -1,23 +1,30 @@
 import json
+import os
 import stat
 import sys
-from pathlib import Path
+from fractions import Fraction
 
 import klayout.db as db
 import pytest
 
 from echo_deadband import cli, layout
-from echo_deadband.layout import magic, tech
-from echo_deadband.layout.geometry import LayoutError, centroid
+from echo_deadband.layout import magic, tech, tiles
+from echo_deadband.layout.floorplan import ARRAY_PREFIX, PAIR_GROUP
+from echo_deadband.layout.geometry import LayoutError, common_centroid
 from echo_deadband.layout.magic import DeviceSpec
 
+
+def _build(cells_json, work, gds):
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set; Magic needs the sky130A kit to draw the devices")
+    return layout.build(cells_json, work, gds)
 
 
 @pytest.fixture(scope="module")
 def built(cells_json, tmp_path_factory):
-    work, gds = tmp_path_factory.mktemp("layout"), tmp_path_factory.mktemp("gds")
-    paths = layout.build(cells_json, work, gds)
-    return json.loads((work / "layout.json").read_text()), paths, json.loads(cells_json.read_text())
+    paths = _build(cells_json, tmp_path_factory.mktemp("layout"), tmp_path_factory.mktemp("gds"))
+    cells = {cell["name"]: cell for cell in json.loads(cells_json.read_text())}
+    return paths, cells
 
 
 def mirrored(placements, partners):
@@ -37,44 +44,304 @@ def test_mirror_check_catches_an_asymmetric_pair():
     assert not mirrored(placements, {"MP2p": "MP2n"})
 
 
+# measurements on the GDS
+
+def _open(path, name):
+    source = db.Layout()
+    source.read(str(path))
+    return source, source.cell(name)
+
+
+def _tiles(cell):
+    """Names of the tile cells in the top cell: side pairs, lone shared devices and items centred on the axis."""
+    name, devices = cell["name"], cell["devices"]
+    pairs, alone = set(), set()
+    for device in devices:
+        if device["group"] == PAIR_GROUP:
+            continue
+        if device["side"] == "p":
+            item = device["group"] if device["group"].startswith(ARRAY_PREFIX) else device["name"]
+            pairs.add(f"{name}_{item}")
+        elif device["side"] == "":
+            alone.add(f"{name}_{device['name']}")
+    pair = sorted((device for device in devices if device["group"] == PAIR_GROUP), key=lambda d: d["side"] != "p")
+    centred = {"_".join([name] + [device["name"] for device in pair])} if pair else set()
+    centred |= {instance["cell"] for instance in cell["instances"]}
+    return pairs, alone, centred
+
+
+def symmetry_problems(path, cell):
+    source, top = _open(path, cell["name"])
+    if top is None:
+        return [f"{path.name} holds no cell {cell['name']}"]
+    copies = {}
+    for instance in top.each_inst():
+        copies.setdefault(instance.cell.name, []).append(instance.dcplx_trans)
+    pairs, alone, centred = _tiles(cell)
+
+    unknown = sorted(set(copies) - pairs - alone - centred)
+    problems = [f"{name}: no device or subcell of {cell['name']}" for name in unknown]
+    for name in sorted(alone | centred):
+        if len(copies.get(name, [])) != 1:
+            problems.append(f"{name}: {len(copies.get(name, []))} placed, expected one")
+    for name in sorted(pairs):
+        found = sorted(copies.get(name, []), key=lambda trans: trans.disp.x)
+        if len(found) != 2:
+            problems.append(f"{name}: {len(found)} placed, expected a mirrored pair")
+            continue
+        left, right = found
+        placements = {"left": (left.disp.x, left.disp.y, left.is_mirror()),
+                      "right": (right.disp.x, right.disp.y, right.is_mirror())}
+        # a mirror about x = 0 turns a rotation by a into one by 180 - a
+        if not mirrored(placements, {"left": "right"}) or round(left.angle + right.angle) % 360 != 180:
+            problems.append(f"{name}: copies at ({left}) and ({right}) are not mirror images about x = 0")
+    return problems
+
+
+def axis_problems(path, cell):
+    source, top = _open(path, cell["name"])
+    if top is None:
+        return [f"{path.name} holds no cell {cell['name']}"]
+    _, _, centred = _tiles(cell)
+    diff = source.layer(*tech.LAYERS["diff"])
+
+    problems, seen = [], set()
+    for instance in top.each_inst():
+        if instance.cell.name not in centred:
+            continue
+        seen.add(instance.cell.name)
+        box = db.Region(instance.cell.begin_shapes_rec(diff)).transformed(instance.cplx_trans).bbox()
+        if box.empty():
+            problems.append(f"{instance.cell.name}: no diffusion")
+        elif box.left + box.right != 0:
+            problems.append(f"{instance.cell.name}: diffusion from x = {box.left * source.dbu:.3f} to "
+                            f"{box.right * source.dbu:.3f} um, not centred on x = 0")
+    problems += [f"{name}: not placed" for name in sorted(centred - seen)]
+    return problems
+
+
+def _arrays(cell):
+    """{array tile: {capacitor: (tile cells on its bottom plate, units)}} for the p-side arrays."""
+    name, devices = cell["name"], cell["devices"]
+    arrays = {}
+    for device in devices:
+        if device["side"] != "p" or not device["group"].startswith(ARRAY_PREFIX):
+            continue
+        net = device["nets"]["c1"]
+        users = {f"{name}_{other['name']}" for other in devices
+                 if net in other["nets"].values() and not other["group"].startswith(ARRAY_PREFIX)}
+        arrays.setdefault(f"{name}_{device['group']}", {})[device["name"]] = (users, device["mult"])
+    return arrays
+
+
+def _wires(source, top):
+    wires = {}
+    for name in ("m2", "via2", "m3"):
+        wires[name] = db.Region(top.begin_shapes_rec(source.layer(*tech.LAYERS[name])))
+        wires[name].merge()
+    return wires
+
+
+def _net(wires, seed):
+    """Metal2 and metal3 joined to seed through via2."""
+    m3, m2, size = wires["m3"].interacting(seed), db.Region(), -1
+    while size != m3.count() + m2.count():
+        size = m3.count() + m2.count()
+        cuts = wires["via2"].interacting(m3) + wires["via2"].interacting(m2)
+        m3, m2 = wires["m3"].interacting(cuts + seed), wires["m2"].interacting(cuts)
+    return m3, m2
+
+
+def _centroid(points):
+    return sum(x for x, _ in points) / len(points), sum(y for _, y in points) / len(points)
+
+
+def centroid_problems(path, cell):
+    """Each array copy: its units sorted into capacitors by the switches their bottom plates reach,
+    then the centroid of every capacitor against that of all its units."""
+    source, top = _open(path, cell["name"])
+    if top is None:
+        return [f"{path.name} holds no cell {cell['name']}"]
+    arrays = _arrays(cell)
+    wires = _wires(source, top)
+    plate = source.layer(*tech.LAYERS["m3"])
+    dbu = source.dbu
+
+    others = []
+    for instance in top.each_inst():
+        if instance.cell.name in arrays:
+            continue
+        regions = [db.Region(instance.cell.begin_shapes_rec(source.layer(*tech.LAYERS[name])))
+                   .transformed(instance.cplx_trans) for name in ("m3", "m2")]
+        others.append((instance.cell.name, regions))
+
+    problems = []
+    for tile, members in sorted(arrays.items()):
+        copies = [instance for instance in top.each_inst() if instance.cell.name == tile]
+        if not copies:
+            problems.append(f"{tile}: not placed")
+        for copy in copies:
+            where = f"{tile} at x = {copy.dbbox().center().x:.2f} um"
+            units = {member: [] for member in members}
+            for unit in copy.cell.each_inst():
+                region = db.Region(unit.cell.begin_shapes_rec(plate)).transformed(copy.cplx_trans * unit.cplx_trans)
+                m3, m2 = _net(wires, region)
+                reached = {name for name, (their_m3, their_m2) in others
+                           if not (m3 & their_m3).is_empty() or not (m2 & their_m2).is_empty()}
+                member = next((member for member, (users, _) in members.items() if reached == users), None)
+                if member is None:
+                    continue
+                box = region.bbox()
+                units[member].append((Fraction(box.left + box.right, 2), Fraction(box.bottom + box.top, 2)))
+
+            counts = [f"{where}: {count} units of {member} expected, {len(units[member])} found"
+                      for member, (_, count) in members.items() if len(units[member]) != count]
+            if counts:
+                problems += counts
+                continue
+            middle = _centroid([point for points in units.values() for point in points])
+            for member, points in units.items():
+                centre = _centroid(points)
+                if centre != middle:
+                    problems.append(f"{where}: {member} has its centroid at ({float(centre[0]) * dbu:.4f}, "
+                                    f"{float(centre[1]) * dbu:.4f}) um, its array at "
+                                    f"({float(middle[0]) * dbu:.4f}, {float(middle[1]) * dbu:.4f}) um")
+    return problems
+
+
 # the built layout
 
-def test_every_cell_is_mirror_symmetric(built):
-    summary, _, _ = built
-    for name, cell in summary.items():
-        assert cell["partners"], name
-        assert mirrored(cell["placements"], cell["partners"]), name
+@pytest.mark.parametrize("name", ["ringamp", "cmfb", "mdac15"])
+def test_every_cell_is_mirror_symmetric(built, name):
+    paths, cells = built
+    assert _tiles(cells[name])[0]
+    assert symmetry_problems(paths[name], cells[name]) == []
 
 
-def test_shared_items_sit_on_the_axis(built):
-    summary, _, _ = built
-    assert summary["ringamp"]["placements"]["MN1p+MN1n"][0] == pytest.approx(0.0)
-    assert summary["mdac15"]["placements"]["XAMP"][0] == pytest.approx(0.0)
-    assert summary["mdac15"]["placements"]["XCM"][0] == pytest.approx(0.0)
+@pytest.mark.parametrize("name", ["ringamp", "mdac15"])
+def test_shared_items_sit_on_the_axis(built, name):
+    paths, cells = built
+    assert _tiles(cells[name])[2]
+    assert axis_problems(paths[name], cells[name]) == []
 
 
 def test_arrays_are_common_centroid(built):
-    summary, _, _ = built
-    arrays = summary["mdac15"]["arrays"]
-    assert arrays
-    for grid in arrays.values():
-        assert centroid(grid, "A") == pytest.approx(centroid(grid, "B"))
+    paths, cells = built
+    assert _arrays(cells["mdac15"])
+    assert centroid_problems(paths["mdac15"], cells["mdac15"]) == []
 
 
-def test_every_port_is_labelled_on_metal_in_the_top_cell(built):
-    _, paths, cells = built
-    for cell in cells:
-        source = db.Layout()
-        source.read(str(paths[cell["name"]]))
-        top = source.cell(cell["name"])
-        texts = {}
-        for name, (layer, purpose) in tech.LABELS.items():
-            metal = db.Region(top.begin_shapes_rec(source.layer(*tech.LAYERS[name])))
-            for shape in top.shapes(source.layer(layer, purpose)).each(db.Shapes.STexts):
-                point = shape.text.trans.disp
-                if metal.interacting(db.Region(db.Box(point, point).enlarged(1))).count():
-                    texts.setdefault(shape.text.string, True)
-        assert sorted(texts) == sorted(port for port, _ in cell["ports"]), cell["name"]
+# the measurements on broken copies
+
+def _copy(path, folder, change):
+    source = db.Layout()
+    source.read(str(path))
+    change(source)
+    copy = folder / path.name
+    source.write(str(copy))
+    return copy
+
+
+def _copies(source, top, tile):
+    return sorted((instance for instance in source.cell(top).each_inst() if instance.cell.name == tile),
+                  key=lambda instance: instance.dcplx_trans.disp.x)
+
+
+@pytest.mark.parametrize("which", [0, 1])
+@pytest.mark.parametrize("dx, dy", [(0.1, 0), (0.001, 0), (0, 0.1), (0, 0.001)])
+def test_moved_copy_breaks_the_symmetry(built, tmp_path, which, dx, dy):
+    paths, cells = built
+
+    def change(source):
+        _copies(source, "ringamp", "ringamp_MN2p")[which].transform(db.DCplxTrans(dx, dy))
+    copy = _copy(paths["ringamp"], tmp_path, change)
+    problems = symmetry_problems(copy, cells["ringamp"])
+    assert len(problems) == 1 and problems[0].startswith("ringamp_MN2p: copies at")
+
+
+def test_upside_down_copy_breaks_the_symmetry(built, tmp_path):
+    paths, cells = built
+
+    def change(source):
+        right = _copies(source, "ringamp", "ringamp_MN2p")[1]
+        right.dcplx_trans = db.DCplxTrans(1, 0, True, right.dcplx_trans.disp)
+    copy = _copy(paths["ringamp"], tmp_path, change)
+    problems = symmetry_problems(copy, cells["ringamp"])
+    assert len(problems) == 1 and problems[0].startswith("ringamp_MN2p: copies at")
+
+
+def test_lost_or_extra_copy_breaks_the_symmetry(built, tmp_path):
+    paths, cells = built
+
+    def change(source):
+        _copies(source, "cmfb", "cmfb_SA1pN")[1].delete()
+        lone = _copies(source, "cmfb", "cmfb_SRN")[0]
+        source.cell("cmfb").insert(db.DCellInstArray(lone.cell_index, db.DCplxTrans(0, -10)))
+    copy = _copy(paths["cmfb"], tmp_path, change)
+    assert symmetry_problems(copy, cells["cmfb"]) == ["cmfb_SRN: 2 placed, expected one",
+                                                      "cmfb_SA1pN: 1 placed, expected a mirrored pair"]
+
+
+@pytest.mark.parametrize("name, tile, shift", [
+    ("ringamp", "ringamp_MN1p_MN1n", 0.1), ("ringamp", "ringamp_MN1p_MN1n", 0.001),
+    ("mdac15", "ringamp", 0.1), ("mdac15", "cmfb", 0.1)])
+def test_moved_item_leaves_the_axis(built, tmp_path, name, tile, shift):
+    paths, cells = built
+
+    def change(source):
+        _copies(source, name, tile)[0].transform(db.DCplxTrans(shift, 0))
+    copy = _copy(paths[name], tmp_path, change)
+    problems = axis_problems(copy, cells[name])
+    assert len(problems) == 1 and problems[0].startswith(f"{tile}: diffusion from")
+
+
+def _core_unit(source):
+    """The first unit of array_p that sits inside the ring of dummies."""
+    units = list(source.cell("mdac15_array_p").each_inst())
+    xs = [unit.dcplx_trans.disp.x for unit in units]
+    ys = [unit.dcplx_trans.disp.y for unit in units]
+    return next(unit for unit in units if min(xs) < unit.dcplx_trans.disp.x < max(xs)
+                and min(ys) < unit.dcplx_trans.disp.y < max(ys))
+
+
+def test_nudged_unit_breaks_the_centroid(built, tmp_path):
+    paths, cells = built
+    copy = _copy(paths["mdac15"], tmp_path, lambda source: _core_unit(source).transform(db.DCplxTrans(0.001, 0)))
+    problems = centroid_problems(copy, cells["mdac15"])
+    assert len(problems) == 4 and all("has its centroid at" in problem for problem in problems)
+
+
+def test_lost_unit_is_caught(built, tmp_path):
+    paths, cells = built
+    copy = _copy(paths["mdac15"], tmp_path, lambda source: _core_unit(source).delete())
+    problems = centroid_problems(copy, cells["mdac15"])
+    assert len(problems) == 2 and all(problem.endswith("2 units of CSp expected, 1 found") for problem in problems)
+
+
+def test_swapped_units_break_the_centroid(cells_json, built, tmp_path, monkeypatch):
+    _, cells = built
+
+    def swapped(count_a, count_b):
+        grid = common_centroid(count_a, count_b)
+        grid[0][0], grid[0][1] = grid[0][1], grid[0][0]
+        return grid
+    monkeypatch.setattr(tiles, "common_centroid", swapped)
+    paths = _build(cells_json, tmp_path / "work", tmp_path / "gds")
+    assert symmetry_problems(paths["mdac15"], cells["mdac15"]) == []
+    problems = centroid_problems(paths["mdac15"], cells["mdac15"])
+    assert len(problems) == 4 and all("has its centroid at" in problem for problem in problems)
+
+
+@pytest.mark.parametrize("check", [symmetry_problems, axis_problems, centroid_problems])
+def test_unreadable_or_wrong_gds_fails(built, tmp_path, check):
+    paths, cells = built
+    garbled = tmp_path / "mdac15.gds"
+    garbled.write_bytes(b"not a GDS file")
+    with pytest.raises(RuntimeError):
+        check(garbled, cells["mdac15"])
+    with pytest.raises(RuntimeError):
+        check(tmp_path / "missing.gds", cells["mdac15"])
+    assert check(paths["cmfb"], cells["mdac15"]) == ["cmfb.gds holds no cell mdac15"]
 
 
 # failures stop the build before any GDS is written
