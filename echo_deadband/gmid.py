@@ -2,13 +2,13 @@
 
 import math
 import os
-import subprocess
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
+from . import ngspice
 from .templating import environment
 
 LENGTHS = {
@@ -22,6 +22,9 @@ STEP = 0.02
 QUANTITIES = ("id", "gm", "gds", "vth", "vdsat", "cgg")
 COLUMNS = ("l", "vgs", "gm_id", "id_w", "gm_gds", "ft", "vth", "vdsat", "cgg_w")
 LIMITS = "signoff/mdac15.limits.toml"
+SWEEP_FILE = "sweep.txt"
+DONE = "gmid sweep done"
+TIMEOUT_S = 600
 TEMPLATES = environment()
 
 
@@ -61,34 +64,63 @@ def library():
     return path
 
 
+def probes(kind):
+    return [f"@m.x{device}.msky130_fd_pr__{kind}[{quantity}]"
+            for device in range(1, len(LENGTHS[kind]) + 1) for quantity in QUANTITIES]
+
+
 def deck(kind, corner, output):
     return TEMPLATES.get_template("gmid_sweep.sp.j2").render(
         kind=kind, corner=corner, library=library(), polarity=kind[0], vds=round(corner.vdd / 2, 4),
-        vgs_max=corner.vdd, step=STEP, lengths=LENGTHS[kind], width=WIDTH, quantities=QUANTITIES,
-        output=output)
+        vgs_max=corner.vdd, step=STEP, lengths=LENGTHS[kind], width=WIDTH, probes=probes(kind),
+        output=output, done=DONE)
 
 
 def run(kind, corner, folder):
     """Sweep every length of one kind at one corner; returns the table rows."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "sweep.sp").write_text(deck(kind, corner, "sweep.txt"))
-    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True, text=True,
-                            timeout=600)
-    (folder / "sweep.out").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or not (folder / "sweep.txt").is_file():
-        raise TableError(f"ngspice failed for {kind} at {corner.name}, see {folder / 'sweep.out'}")
-    return rows(folder / "sweep.txt", kind)
+    try:
+        result = ngspice.run(folder, deck(kind, corner, SWEEP_FILE), done=DONE, timeout_s=TIMEOUT_S)
+    except ngspice.NgspiceError as error:
+        raise TableError(f"{kind} at {corner.name}: {error}") from None
+    return rows(result.folder / SWEEP_FILE, kind, corner.vdd)
 
 
-def rows(path, kind):
-    header = Path(path).read_text().split("\n", 1)[0].split()
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != len(header) or header[0] != "v-sweep":
-        raise TableError(f"{path}: unexpected columns")
+def sweep_points(vgs_max):
+    # ngspice stops at the last step that does not pass vgs_max
+    return np.arange(math.floor(vgs_max / STEP + 1e-6) + 1) * STEP
+
+
+def read_sweep(path, kind, vgs_max):
+    """The wrdata columns of one sweep, checked to be whole: every probe, every step, every value."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableError(f"ngspice wrote no {path}")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if not lines or lines[0] != ["v-sweep"] + probes(kind):
+        raise TableError(f"{path}: the columns are not v-sweep and the {len(probes(kind))} probes of {kind}")
+    width = len(lines[0])
+    values = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != width:
+            raise TableError(f"{path}, line {number}: {len(fields)} values, expected {width}")
+        try:
+            values.append([float(field) for field in fields])
+        except ValueError:
+            raise TableError(f"{path}, line {number}: a value is not a number") from None
+    data = np.array(values).reshape(-1, width)
+    if not np.all(np.isfinite(data)):
+        raise TableError(f"{path}: a value is not finite")
+    expected = sweep_points(vgs_max)
+    if len(data) != len(expected) or not np.allclose(data[:, 0], expected, rtol=0, atol=STEP * 1e-3):
+        found = f"{len(data)} points" + (f" up to {data[-1, 0]:g} V" if len(data) else "")
+        raise TableError(f"{path}: the sweep is not whole, {found} where 0 to {expected[-1]:g} V in "
+                         f"{STEP:g} V steps has {len(expected)}")
+    return data
+
+
+def rows(path, kind, vgs_max):
+    data = read_sweep(path, kind, vgs_max)
     lengths = LENGTHS[kind]
-    if len(header) != 1 + len(lengths) * len(QUANTITIES):
-        raise TableError(f"{path}: expected {len(lengths)} devices of {len(QUANTITIES)} quantities")
     table = []
     for index, length in enumerate(lengths):
         column = {q: np.abs(data[:, 1 + index * len(QUANTITIES) + k]) for k, q in enumerate(QUANTITIES)}
@@ -96,11 +128,10 @@ def rows(path, kind):
             current = column["id"][i]
             gm, gds, cgg = column["gm"][i], column["gds"][i], column["cgg"][i]
             if current <= 0 or gm <= 0 or gds <= 0 or cgg <= 0:
-                continue
+                raise TableError(f"{path}: L = {length:g} um at VGS = {vgs:g} V has id {current:g}, gm {gm:g}, "
+                                 f"gds {gds:g} and cgg {cgg:g}, and every one must be above zero")
             table.append((length, vgs, gm / current, current / WIDTH, gm / gds, gm / (2 * math.pi * cgg),
                           column["vth"][i], column["vdsat"][i], cgg / WIDTH))
-    if not table:
-        raise TableError(f"{path}: no usable points")
     return table
 
 

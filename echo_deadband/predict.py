@@ -12,7 +12,6 @@ import json
 import math
 import os
 import re
-import shutil
 import subprocess
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
@@ -21,7 +20,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import budget as budget_module, circuit, gmid, sizing as sizing_module
+from . import budget as budget_module, circuit, gmid, ngspice, sizing as sizing_module
 from .devices import Mos, corners as locked_corners
 from .templating import environment
 
@@ -36,6 +35,7 @@ FLAT_DB = 0.05
 AC = {"points": 20, "start": 10, "stop": 1e10}
 SWEEP = {"start": -0.02, "stop": 0.02, "step": 2e-5}
 TIMEOUT_S = 900
+DONE = "predict done"
 SIDES = ("p", "n")
 
 TEMPLATES = environment()
@@ -403,30 +403,12 @@ def deck(netlist, corner, matched, design, net, analyses):
 
 # ngspice
 
-FIGURE = re.compile(r"^([a-z_][a-z0-9_]*)\s*=\s*(\S+)\s*$")
-
-
-def parse_figures(text, names):
-    """The named figures that ngspice printed; every one must be there, once, as a finite number."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if not match or match.group(1) not in names:
-            continue
-        name = match.group(1)
-        if name in found:
-            raise PredictError(f"ngspice printed {name} twice")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise PredictError(f"ngspice printed {name} as {match.group(2)!r}") from None
-        if not math.isfinite(value):
-            raise PredictError(f"ngspice printed {name} as {match.group(2)}")
-        found[name] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise PredictError(f"ngspice printed no {', '.join(missing)}")
-    return found
+def simulate(folder, text, files, names):
+    """Figures of one deck run in its own folder; the deck must print every name and DONE."""
+    try:
+        return ngspice.run(folder, text, files, names, done=DONE, timeout_s=TIMEOUT_S).figures
+    except ngspice.NgspiceError as error:
+        raise PredictError(str(error)) from None
 
 
 def read_columns(path, names):
@@ -450,28 +432,6 @@ def read_columns(path, names):
             raise PredictError(f"{path.name} has no column {name}")
         columns[name] = data[:, header.index(name)]
     return columns
-
-
-def run_ngspice(folder, text, files=None):
-    folder = Path(folder)
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    for name, content in (files or {}).items():
-        (folder / name).write_text(content)
-    (folder / "predict.sp").write_text(text)
-    try:
-        result = subprocess.run(["ngspice", "-b", "predict.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise PredictError(f"ngspice ran past {TIMEOUT_S} s in {folder}") from None
-    output = result.stdout + result.stderr
-    (folder / "ngspice.out").write_text(output)
-    if result.returncode != 0 or "predict done" not in output:
-        raise PredictError(f"ngspice failed in {folder}, see {folder / 'ngspice.out'}")
-    if re.search(r"^\s*(Error|ERROR)\b", output, re.M):
-        raise PredictError(f"ngspice reported an error in {folder}, see {folder / 'ngspice.out'}")
-    return output
 
 
 # figures from a run
@@ -578,6 +538,10 @@ def conditions(op, corner, netlist, vdd):
     return sorted(found, key=lambda c: min(c.total - c.vdd, c.mcn_margin, c.mcp_margin))
 
 
+def worst_side(op, corner, netlist, vdd):
+    return conditions(op, corner, netlist, vdd)[0]
+
+
 # the whole command
 
 @dataclass
@@ -606,24 +570,44 @@ def extract(config, build):
     return path
 
 
-def commit_label():
+@dataclass(frozen=True)
+class Revision:
+    commit: str
+    dirty: bool
+
+
+def read_revision(text):
+    """Commit and dirty flag from the output of git describe --dirty."""
+    match = re.fullmatch(r"([0-9a-f]{7,40})(-dirty)?", text.strip())
+    if not match:
+        raise PredictError(f"git describe printed {text.strip()!r}, not a commit")
+    return Revision(match[1], bool(match[2]))
+
+
+def revision():
+    # tags are excluded so that the label is always the commit itself
+    command = ["git", "describe", "--always", "--dirty", "--abbrev=7", "--exclude=*"]
     try:
-        result = subprocess.run(["git", "describe", "--always", "--dirty", "--abbrev=7"], capture_output=True,
-                                text=True, timeout=30)
-    except (FileNotFoundError, subprocess.TimeoutExpired):
-        return "unknown"
-    return result.stdout.strip() if result.returncode == 0 and result.stdout.strip() else "unknown"
+        result = subprocess.run(command, capture_output=True, text=True, timeout=30)
+    except FileNotFoundError:
+        raise PredictError("git is not on PATH, so the report cannot name its commit") from None
+    except subprocess.TimeoutExpired:
+        raise PredictError("git describe ran past 30 s") from None
+    if result.returncode != 0:
+        raise PredictError(f"git describe failed: {(result.stdout + result.stderr).strip()[-400:]}")
+    return read_revision(result.stdout)
 
 
-def report(rows, hands, conditions_found, net, commit):
+def report(rows, hands, conditions_found, net, made_at):
     return TEMPLATES.get_template("predict_report.md.j2").render(
-        commit=commit, corner=CORNER, rows=rows, hands=hands, conditions=conditions_found, net=net, band=BAND,
-        netlists=NETLISTS, gmin=GMIN, sweep=SWEEP)
+        commit=made_at.commit, dirty=made_at.dirty, corner=CORNER, rows=rows, hands=hands,
+        conditions=conditions_found, net=net, band=BAND, netlists=NETLISTS, gmin=GMIN, sweep=SWEEP)
 
 
 def run(design, build="build", report_path="reports/predictions.md", pending="signoff/pending", config=None,
         jobs=None, log=print):
     hands = hold_budget(design)
+    made_at = revision()
     b = budget_module.build(design)
 
     sizing_path = Path(build) / design.name / "sizing.json"
@@ -648,20 +632,19 @@ def run(design, build="build", report_path="reports/predictions.md", pending="si
                        analyses, [n for n, _ in op_figures(matched[netlist])], sweep_vectors(matched[netlist]))
             runs.append(item)
 
-    def simulate(item):
-        output = run_ngspice(item.folder, item.text, {f"{CELL}.spice": texts[item.netlist]})
-        return parse_figures(output, item.names)
+    def simulate_run(item):
+        return simulate(item.folder, item.text, {f"{CELL}.spice": texts[item.netlist]}, item.names)
 
     workers = max(1, min(jobs or os.cpu_count() or 1, len(runs)))
     with ThreadPoolExecutor(max_workers=workers) as pool:
-        outputs = list(pool.map(simulate, runs))
+        outputs = list(pool.map(simulate_run, runs))
 
     measurements, found = {}, []
     step_v = design.budget["full_scale_residue_v"]
     for item, op in zip(runs, outputs):
         vdd = float(item.corner["vdd"])
         check_held(op, item.folder)
-        found += conditions(op, item.corner["name"], item.netlist, vdd)[:1]
+        found.append(worst_side(op, item.corner["name"], item.netlist, vdd))
         if item.analyses:
             ac = read_columns(item.folder / "predict_ac.txt", ("frequency", "amplifier_db", "loop_db", "loop_phase"))
             dc = read_columns(item.folder / "predict_dc.txt", ["v-sweep"] + item.vectors)
@@ -673,7 +656,7 @@ def run(design, build="build", report_path="reports/predictions.md", pending="si
     problems = verdict(rows, read_pending(pending))
     path = Path(report_path)
     path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(report(rows, hands, found, net, commit_label()))
+    path.write_text(report(rows, hands, found, net, made_at))
     log(f"wrote {path}")
     for row in rows:
         if row.listed:

@@ -1,8 +1,8 @@
-import subprocess
-
+import numpy as np
 import pytest
 
-from echo_deadband import gmid
+from echo_deadband import gmid, ngspice
+
 
 def tt():
     return next(c for c in gmid.corners() if c.name == "tt")
@@ -17,6 +17,7 @@ def test_every_table_is_committed():
 
 
 def test_table_point_against_operating_point(tmp_path):
+    device = "@m.x1.msky130_fd_pr__nfet_01v8"
     deck = f"""* one operating point
 .lib {gmid.library()} tt
 .temp 27
@@ -24,25 +25,74 @@ Vg g 0 0.8
 Vd d 0 0.9
 X1 d g 0 0 sky130_fd_pr__nfet_01v8 W={gmid.WIDTH} L=0.5 nf=1
 .control
-set num_threads=1
 op
-print @m.x1.msky130_fd_pr__nfet_01v8[id] @m.x1.msky130_fd_pr__nfet_01v8[gm] @m.x1.msky130_fd_pr__nfet_01v8[gds]
+let id = abs({device}[id])
+let gm = {device}[gm]
+let gds = {device}[gds]
+print id gm gds
+echo operating point done
 .endc
 .end
 """
-    (tmp_path / "op.sp").write_text(deck)
-    out = subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=120).stdout
-    values = {}
-    for line in out.splitlines():
-        if line.strip().startswith("@m.x1") and "=" in line:
-            name, value = line.split("=")
-            values[name.split("[")[1].rstrip("] ")] = float(value)
-    assert set(values) == {"id", "gm", "gds"}, out
+    values = ngspice.run(tmp_path / "op", deck, names=["id", "gm", "gds"], done="operating point done").figures
     table = gmid.Table(gmid.table_path("data/gmid", "nfet_01v8", "tt"))
     assert table.at_vgs(0.5, 0.8, "id_w") == pytest.approx(values["id"] / gmid.WIDTH, rel=0.02)
     assert table.at_vgs(0.5, 0.8, "gm_id") == pytest.approx(values["gm"] / values["id"], rel=0.02)
     assert table.at_vgs(0.5, 0.8, "gm_gds") == pytest.approx(values["gm"] / values["gds"], rel=0.02)
+
+
+@pytest.mark.parametrize("kind, corner_name", [
+    ("nfet_01v8", "tt"),
+    ("pfet_01v8", "ff_hot"),
+])
+def test_a_sweep_gives_the_committed_table(tmp_path, kind, corner_name):
+    corner = next(c for c in gmid.corners() if c.name == corner_name)
+    table = gmid.run(kind, corner, tmp_path / "sweep")
+    path = tmp_path / f"{kind}_{corner_name}.csv"
+    gmid.write(path, kind, corner, table, "echo-deadband gmid")
+    fresh = gmid.Table(path).data
+    committed = gmid.Table(gmid.table_path("data/gmid", kind, corner_name)).data
+    assert fresh.shape == committed.shape
+    # both are written to 5 digits, so one rounding step apart at most
+    assert np.allclose(fresh, committed, rtol=2e-4, atol=0)
+
+
+def test_an_unset_kit_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(gmid.TableError, match="PDK_ROOT is not set"):
+        gmid.library()
+
+
+def test_a_sweep_of_a_corner_the_kit_lacks_fails(tmp_path):
+    corner = gmid.Corner("tt", "nokit", 1.8, 27.0)
+    with pytest.raises(gmid.TableError, match="nfet_01v8 at tt: ngspice exited with 1"):
+        gmid.run("nfet_01v8", corner, tmp_path / "sweep")
+
+
+def test_a_sweep_that_writes_no_file_fails(tmp_path, monkeypatch):
+    deck = gmid.deck
+
+    def without_output(kind, corner, output):
+        text = deck(kind, corner, output)
+        assert text.count(f"wrdata {output} ") == 1
+        return text.replace(f"wrdata {output} ", "print ", 1)
+
+    monkeypatch.setattr(gmid, "deck", without_output)
+    with pytest.raises(gmid.TableError, match="ngspice wrote no"):
+        gmid.run("nfet_01v8", tt(), tmp_path / "sweep")
+
+
+@pytest.mark.parametrize("peak", [0.3, 0.6])
+def test_gm_id_is_looked_up_past_its_peak(tmp_path, peak):
+    path = tmp_path / "nfet_01v8_tt.csv"
+    lines = ["# generated", ",".join(gmid.COLUMNS)]
+    for vgs in np.linspace(0, 1, 101):
+        gm_id = 20 - 100 * (vgs - peak) ** 2
+        lines.append(",".join(f"{v:.6g}" for v in (0.5, vgs, gm_id, vgs, 100, 1e9, 0.5, 0.1, 1e-15)))
+    path.write_text("\n".join(lines) + "\n")
+    table = gmid.Table(path)
+    assert table.at_gm_id(0.5, 19.0, "vgs") == pytest.approx(peak + 0.1, abs=1e-6)
+    assert table.at_gm_id(0.5, 19.0, "id_w") == pytest.approx(peak + 0.1, abs=1e-6)
 
 
 def test_missing_table_fails(tmp_path):
@@ -78,8 +128,94 @@ def test_gm_id_just_outside_the_table_fails():
         table.at_gm_id(0.5, strong * 0.999, "id_w")
 
 
+# sweep files
+
+def sweep_text(kind, vgs_max, points=None):
+    """A wrdata file of the right columns, with a made-up square law of positive values."""
+    vgs = gmid.sweep_points(vgs_max)[:points]
+    lines = [" ".join(["v-sweep"] + gmid.probes(kind))]
+    for value in vgs:
+        device = [1e-6 * (1 + value) ** 2, 2e-6 * (1 + value), 1e-8, 0.5, 0.1 + value / 2, 1e-15]
+        lines.append(" ".join(f"{v:.8e}" for v in [value] + device * len(gmid.LENGTHS[kind])))
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("vgs_max, points", [(1.8, 91), (1.71, 86), (1.89, 95)])
+def test_a_whole_sweep_is_read(tmp_path, vgs_max, points):
+    path = tmp_path / "sweep.txt"
+    path.write_text(sweep_text("nfet_01v8", vgs_max))
+    table = gmid.rows(path, "nfet_01v8", vgs_max)
+    assert len(table) == points * len(gmid.LENGTHS["nfet_01v8"])
+    assert table[points - 1][1] == pytest.approx(gmid.STEP * (points - 1))
+
+
+def test_a_sweep_one_step_short_fails(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(sweep_text("nfet_01v8", 1.8, points=90))
+    with pytest.raises(gmid.TableError, match="not whole, 90 points up to 1.78 V"):
+        gmid.rows(path, "nfet_01v8", 1.8)
+
+
+def test_a_sweep_one_step_long_fails(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(sweep_text("nfet_01v8", 1.82))
+    with pytest.raises(gmid.TableError, match="not whole"):
+        gmid.rows(path, "nfet_01v8", 1.8)
+
+
+def test_a_sweep_cut_off_inside_a_line_fails(tmp_path):
+    path = tmp_path / "sweep.txt"
+    text = sweep_text("nfet_01v8", 1.8)
+    path.write_text(text[:text.rindex(" ")] + "\n")
+    with pytest.raises(gmid.TableError, match="values, expected 25"):
+        gmid.rows(path, "nfet_01v8", 1.8)
+
+
+@pytest.mark.parametrize("bad", ["1.2.3e-06", "nan", "inf"])
+def test_a_garbled_sweep_value_fails(tmp_path, bad):
+    path = tmp_path / "sweep.txt"
+    lines = sweep_text("nfet_01v8", 1.8).splitlines()
+    fields = lines[40].split()
+    fields[3] = bad
+    lines[40] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(gmid.TableError):
+        gmid.rows(path, "nfet_01v8", 1.8)
+
+
+@pytest.mark.parametrize("column", [1, 2, 3, 6, 19, 24], ids=["id", "gm", "gds", "cgg", "last_id", "last_cgg"])
+def test_a_point_without_current_or_gain_fails(tmp_path, column):
+    path = tmp_path / "sweep.txt"
+    lines = sweep_text("nfet_01v8", 1.8).splitlines()
+    fields = lines[1].split()
+    fields[column] = "0.00000000e+00"
+    lines[1] = " ".join(fields)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(gmid.TableError, match="at VGS = 0 V"):
+        gmid.rows(path, "nfet_01v8", 1.8)
+
+
+def test_a_sweep_of_other_probes_fails(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text(sweep_text("nfet_01v8", 1.8).replace("[gds]", "[gmbs]", 1))
+    with pytest.raises(gmid.TableError, match="columns are not"):
+        gmid.rows(path, "nfet_01v8", 1.8)
+    path.write_text(sweep_text("pfet_01v8", 1.8))
+    with pytest.raises(gmid.TableError, match="columns are not"):
+        gmid.rows(path, "nfet_01v8", 1.8)
+
+
+def test_an_empty_sweep_fails(tmp_path):
+    path = tmp_path / "sweep.txt"
+    path.write_text("")
+    with pytest.raises(gmid.TableError, match="columns are not"):
+        gmid.rows(path, "nfet_01v8", 1.8)
+    with pytest.raises(gmid.TableError, match="ngspice wrote no"):
+        gmid.rows(tmp_path / "absent.txt", "nfet_01v8", 1.8)
+
+
 def test_ngspice_output_without_devices_fails(tmp_path):
     path = tmp_path / "sweep.txt"
     path.write_text("v-sweep @m.x1.msky130_fd_pr__nfet_01v8[id]\n0 1e-9\n")
     with pytest.raises(gmid.TableError):
-        gmid.rows(path, "nfet_01v8")
+        gmid.rows(path, "nfet_01v8", 1.8)

@@ -1,10 +1,12 @@
 import dataclasses
 import math
+import os
+import subprocess
 
 import numpy as np
 import pytest
 
-from echo_deadband import budget, circuit, design, predict, sizing
+from echo_deadband import budget, circuit, design, gmid, ngspice, predict, sizing
 
 
 @pytest.fixture(scope="module")
@@ -44,6 +46,14 @@ def test_static_current_just_past_the_band_fails(value):
 def test_vos_just_past_the_band_fails(value):
     found = problems(vos_n=value)
     assert len(found) == 1 and found[0].startswith("vos_n misses")
+
+
+@pytest.mark.parametrize("off", ["schematic", "extracted"])
+def test_a_miss_on_either_netlist_fails(off):
+    figures = {"schematic": predictions(), "extracted": predictions()}
+    figures[off]["current_bias"] = 115.01
+    found = predict.verdict(predict.compare(predictions(), figures), {})
+    assert len(found) == 1 and found[0].startswith("current_bias misses")
 
 
 @pytest.mark.parametrize("value", [115.01, 84.99])
@@ -102,7 +112,7 @@ NAMES = ["first_p", "vos"]
 
 def test_figures_are_read():
     text = "Circuit: x\nfirst_p = 4.933084e-05\nvos = 3.1e-01\npredict done\n"
-    assert predict.parse_figures(text, NAMES) == {"first_p": 4.933084e-05, "vos": 0.31}
+    assert ngspice.figures(text, NAMES) == {"first_p": 4.933084e-05, "vos": 0.31}
 
 
 @pytest.mark.parametrize("text", [
@@ -111,10 +121,10 @@ def test_figures_are_read():
     "first_p = 4.9e-05\nvos = 3.1e-0.1\n",
     "first_p = 4.9e-05\nvos = nan\n",
     "first_p = 4.9e-05\nvos = 0.31\nvos = 0.32\n",
-])
+], ids=["empty", "missing", "garbled", "nan", "twice"])
 def test_missing_or_garbled_figures_fail(text):
-    with pytest.raises(predict.PredictError):
-        predict.parse_figures(text, NAMES)
+    with pytest.raises(ngspice.NgspiceError):
+        ngspice.figures(text, NAMES)
 
 
 def test_missing_or_garbled_columns_fail(tmp_path):
@@ -134,7 +144,7 @@ def test_missing_or_garbled_columns_fail(tmp_path):
 
 def test_a_failed_ngspice_run_fails(tmp_path):
     with pytest.raises(predict.PredictError, match="ngspice"):
-        predict.run_ngspice(tmp_path / "broken", "* broken deck\nX1 a b nosuchcell\n.end\n")
+        predict.simulate(tmp_path / "broken", "* broken deck\nX1 a b nosuchcell\n.end\n", {}, [])
 
 
 # figures from the analyses
@@ -162,16 +172,82 @@ def test_deadzone_width_is_interpolated():
         predict.deadzone_width(offset, 2e-2 - np.abs(offset))
 
 
-def test_outputs_off_vcm_fail():
-    with pytest.raises(predict.PredictError, match="outn"):
-        predict.check_held({"held_p": 2e-5, "held_n": 1.2e-3}, "tt")
+def swept(narrow):
+    """DC sweep columns with a 1 mV window on MCN or MCP and a 5 mV one on the other device."""
+    offset = np.linspace(-1e-2, 1e-2, 2001)
+    vdd, vthn, vthp = 1.8, 0.8, 0.9
+    window = {"mcn": 5e-3, "mcp": 5e-3}
+    window[narrow] = 1e-3
+    vectors = ["v(cinp)", "v(cinn)"]
+    dc = {"v-sweep": offset}
+    for side in predict.SIDES:
+        names = [f"vcp_{side}", f"vcn_{side}", f"vthp_{side}", f"vthn_{side}"]
+        vectors += names
+        dc[names[0]] = vdd - vthp + window["mcp"] - np.abs(offset)
+        dc[names[1]] = vthn - window["mcn"] + np.abs(offset)
+        dc[names[2]] = np.full_like(offset, -vthp)
+        dc[names[3]] = np.full_like(offset, vthn)
+    return vdd, dc, vectors
+
+
+@pytest.mark.parametrize("narrow", ["mcn", "mcp"])
+def test_the_deadzone_is_set_by_the_narrower_device(narrow):
+    vdd, dc, vectors = swept(narrow)
+    op = {"bias": 0.0, "total": 0.0}
+    for side in predict.SIDES:
+        op.update({f"{name}_{side}": 0.0 for name in ("first", "pbranch", "nbranch", "output", "vcp", "vcn")})
+    figures = predict.figures_of(op, vdd, dc=dc, vectors=vectors)
+    assert figures["deadzone"] == pytest.approx(1.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("held, side", [((2e-5, 1.01e-3), "outn"), ((-1.01e-3, 2e-5), "outp")])
+def test_outputs_off_vcm_fail(held, side):
+    with pytest.raises(predict.PredictError, match=side):
+        predict.check_held({"held_p": held[0], "held_n": held[1]}, "tt")
+
+
+def test_outputs_just_inside_the_hold_pass():
+    predict.check_held({"held_p": 0.99e-3, "held_n": -0.99e-3}, "tt")
 
 
 def test_deadzone_condition_needs_each_device_below_threshold():
-    # ss_cold on the schematic: the sum holds while MCP is 1 mV past its threshold
+    # ss_cold supply, and the sum holds while MCP is 1 mV past its threshold
     condition = predict.Condition("ss_cold", "schematic", "p", 1.71, 0.971, 1.097, 0.612, 0.953)
     assert condition.holds
     assert not condition.below
+    assert condition.mcn_margin > 0 > condition.mcp_margin
+
+    # the sum still holds, with MCN 1 mV past its threshold instead
+    condition = predict.Condition("ss_cold", "schematic", "p", 1.71, 0.971, 1.097, 0.616, 0.972)
+    assert condition.holds
+    assert not condition.below
+    assert condition.mcp_margin > 0 > condition.mcn_margin
+
+
+def rest_point(worse):
+    """Operating-point figures of both sides; the side named worse has 20 mV less MCN margin."""
+    op = {}
+    for side in predict.SIDES:
+        op.update({f"vthn_{side}": 0.8, f"vthp_{side}": 0.9, f"vcp_{side}": 1.0, f"vcn_{side}": 0.7})
+    op[f"vcn_{worse}"] += 0.02
+    return op
+
+
+@pytest.mark.parametrize("worse", ["p", "n"])
+def test_the_side_with_less_margin_is_shown(worse):
+    found = predict.worst_side(rest_point(worse), "tt", "schematic", 1.8)
+    assert found.side == worse
+    assert found.mcn_margin == pytest.approx(0.08)
+
+
+@pytest.mark.parametrize("worse", ["p", "n"])
+def test_the_side_with_less_margin_is_shown_whichever_margin_sets_it(worse):
+    # the other side has more MCN margin but 10 mV less MCP margin than the worse side's MCN margin
+    op = rest_point(worse)
+    other = "n" if worse == "p" else "p"
+    op[f"vcn_{other}"] = 0.65
+    op[f"vcp_{other}"] = 0.97
+    assert predict.worst_side(op, "tt", "schematic", 1.8).side == other
 
 
 # the budget's hand values
@@ -213,15 +289,91 @@ def test_an_unknown_device_fails(cell):
         predict.roles(cell, text, "schematic")
 
 
-# one real run: the tt operating point of the schematic
+# the commit the report names
 
-def test_rest_point_of_the_schematic_at_tt(point, cell, tmp_path):
+@pytest.mark.parametrize("text, commit, dirty", [("99f377d\n", "99f377d", False),
+                                                 ("99f377d-dirty\n", "99f377d", True)])
+def test_the_revision_is_read(text, commit, dirty):
+    assert predict.read_revision(text) == predict.Revision(commit, dirty)
+
+
+@pytest.mark.parametrize("text", ["", "unknown", "v1.0-3-g99f377d", "99f377d-modified", "99f37"])
+def test_a_garbled_revision_fails(text):
+    with pytest.raises(predict.PredictError, match="not a commit"):
+        predict.read_revision(text)
+
+
+def test_the_revision_is_this_tree():
+    head = subprocess.run(["git", "rev-parse", "HEAD"], capture_output=True, text=True, check=True).stdout.strip()
+    found = predict.revision()
+    assert head.startswith(found.commit)
+
+
+def test_a_missing_git_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(predict.PredictError, match="git is not on PATH"):
+        predict.revision()
+
+
+def test_a_revision_outside_a_repository_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setenv("GIT_CEILING_DIRECTORIES", str(tmp_path.parent))
+    with pytest.raises(predict.PredictError, match="git describe failed"):
+        predict.revision()
+
+
+@pytest.mark.parametrize("dirty, says", [
+    (True, "made at commit 99f377d with uncommitted changes in the tree"),
+    (False, "made at commit 99f377d, with no uncommitted changes to tracked files"),
+])
+def test_the_report_says_whether_the_tree_was_dirty(point, dirty, says):
+    rows = predict.compare(predictions(), measurements())
+    text = predict.report(rows, predict.hold_budget(point), [], predict.network(point),
+                          predict.Revision("99f377d", dirty))
+    label = "99f377d-dirty" if dirty else "99f377d"
+    assert text.splitlines()[0].startswith(f"<!-- generated by echo-deadband predict at commit {label},")
+    assert says in text
+    assert ("uncommitted changes in the tree" in text) == dirty
+
+
+# the kit
+
+def test_an_unset_kit_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(gmid.TableError, match="PDK_ROOT is not set"):
+        predict.model_header(predict.corner_table()["tt"])
+
+
+def test_a_kit_without_a_corner_fails():
+    if not os.environ.get("PDK_ROOT"):
+        pytest.fail("PDK_ROOT is not set")
+    corner = dict(predict.corner_table()["tt"], process="nokit")
+    with pytest.raises(predict.PredictError, match="the kit has no .*nokit"):
+        predict.model_header(corner)
+
+
+# real runs of the tt operating point of the schematic
+
+@pytest.fixture(scope="module")
+def rest_deck(point, cell):
     text = predict.subcircuit("views/ringamp.spice", "schematic")
     matched = predict.roles(cell, text, "schematic")
     corner = predict.corner_table()["tt"]
     deck = predict.deck("schematic", corner, matched, point, predict.network(point), analyses=False)
-    output = predict.run_ngspice(tmp_path / "schematic_tt", deck, {"ringamp.spice": text})
-    op = predict.parse_figures(output, [name for name, _ in predict.op_figures(matched)])
+    return corner, text, deck, [name for name, _ in predict.op_figures(matched)]
+
+
+def test_a_run_that_does_not_print_done_fails(rest_deck, tmp_path):
+    corner, text, deck, names = rest_deck
+    assert deck.count("echo predict done\n") == 1
+    with pytest.raises(predict.PredictError, match="stopped before printing 'predict done'"):
+        predict.simulate(tmp_path / "schematic_tt", deck.replace("echo predict done\n", ""),
+                         {"ringamp.spice": text}, names)
+
+
+def test_rest_point_of_the_schematic_at_tt(point, rest_deck, tmp_path):
+    corner, text, deck, names = rest_deck
+    op = predict.simulate(tmp_path / "schematic_tt", deck, {"ringamp.spice": text}, names)
     figures = predict.figures_of(op, float(corner["vdd"]))
     predict.check_held(op, "schematic at tt")
     assert figures["current_bias"] == pytest.approx(point.amplifier["iref_ua"], rel=1e-3)

@@ -13,11 +13,11 @@ X{{ loop.index }} d g 0 0 sky130_fd_pr__{{ kind }} W={{ width }} L={{ length }} 
 {% endfor %}
 .control
 set num_threads=1
-{% set probes %}{% for length in lengths %}{% set device = loop.index %}{% for quantity in quantities %} @m.x{{ device }}.msky130_fd_pr__{{ kind }}[{{ quantity }}]{% endfor %}{% endfor %}{% endset %}
-save{{ probes }}
+save {{ probes | join(" ") }}
 dc vg 0 {{ vgs_max }} {{ step }}
 set wr_vecnames
 set wr_singlescale
-wrdata {{ output }}{{ probes }}
+wrdata {{ output }} {{ probes | join(" ") }}
+echo {{ done }}
 .endc
 .end
