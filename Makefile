@@ -39,6 +39,8 @@ benches: size
 build: views layout benches
 
 signoff: build
+	@echo "== signoff run signoff/mdac15.toml: DRC, LVS, extraction, then every bench at five corners and 40 samples,"
+	@echo "   and the planted faults; this takes tens of minutes, and its logs grow under build/signoff/mdac15/"
 	signoff run signoff/mdac15.toml
 
 unit: $(SETUP)
@@ -48,12 +50,13 @@ check-budget: $(SETUP)
 	$(PYTHON) -m pytest -q tests/test_budget.py
 
 # Needs the views and layout of `make build`; the budget is held to its hand values before anything is read.
+# The report goes to build/reports/predictions.md; `echo-deadband predict --commit` copies it to reports/.
 predict: $(SETUP)
 	$(TOOL) --design $(DESIGN) predict
 
 test: unit build
 	@status=0; for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
+	  echo "== signoff run $$config: logs grow under build/signoff/$$(basename $$config .toml)/"; \
 	  signoff run $$config || status=1; \
 	done; exit $$status
 

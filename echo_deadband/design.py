@@ -43,11 +43,11 @@ class Design:
         return Path(self.path).stem
 
 
-def _number(section, key, value):
+def _number(path, section, key, value):
     if isinstance(value, bool) or not isinstance(value, (int, float)):
-        raise DesignError(f"[{section}] {key} must be a number, got {value!r}")
+        raise DesignError(f"{path}: [{section}] {key} must be a number, got {value!r}")
     if not math.isfinite(value):
-        raise DesignError(f"[{section}] {key} is not finite")
+        raise DesignError(f"{path}: [{section}] {key} is not finite")
     return float(value)
 
 
@@ -71,8 +71,10 @@ def parse(text, path="<design>"):
     sections = {}
     for section, keys in REQUIRED.items():
         table = raw.get(section)
-        if not isinstance(table, dict):
+        if table is None:
             raise DesignError(f"{path}: section [{section}] is missing")
+        if not isinstance(table, dict):
+            raise DesignError(f"{path}: [{section}] must be a table")
         unknown = sorted(set(table) - set(keys))
         if unknown:
             raise DesignError(f"{path}: [{section}] has unknown key {unknown[0]!r}")
@@ -84,17 +86,19 @@ def parse(text, path="<design>"):
                 temps = table[key]
                 if not isinstance(temps, list) or not temps:
                     raise DesignError(f"{path}: [{section}] temp_c must be a list of temperatures")
-                values[key] = [_number(section, key, t) for t in temps]
+                values[key] = [_number(path, section, key, t) for t in temps]
                 continue
-            values[key] = _number(section, key, table[key])
+            values[key] = _number(path, section, key, table[key])
         sections[section] = values
 
     for section, defaults in OPTIONAL.items():
         table = raw.get(section, {})
+        if not isinstance(table, dict):
+            raise DesignError(f"{path}: [{section}] must be a table")
         unknown = sorted(set(table) - set(defaults))
         if unknown:
             raise DesignError(f"{path}: [{section}] has unknown key {unknown[0]!r}")
-        sections[section] = {k: _number(section, k, table.get(k, v)) for k, v in defaults.items()}
+        sections[section] = {k: _number(path, section, k, table.get(k, v)) for k, v in defaults.items()}
 
     positive = [("stage", k) for k in ("fs_hz", "bits", "vdd", "vref", "input_range")]
     positive += [("capacitors", k) for k in REQUIRED["capacitors"]]
@@ -125,7 +129,7 @@ def load(path):
 def kit_root(design):
     root = os.environ.get("PDK_ROOT")
     if not root:
-        raise DesignError("PDK_ROOT is not set")
+        raise DesignError("PDK_ROOT is not set; it must name the folder that holds sky130A")
     folder = Path(root) / design.kit
     if not folder.is_dir():
         raise DesignError(f"kit {design.kit!r} is not installed under {root}")

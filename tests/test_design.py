@@ -69,3 +69,21 @@ def test_kit_not_installed_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(design.DesignError, match="not installed"):
         design.kit_root(design.load("designs/mdac15.toml"))
+
+
+def test_type_error_names_the_design_file(tmp_path):
+    path = tmp_path / "typed.toml"
+    path.write_text(POINT.replace("cc_ff = 200.0", 'cc_ff = "200f"'))
+    with pytest.raises(design.DesignError, match=rf"^{path}: \[capacitors\] cc_ff must be a number"):
+        design.load(path)
+
+
+def test_section_that_is_no_table_fails():
+    with pytest.raises(design.DesignError, match=r"\[clock\] must be a table"):
+        design.parse('clock = "early"\n' + POINT[: POINT.index("[clock]")])
+
+
+def test_unset_pdk_root_fails(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(design.DesignError, match="PDK_ROOT is not set"):
+        design.kit_root(design.load("designs/mdac15.toml"))
