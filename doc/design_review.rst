@@ -30,13 +30,13 @@ The architecture was read against its requirements for ordinary operation, for l
      - high
      - Bias points solved at all five corners from gm/ID tables, checking ff_hot current, ss_cold output turn-on slew and ss_cold stack headroom.
      - Sizing tests at each corner, ``static_current`` at ff_hot, settle at ss_cold.
-     - Checks built in the sizing (``static_current``, ``turn_on``, ``tail_headroom`` at every corner, reports/sizing.md). They fail at ss_cold and ff_hot, and no size meets them together with VB = VCM. The analysis is in doc/load_bias.md and the rows stay listed.
+     - Checks built in the sizing (``static_current``, ``turn_on``, ``tail_headroom`` at every corner). In reports/sizing.md (``echo-deadband size --commit`` at commit f13ff32) ``static_current`` fails at four corners (tt 326 uA, ss_hot 262 uA, ff_cold 382 uA and ff_hot 449 uA against 240 uA), ``tail_headroom`` at ss_hot (0.149 V against 0.207 V) and ss_cold (0.024 V against 0.139 V), and ``turn_on`` at ss_cold (34.6 ns against 1.15 ns). No size meets them together with VB = VCM. The analysis is in doc/load_bias.md and the rows stay listed.
    * - 4
      - A sizing that met the deadzone inequality by 1.2 V left a 190 mV window at the first-stage output (about 21 mV at the input), with output devices resting at 10 to 50 pA and a gain that followed gmin.
      - high
      - The input-referred deadzone is bounded by its residue share, the output rest current is kept above 50 nA, and the gain bench states gmin and is run at two values.
      - ``predict`` deadzone row, gain test at two gmin values.
-     - The sizing checks the deadzone window and a 50 nA rest-current floor at every corner. ``echo-deadband predict`` reports the input-referred deadzone and the deadzone condition on MCN and MCP at all five corners (MCP is 1 mV past its threshold at ss_cold on the schematic). The gain bench states gmin and is tested at two values.
+     - The sizing checks the signed deadzone window, the deadzone condition on MCN and MCP, and a 50 nA rest-current floor at every corner. At commit f13ff32 (reports/sizing.md) the window fails at tt, ss_hot, ff_cold and ff_hot (2.8 to 6.9 mV at the output against 0.35 mV) and at ss_cold as an overlap (-0.32 mV), where the deadzone condition also fails by 34.9 mV. ``echo-deadband predict`` reports the input-referred deadzone and the deadzone condition on MCN and MCP at all five corners (MCP is 1 mV past its threshold at ss_cold on the schematic). The gain bench states gmin and is tested at two values.
    * - 5
      - The ck2 noise hold has no DC path, so the output devices settle near a rail and vfb follows leakage, and the noise row can pass or fail for the wrong reason.
      - high
@@ -90,7 +90,7 @@ The architecture was read against its requirements for ordinary operation, for l
      - high
      - A 50 nA rest-current floor from gmin only, the margin at rest checked at every corner against 60 degrees, and whole-amplifier auto-zero if offset and margin cannot both hold.
      - Sizing test of the margin at each corner, and ``ringing`` at ff_hot.
-     - The sizing computes the phase margin at rest of the differential and common-mode loops at every corner. The table model gives 24 degrees at ss_hot, and settle on the extracted stage rings by 64 to 633 mV at every corner (sign-off run in CI of commit f4216c6), so ``ringing`` is listed.
+     - The sizing computes the phase margin at rest of the differential and common-mode loops at every corner. At commit f13ff32 (reports/sizing.md) the differential margin fails at tt (52.1 degrees), ss_hot (23.1 degrees) and ss_cold (-20.5 degrees) against 60 degrees, and the common-mode margin at the same corners (56.4, 33.6 and 3.6 degrees). Settle on the extracted stage rings by 64 to 633 mV at every corner (sign-off run in CI of commit f4216c6), so ``ringing`` is listed.
    * - 14
      - Reading v(inp, inn) in the ck1 hold gave 365 to 400 uV, a false fail, where the held charge gave 174 to 184 uV, of which 128 to 133 uV is flicker that the auto-zero cancels.
      - medium
@@ -104,7 +104,7 @@ The architecture was read against its requirements for ordinary operation, for l
      - ``residue_error_mc``, ``test_cap_ratio_term_hand_value`` and ``test_residue_budget_adds_up``.
      - Budget built and tested. The mismatch rows run with the kit's capacitor mismatch on (tt_mm) and are listed as unmet.
 
-The review also noted that the output NMOS width fault moves the MCN threshold by only 86 to 102 mV, so whether it rings depends on the margin at ff_hot. That fault needs the settle bench and stands in ``signoff/pending`` as ``fault:mcn_width``.
+The review also noted that the output NMOS width fault moves the MCN threshold by only 86 to 102 mV, so whether it rings depends on the margin at ff_hot. Its ``[[fault]]`` entry runs settle, and it stands in ``signoff/pending`` as ``mdac15:faults:mcn_width`` while the clean stage still misses ringing.
 
 Cases from a second review
 --------------------------
