@@ -190,9 +190,11 @@ def gain_text(d, sizes, source=None):
     stage, caps = d.stage, d.capacitors
     feedback = feedback_share_ff(d)
     cmfb = 2 * caps["cmfb_ff"]
-    nets = {port: port for port, _ in circuit.RINGAMP_PORTS} | {"vb": "vcm", "vss": "0"}
+    # the amplifier in its ck2 state, the output-stage hold released
+    nets = {port: port for port, _ in circuit.RINGAMP_PORTS} | {"vb": "vcm", "rst": "0", "rstb": "vdd", "vss": "0"}
     trip = nets | {"inp": "tripp", "inn": "tripn", "x1p": "tripp", "x1n": "tripn", "outp": "trip_outp",
-                   "outn": "trip_outn", "vfb": "trip_vbn", "vbn": "trip_vbn", "iref": "trip_iref"}
+                   "outn": "trip_outn", "vfb": "trip_vbn", "vbn": "trip_vbn", "iref": "trip_iref", "rst": "vdd",
+                   "rstb": "0"}
 
     def size(name):
         return {key: number(value) for key, value in sizes[name].items()}

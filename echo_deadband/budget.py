@@ -54,6 +54,13 @@ def sampled_noise(cs, cf, temp_c):
     return math.sqrt(2 * BOLTZMANN * (temp_c + KELVIN) / (cs + cf))
 
 
+def node_sampled_noise(cs, cf, c_node, temp_c):
+    """Differential kT/C frozen on both summing nodes of c_node each, referred to the input through Cs + Cf."""
+    if cs <= 0 or cf <= 0 or c_node < cs + cf:
+        raise BudgetError("node sampled noise needs positive Cs and Cf and a node of at least Cs + Cf")
+    return math.sqrt(2 * BOLTZMANN * (temp_c + KELVIN) * c_node) / (cs + cf)
+
+
 def amplifier_noise_allowed(row, sampled):
     if sampled >= row:
         return 0.0
@@ -131,6 +138,7 @@ class Budget:
     gain_floor: float
     gain_floor_db: float
     sampled_uv: dict
+    node_sampled_uv: dict
     amplifier_uv_allowed: dict
     beta: float
     cin_ff: float
@@ -172,7 +180,10 @@ def build(design, cin_ff=None, first_gain=None):
 
     temps = share["temp_c"]
     sampled = {t: sampled_noise(cs * 1e-15, cf * 1e-15, t) * 1e6 for t in temps}
-    allowed = {t: amplifier_noise_allowed(share["noise_row_uv"], sampled[t]) for t in temps}
+    # the first stage's gate and the wiring hold noise charge on the summing node too
+    node = (cs + cf + cin + cp) * 1e-15
+    node_sampled = {t: node_sampled_noise(cs * 1e-15, cf * 1e-15, node, t) * 1e6 for t in temps}
+    allowed = {t: amplifier_noise_allowed(share["noise_row_uv"], node_sampled[t]) for t in temps}
 
     residue = share["full_scale_residue_v"]
     gain = gain_for_error(residue, share["gain_error_mv"] * 1e-3, beta)
@@ -207,6 +218,7 @@ def build(design, cin_ff=None, first_gain=None):
         gain_floor=gain_floor(bits),
         gain_floor_db=db(gain_floor(bits)),
         sampled_uv=sampled,
+        node_sampled_uv=node_sampled,
         amplifier_uv_allowed=allowed,
         beta=beta,
         cin_ff=cin,

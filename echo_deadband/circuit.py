@@ -2,7 +2,7 @@
 
 from dataclasses import asdict, dataclass, field
 
-MOS_KINDS = ("nfet_01v8", "pfet_01v8", "nfet_g5v0d10v5", "pfet_g5v0d10v5")
+MOS_KINDS = ("nfet_01v8", "pfet_01v8", "pfet_01v8_lvt", "nfet_g5v0d10v5", "pfet_g5v0d10v5")
 CAP_KINDS = ("cap_mim_m3_1",)
 SIDES = ("p", "n")
 CAP_FF_PER_UM2 = 2.0
@@ -104,7 +104,8 @@ def _inverter(devices, name, a, y, size, group="clocks"):
 
 RINGAMP_PORTS = [
     ("inp", "in"), ("inn", "in"), ("outp", "out"), ("outn", "out"), ("x1p", "out"), ("x1n", "out"),
-    ("vfb", "in"), ("vb", "in"), ("iref", "in"), ("vbn", "out"), ("vdd", "inout"), ("vss", "inout"),
+    ("vfb", "in"), ("vb", "in"), ("rst", "in"), ("rstb", "in"), ("iref", "in"), ("vbn", "out"),
+    ("vdd", "inout"), ("vss", "inout"),
 ]
 
 CMFB_PORTS = [
@@ -137,8 +138,12 @@ def ringamp(sizes):
                  "second stage P branch, weak load"),
             _mos(f"MN2{s}", "nfet_01v8", vcn, x1, "vss", "vss", sizes["MN2"], s, "second_stage",
                  "second stage N branch, input"),
-            _mos(f"MP3{s}", "pfet_01v8", vcn, "vb", "vdd", "vdd", sizes["MP3"], s, "second_stage",
-                 "second stage N branch, weak load"),
+            _mos(f"MP3{s}", sizes["MP3"].get("kind", "pfet_01v8"), vcn, "vb", "vdd", "vdd", sizes["MP3"], s,
+                 "second_stage", "second stage N branch, weak load"),
+            _mos(f"MDP{s}", "pfet_01v8", vcp, "rstb", "vdd", "vdd", sizes["MDP"], s, "hold",
+                 "holds vcp at VDD in ck1"),
+            _mos(f"MDN{s}", "nfet_01v8", vcn, "rst", "vss", "vss", sizes["MDN"], s, "hold",
+                 "holds vcn at VSS in ck1"),
             _mos(f"MCP{s}", "pfet_g5v0d10v5", f"out{s}", vcp, "vdd", "vdd", sizes["MCP"], s, "output",
                  "output stage, PMOS"),
             _mos(f"MCN{s}", "nfet_g5v0d10v5", f"out{s}", vcn, "vss", "vss", sizes["MCN"], s, "output",
@@ -191,17 +196,19 @@ def mdac15(sizes):
         _tg(devices, f"SX{s}", sum_, "vcm", "ckx", "ckxb", sizes["SX"], s, "summing",
             "summing node to VCM, early ck1")
         _tg(devices, f"SO{s}", out, "vcm", "ck1", "ck1b", sizes["SO"], s, "output", "output reset to VCM")
-        devices.append(_mos(f"SAZ{s}", "nfet_01v8", sum_, "ckaz", f"x1{s}", "vss", sizes["SAZ"], s,
-                            "summing", "auto-zero switch"))
-        devices.append(_mos(f"SAD{s}", "nfet_01v8", sum_, "ckazb", sum_, "vss", sizes["SAD"], s,
-                            "summing", "half-size dummy of SAZ"))
+        _tg(devices, f"SAZ{s}", sum_, f"x1{s}", "ckaz", "ckazb", sizes["SAZ"], s, "summing", "auto-zero switch")
+        # The dummy's halves are gated in antiphase to SAZ's, so they take back its channel charge.
+        devices.append(_mos(f"SAD{s}N", "nfet_01v8", sum_, "ckazb", sum_, "vss", sizes["SAD"]["n"], s,
+                            "summing", "half-size dummy of SAZ, NMOS"))
+        devices.append(_mos(f"SAD{s}P", "pfet_01v8", sum_, "ckaz", sum_, "vdd", sizes["SAD"]["p"], s,
+                            "summing", "half-size dummy of SAZ, PMOS"))
     for signal in ("ck1", "ck2", "ckx", "ckaz", "dp", "dz", "dn"):
         size = sizes["INV_CK1"] if signal == "ck1" else sizes["INV"]
         _inverter(devices, f"I{signal.upper()}", signal, f"{signal}b", size)
     instances = [
         Instance("XAMP", "ringamp", {
             "inp": "sump", "inn": "sumn", "outp": "outp", "outn": "outn", "x1p": "x1p", "x1n": "x1n",
-            "vfb": "vfb", "vb": "vcm", "iref": "iref", "vbn": "vbn", "vdd": "vdd", "vss": "vss"}),
+            "vfb": "vfb", "vb": "vcm", "rst": "ck1", "rstb": "ck1b", "iref": "iref", "vbn": "vbn", "vdd": "vdd", "vss": "vss"}),
         Instance("XCM", "cmfb", {
             "outp": "outp", "outn": "outn", "vfb": "vfb", "vcm": "vcm", "vbn": "vbn",
             "ck1": "ck1", "ck1b": "ck1b", "ck2": "ck2", "ck2b": "ck2b", "vdd": "vdd", "vss": "vss"}),

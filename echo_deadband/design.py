@@ -11,13 +11,17 @@ KITS = ("sky130A",)
 REQUIRED = {
     "stage": ("fs_hz", "bits", "vdd", "vcm", "vref", "input_range", "thresholds", "t_nonoverlap_ns"),
     "capacitors": ("cs_ff", "cf_ff", "cc_ff", "load_ff", "cmfb_ff"),
-    "amplifier": ("iref_ua", "first_stage_ua", "second_branch_ua", "output_rest_ua", "bias_ua",
-                  "gmin_floor_na"),
+    "amplifier": ("second_stage_bias", "iref_ua", "first_stage_ua", "second_branch_ua", "output_rest_ua",
+                  "bias_ua", "gmin_floor_na"),
     "budget": ("temp_c", "systematic_mv", "random_mv", "worst_of_sigma", "gain_error_mv",
                "settling_error_mv", "deadzone_error_mv", "sampling_error_mv", "full_scale_residue_v",
                "cap_mismatch_coeff", "summing_parasitic_ff", "second_stage_offset_mv",
                "saz_injection_mv", "noise_row_uv"),
 }
+
+# Second-stage load bias candidates, in the order the architecture tries them. replica is not built.
+BIAS_CANDIDATES = ("vcm", "vcm_lvt")
+CHOICES = {("amplifier", "second_stage_bias"): BIAS_CANDIDATES}
 
 OPTIONAL = {
     "clock": {"ckx_lead_ns": 4.5, "ckaz_lead_ns": 0.3, "edge_ns": 0.1, "freeze_lead_ns": 1.0},
@@ -82,6 +86,13 @@ def parse(text, path="<design>"):
         for key in keys:
             if key not in table:
                 raise DesignError(f"{path}: [{section}] lacks {key}")
+            if (section, key) in CHOICES:
+                allowed = CHOICES[(section, key)]
+                if table[key] not in allowed:
+                    raise DesignError(f"{path}: [{section}] {key} must be one of {', '.join(allowed)}, "
+                                      f"got {table[key]!r}")
+                values[key] = table[key]
+                continue
             if key == "temp_c":
                 temps = table[key]
                 if not isinstance(temps, list) or not temps:
@@ -102,7 +113,7 @@ def parse(text, path="<design>"):
 
     positive = [("stage", k) for k in ("fs_hz", "bits", "vdd", "vref", "input_range")]
     positive += [("capacitors", k) for k in REQUIRED["capacitors"]]
-    positive += [("amplifier", k) for k in REQUIRED["amplifier"]]
+    positive += [("amplifier", k) for k in REQUIRED["amplifier"] if ("amplifier", k) not in CHOICES]
     for section, key in positive:
         if sections[section][key] <= 0:
             raise DesignError(f"{path}: [{section}] {key} must be positive")

@@ -14,6 +14,7 @@ from .templating import environment
 LENGTHS = {
     "nfet_01v8": (0.15, 0.3, 0.5, 1.0),
     "pfet_01v8": (0.15, 0.3, 0.5, 1.0),
+    "pfet_01v8_lvt": (0.35, 0.5, 1.0),
     "nfet_g5v0d10v5": (0.5, 1.0),
     "pfet_g5v0d10v5": (0.5, 1.0),
 }

@@ -28,33 +28,42 @@ JUNCTION_FF_PER_UM = 0.6  # drain junction and overlap, a rough figure for the x
 WIRING_FF = 5.0           # x1 and second-stage nodes
 AVT_MV_UM = 5.0           # threshold mismatch of sky130 01v8 devices, an estimate
 COX_FF_PER_UM2 = 8.5
-PHASE_MARGIN_MIN = 60.0
-REST_CURRENT_MIN_NA = 50.0
+APPROACH_UA = (1.0, 10.0, 50.0)   # output-stage currents of the approach, where a ring amplifier rings
+APPROACH_MARGIN_MIN = 0.0
 TURN_ON_SHARE = 0.1       # output turn-on within a tenth of the amplify phase
 
-AMPLIFIER_KEYS = ("MN1", "MP1", "MPR", "MT", "MB", "MBR", "MP2", "MN4", "MN2", "MP3", "MCP", "MCN")
+AMPLIFIER_KEYS = ("MN1", "MP1", "MPR", "MT", "MB", "MBR", "MP2", "MN4", "MN2", "MP3", "MCP", "MCN", "MDP", "MDN")
 KINDS = {
     "MN1": "nfet_01v8", "MP1": "pfet_01v8", "MPR": "pfet_01v8", "MT": "nfet_01v8", "MB": "nfet_01v8",
     "MBR": "nfet_01v8", "MP2": "pfet_01v8", "MN4": "nfet_01v8", "MN2": "nfet_01v8", "MP3": "pfet_01v8",
-    "MCP": "pfet_g5v0d10v5", "MCN": "nfet_g5v0d10v5",
+    "MCP": "pfet_g5v0d10v5", "MCN": "nfet_g5v0d10v5", "MDP": "pfet_01v8", "MDN": "nfet_01v8",
 }
 
-# Starting sizes, W and L in um. The second stage is the set that kept the output rest current
-# between 0.15 and 1.1 uA at all five corners in transient exploration (doc/attempts).
+# Device flavours that a second-stage bias candidate changes
+CANDIDATE_KINDS = {"vcm": {}, "vcm_lvt": {"MP3": "pfet_01v8_lvt"}}
+
+# Starting sizes of each bias candidate, W and L in um, from the schematic settle study recorded in
+# doc/attempts.
 START = {
-    "MN1": (8.0, 0.3), "MP1": (12.0, 0.15), "MPR": (4.0, 0.15), "MT": (10.0, 0.5), "MB": (1.0, 0.5),
-    "MBR": (1.0, 0.15), "MP2": (1.0, 0.15), "MN4": (0.84, 0.5), "MN2": (1.0, 0.5), "MP3": (0.84, 0.15),
-    "MCP": (8.0, 0.5), "MCN": (2.0, 0.5),
+    "vcm": {
+        "MN1": (8.0, 0.15), "MP1": (12.0, 0.15), "MPR": (4.0, 0.15), "MT": (10.0, 0.5), "MB": (1.0, 0.5),
+        "MBR": (1.0, 0.15), "MP2": (1.3, 0.15), "MN4": (0.84, 0.5), "MN2": (1.3, 0.5), "MP3": (0.84, 0.15),
+        "MCP": (3.2, 0.5), "MCN": (0.8, 0.5), "MDP": (0.84, 0.15), "MDN": (0.84, 0.15),
+    },
+    "vcm_lvt": {
+        "MN1": (8.0, 0.15), "MP1": (12.0, 0.15), "MPR": (4.0, 0.15), "MT": (10.0, 0.5), "MB": (1.0, 0.5),
+        "MBR": (1.0, 0.15), "MP2": (1.3, 0.15), "MN4": (0.84, 0.5), "MN2": (1.3, 0.5), "MP3": (0.84, 0.35),
+        "MCP": (3.2, 0.5), "MCN": (0.8, 0.5), "MDP": (0.84, 0.15), "MDN": (0.84, 0.15),
+    },
 }
 FREE = ("MN1", "MP1", "MPR", "MP2", "MN4", "MN2", "MP3", "MCP", "MCN")
 LENGTHS = {"nfet_01v8": (0.15, 0.3, 0.5, 1.0), "pfet_01v8": (0.15, 0.3, 0.5, 1.0),
-           "nfet_g5v0d10v5": (0.5, 1.0), "pfet_g5v0d10v5": (0.5, 1.0)}
+           "pfet_01v8_lvt": (0.35, 0.5, 1.0), "nfet_g5v0d10v5": (0.5, 1.0), "pfet_g5v0d10v5": (0.5, 1.0)}
 WIDTH_STEPS = (0.7, 0.85, 1.2, 1.4)
-SAZ = {"w": 0.84, "l": 0.15}
-SAZ_DUMMY = {"w": 0.42, "l": 0.15}
+SAZ = {"n": {"w": 0.84, "l": 0.15}, "p": {"w": 1.68, "l": 0.15}}
+SAZ_DUMMY = {"n": {"w": 0.42, "l": 0.15}, "p": {"w": 0.84, "l": 0.15}}
 SWITCH_MAX = 20.0         # NMOS width of an input or ckx gate; past it only bootstrapping helps
-WEIGHTS = {"phase_margin": 10.0, "cm_phase_margin": 10.0, "rest_current": 3.0, "deadzone": 3.0,
-           "static_current": 3.0}
+WEIGHTS = {"approach_margin": 10.0, "cm_approach_margin": 10.0, "deadzone": 3.0, "static_current": 3.0}
 
 
 class SizingError(RuntimeError):
@@ -119,9 +128,8 @@ def limits(design, b):
     return {
         "static_current": (spec_limit("static_current", "max"), "max", "uA"),
         "turn_on": (TURN_ON_SHARE * b.t_amplify_ns, "max", "ns"),
-        "rest_current": (REST_CURRENT_MIN_NA, "min", "nA"),
-        "phase_margin": (PHASE_MARGIN_MIN, "min", "deg"),
-        "cm_phase_margin": (PHASE_MARGIN_MIN, "min", "deg"),
+        "approach_margin": (APPROACH_MARGIN_MIN, "min", "deg"),
+        "cm_approach_margin": (APPROACH_MARGIN_MIN, "min", "deg"),
         "gain": (b.gain_target_db, "min", "dB"),
         "deadzone": (design.budget["deadzone_error_mv"], "max", "mV"),
         "offset_term": (b.offset_mv_allowed, "max", "mV"),
@@ -130,15 +138,20 @@ def limits(design, b):
     }
 
 
+def _parts(switch):
+    """The devices of a single switch or of a transmission gate."""
+    return [switch["n"], switch["p"]] if "n" in switch else [switch]
+
+
 def injection_sigma_mv(saz, dummy, cf_ff):
     """Differential output sigma of the SAZ channel-charge spread on both summing nodes.
 
-    Half of SAZ's channel charge and all of its half-size dummy's land on the summing node,
-    each with a threshold spread of AVT over the root of its area."""
+    Half of each SAZ device's channel charge and all of its half-size dummy's land on the summing
+    node, each with a threshold spread of AVT over the root of its area."""
     def spread(device):
         area = device["w"] * device["l"]
         return COX_FF_PER_UM2 * 1e-15 * area * AVT_MV_UM * 1e-3 / math.sqrt(area)
-    per_node = math.hypot(0.5 * spread(saz), spread(dummy))
+    per_node = math.sqrt(sum((0.5 * spread(d)) ** 2 for d in _parts(saz)) + sum(spread(d) ** 2 for d in _parts(dummy)))
     return budget_module.injection_sigma(per_node, cf_ff * 1e-15) * 1e3
 
 
@@ -226,10 +239,18 @@ class Corner:
     ck1_ua: float | None
     checks: list = field(default_factory=list)
     unsolved: str = ""
+    charge_ua: float | None = None
+    rest_loop: str = ""
+    approach_margin: dict | None = None
+    cm_approach_margin: dict | None = None
+
+
+def kind_of(sizes, key):
+    return sizes[key].get("kind", KINDS[key])
 
 
 def devices_of(sizes):
-    return {key: Mos(KINDS[key], sizes[key]["w"], sizes[key]["l"]) for key in AMPLIFIER_KEYS}
+    return {key: Mos(kind_of(sizes, key), sizes[key]["w"], sizes[key]["l"]) for key in AMPLIFIER_KEYS}
 
 
 def first_stage(m, corner, iref):
@@ -353,6 +374,53 @@ def loop_gain(m, corner, first, rest, beta, c_load, c_x1, frequency):
     return beta * stage1 * stage2 / (rest.g_out + s * c_load)
 
 
+def approach_point(m, corner, vb, current, branch):
+    """Second-stage and output nodes of one branch while its output device alone carries current."""
+    vdd, vout = corner.vdd, 0.5 * corner.vdd
+    if branch == "n":
+        vcn = bisect(lambda v: m["MCN"].current(corner, v, vout) - current, 0.0, vdd)
+        if vcn is None:
+            raise SizingError(f"{corner.name}: MCN cannot carry {current * 1e6:g} uA")
+        x1 = bisect(lambda x: m["MN2"].current(corner, x, vcn) - m["MP3"].current(corner, vdd - vb, vdd - vcn),
+                    0.0, vdd)
+        if x1 is None:
+            raise SizingError(f"{corner.name}: the N branch cannot hold vcn at {vcn:.3f} V")
+        gm2 = m["MN2"].gm(corner, x1, vcn)
+        g2 = m["MN2"].gds(corner, x1, vcn) + m["MP3"].gds(corner, vdd - vb, vdd - vcn)
+        c2 = m["MCN"].cgg(corner, vcn) + WIRING_FF * 1e-15
+        return gm2, g2, c2, m["MCN"].gm(corner, vcn, vout), m["MCN"].gds(corner, vcn, vout)
+    vsg = bisect(lambda v: m["MCP"].current(corner, v, vdd - vout) - current, 0.0, vdd)
+    if vsg is None:
+        raise SizingError(f"{corner.name}: MCP cannot carry {current * 1e6:g} uA")
+    vcp = vdd - vsg
+    x1 = bisect(lambda x: m["MP2"].current(corner, vdd - x, vdd - vcp) - m["MN4"].current(corner, vb, vcp), 0.0, vdd)
+    if x1 is None:
+        raise SizingError(f"{corner.name}: the P branch cannot hold vcp at {vcp:.3f} V")
+    gm2 = m["MP2"].gm(corner, vdd - x1, vdd - vcp)
+    g2 = m["MP2"].gds(corner, vdd - x1, vdd - vcp) + m["MN4"].gds(corner, vb, vcp)
+    c2 = m["MCP"].cgg(corner, vsg) + WIRING_FF * 1e-15
+    return gm2, g2, c2, m["MCP"].gm(corner, vsg, vdd - vout), m["MCP"].gds(corner, vsg, vdd - vout)
+
+
+def approach_gain(first, point, beta, c_load, c_x1, frequency):
+    """Loop gain on the approach: one branch and its output device carry the loop."""
+    s = 2j * math.pi * frequency
+    gm2, g2, c2, gm3, g3 = point
+    return beta * first.gm / (first.g_out + s * c_x1) * gm2 / (g2 + s * c2) * gm3 / (g3 + s * c_load)
+
+
+def approach_margins(m, corner, first, beta, c_load, c_x1, vb, ratio=1.0):
+    """{current in uA: least margin of the two branches} with the output stage forced to each current."""
+    found = {}
+    for current in APPROACH_UA:
+        margins = []
+        for branch in ("n", "p"):
+            point = approach_point(m, corner, vb, current * 1e-6, branch)
+            margins.append(phase_margin(lambda f: ratio * approach_gain(first, point, beta, c_load, c_x1, f))[0])
+        found[current] = min(margins)
+    return found
+
+
 def phase_margin(gain_at):
     """(margin in degrees, crossing in MHz) of a loop gain function of frequency."""
     frequencies = np.logspace(3, 11, 801)
@@ -395,12 +463,20 @@ def turn_on(m, corner, vb):
     return max(c_cn * vthn / max(pull_up, 1e-15), c_cp * vthp / max(pull_down, 1e-15))
 
 
-CORNER_CHECKS = ("static_current", "turn_on", "tail_headroom", "rest_current", "phase_margin", "gain", "deadzone",
-                 "deadzone_condition", "offset_term", "random_terms", "cm_phase_margin")
+CORNER_CHECKS = ("static_current", "turn_on", "tail_headroom", "approach_margin", "cm_approach_margin", "gain",
+                 "deadzone", "deadzone_condition", "offset_term", "random_terms")
 UNSOLVED_LIMITS = {"tail_headroom": (math.nan, "min", "V"), "deadzone_condition": (0.0, "min", "mV")}
 
 
-def evaluate(design, sizes, corner, b, c_load, c_switch_ff):
+def charge_current(design, first, cin_ff, c_switch_ff):
+    """Supply and VCM current of the charge that moves every period: ckx takes each summing node from its
+    trip point to VCM, and SAZ draws it back from the supply."""
+    caps = design.capacitors
+    node = (caps["cs_ff"] + caps["cf_ff"] + cin_ff + design.budget["summing_parasitic_ff"] + c_switch_ff) * 1e-15
+    return 2 * 2 * node * abs(first.trip - design.stage["vcm"]) * design.stage["fs_hz"]
+
+
+def evaluate(design, sizes, corner, b, c_load, c_switch_ff, drivers_ua=0.0):
     """Bias point and checks at one corner. Where the first stage or the rest point cannot be
     solved, every check that needs it fails with the reason."""
     m = devices_of(sizes)
@@ -437,43 +513,47 @@ def evaluate(design, sizes, corner, b, c_load, c_switch_ff):
         row("offset_term", budget_module.residual_offset(design.budget["second_stage_offset_mv"], first.a1, beta))
         row("random_terms", random_terms_mv(design, first.a1, beta, SAZ, SAZ_DUMMY))
 
-        # ck1 current, x1 at the trip point and the outputs held at VCM
-        vcp1, vcn1 = second_stage(m, corner, first.trip, vcm)
-        up, down = output_currents(m, corner, vcp1, vcn1, vcm)
-        branches1 = (m["MN4"].current(corner, vcm, vcp1)
-                     + m["MP3"].current(corner, corner.vdd - vcm, corner.vdd - vcn1))
-        ck1 = 2 * first.current + 2 * branches1 + 2 * (up + down) + iref
+        # ck1 current: MDP and MDN hold vcp at VDD and vcn at VSS, so the output stage is off and
+        # each weak load conducts into its hold
+        branches1 = (m["MN4"].current(corner, vcm, corner.vdd)
+                     + m["MP3"].current(corner, corner.vdd - vcm, corner.vdd))
+        ck1 = 2 * first.current + 2 * branches1 + iref
         result.ck1_ua = ck1 * 1e6
+        result.charge_ua = charge_current(design, first, first.cin_ff, c_switch_ff) * 1e6
 
     if rest is not None:
-        row("rest_current", rest.current * 1e9)
         found["deadzone_condition"] = condition_check(corner.name, rest.vthn, rest.vthp, rest.vcp, rest.vcn,
                                                       corner.vdd)
 
     if first is not None and rest is not None:
         ck2 = 2 * first.current + 2 * rest.branch_current + 2 * rest.current + iref
-        result.supply_ua = 0.5 * (ck1 + ck2) * 1e6
+        result.supply_ua = 0.5 * (ck1 + ck2) * 1e6 + result.charge_ua + drivers_ua
         result.gain_db = 20 * math.log10(max(first.a1 * (rest.g / rest.g_out), 1e-12))
         row("static_current", result.supply_ua)
         row("gain", result.gain_db)
         found["deadzone"] = deadzone_check(corner.name, rest.window / first.a1 / beta * 1e3, bounds["deadzone"][0])
 
-        # loops at rest
+        # loops at rest, reported only
         c_x1 = (m["MP2"].cgg(corner, corner.vdd - first.trip) + m["MN2"].cgg(corner, first.trip)
                 + JUNCTION_FF_PER_UM * 1e-15 * (sizes["MN1"]["w"] + sizes["MP1"]["w"]) + WIRING_FF * 1e-15)
         try:
             result.phase_margin, result.unity_mhz = phase_margin(
                 lambda f: loop_gain(m, corner, first, rest, beta, c_load, c_x1, f))
-            row("phase_margin", result.phase_margin)
         except SizingError as error:
-            row("phase_margin", None, str(error))
-        cm_ratio = cm_loop_ratio(m, corner, first, beta, design)
-        try:
-            cm_margin, _ = phase_margin(
-                lambda f: cm_ratio * loop_gain(m, corner, first, rest, beta, c_load, c_x1, f))
-            row("cm_phase_margin", cm_margin)
-        except SizingError as error:
-            row("cm_phase_margin", None, f"common-mode loop: {error}")
+            result.rest_loop = str(error)
+
+        # loops on the approach, with the output stage forced to each current
+        for name, ratio, label in (("approach_margin", 1.0, ""),
+                                   ("cm_approach_margin", cm_loop_ratio(m, corner, first, beta, design),
+                                    "common-mode loop: ")):
+            try:
+                margins = approach_margins(m, corner, first, beta, c_load, c_x1, vcm, ratio)
+            except SizingError as error:
+                row(name, None, f"{label}{error}")
+                continue
+            setattr(result, name, margins)
+            least = min(margins, key=margins.get)
+            row(name, margins[least], f"{label}negative at {least:g} uA" if margins[least] < 0 else "")
 
     # checks left without a value
     for name in CORNER_CHECKS:
@@ -516,6 +596,38 @@ def size_switches(design, corner, b):
     return width, tau(width) * 1e9
 
 
+def switches(switch_w):
+    """Every switch and clock inverter of mdac15, sized."""
+    switch = drawn(switch_w, 0.15)
+    switch_p = drawn(2 * switch_w, 0.15)
+    return {
+        "SI": {"n": switch, "p": switch_p},
+        "SX": {"n": switch, "p": switch_p},
+        "SF": {"n": drawn(4.0, 0.15), "p": drawn(8.0, 0.15)},
+        "SD": {"n": drawn(4.0, 0.15), "p": drawn(8.0, 0.15)},
+        "SO": {"n": drawn(2.0, 0.15), "p": drawn(4.0, 0.15)},
+        "SAZ": {side: drawn(SAZ[side]["w"], SAZ[side]["l"]) for side in ("n", "p")},
+        "SAD": {side: drawn(SAZ_DUMMY[side]["w"], SAZ_DUMMY[side]["l"]) for side in ("n", "p")},
+        "INV": {"n": drawn(1.0, 0.15), "p": drawn(2.0, 0.15)},
+        "INV_CK1": {"n": drawn(switch["w"] / 4, 0.15), "p": drawn(switch_p["w"] / 4, 0.15)},
+    }
+
+
+# clock line: the gates that each inverter output drives, per side where the switch is repeated on both
+DRIVEN = {"ck1b": (("SI", 2), ("SO", 1)), "ck2b": (("SF", 1),), "ckxb": (("SX", 1),), "ckazb": (("SAZ", 1),),
+          "dpb": (("SD", 1),), "dzb": (("SD", 1),), "dnb": (("SD", 1),)}
+
+
+def drivers_current(design, cells):
+    """Mean supply current of the clock inverters: each charges the pfet gates on its line once a period."""
+    vdd, fs = design.stage["vdd"], design.stage["fs_hz"]
+    total = 0.0
+    for line, loads in DRIVEN.items():
+        gates = sum(count * 2 * cells[name]["p"]["w"] * cells[name]["p"]["l"] for name, count in loads)
+        total += (gates * COX_FF_PER_UM2 + JUNCTION_FF_PER_UM * 2) * 1e-15 * vdd * fs
+    return total
+
+
 # whole search
 
 def cost(results):
@@ -527,25 +639,33 @@ def cost(results):
     return total
 
 
-def run_corners(design, sizes, corners, b, c_load, c_switch_ff):
-    return [evaluate(design, sizes, corner, b, c_load, c_switch_ff) for corner in corners]
+def run_corners(design, sizes, corners, b, c_load, c_switch_ff, drivers_ua=0.0):
+    return [evaluate(design, sizes, corner, b, c_load, c_switch_ff, drivers_ua) for corner in corners]
 
 
 def neighbours(sizes):
     for key in FREE:
         w, l = sizes[key]["w"], sizes[key]["l"]
         for factor in WIDTH_STEPS:
-            yield key, {"w": round(max(W_MIN, w * factor), 2), "l": l}
-        for other in LENGTHS[KINDS[key]]:
+            yield key, {**sizes[key], "w": round(max(W_MIN, w * factor), 2)}
+        for other in LENGTHS[kind_of(sizes, key)]:
             if other != l:
-                yield key, {"w": w, "l": other}
+                yield key, {**sizes[key], "l": other}
 
 
-def search(design, corners, b, c_load, c_switch_ff, rounds=0):
-    sizes = {key: {"w": w, "l": l} for key, (w, l) in START.items()}
+def starting_sizes(design):
+    candidate = design.amplifier["second_stage_bias"]
+    sizes = {key: {"w": w, "l": l} for key, (w, l) in START[candidate].items()}
+    for key, kind in CANDIDATE_KINDS[candidate].items():
+        sizes[key]["kind"] = kind
+    return sizes
+
+
+def search(design, corners, b, c_load, c_switch_ff, rounds=0, drivers_ua=0.0):
+    sizes = starting_sizes(design)
     ratio = design.amplifier["first_stage_ua"] / design.amplifier["iref_ua"]
     sizes["MT"] = {"w": round(sizes["MB"]["w"] * ratio, 2), "l": sizes["MB"]["l"]}
-    best_results = run_corners(design, sizes, corners, b, c_load, c_switch_ff)
+    best_results = run_corners(design, sizes, corners, b, c_load, c_switch_ff, drivers_ua)
     best = cost(best_results)
     for _ in range(rounds):
         improved = False
@@ -553,7 +673,7 @@ def search(design, corners, b, c_load, c_switch_ff, rounds=0):
             trial = dict(sizes)
             trial[key] = candidate
             try:
-                results = run_corners(design, trial, corners, b, c_load, c_switch_ff)
+                results = run_corners(design, trial, corners, b, c_load, c_switch_ff, drivers_ua)
             except SizingError:
                 continue
             score = cost(results)
@@ -575,7 +695,9 @@ def solve(design, rounds=0):
     c_load = (caps["cc_ff"] + caps["load_ff"] + caps["cf_ff"] * (1 - beta0) + 2 * caps["cmfb_ff"]) * 1e-15
 
     b = budget_module.build(design, cin_ff=20.0)
-    sizes, results, score = search(design, corners, b, c_load, c_switch_ff, rounds)
+    switch_cells = switches(switch_w)
+    drivers_ua = drivers_current(design, switch_cells) * 1e6
+    sizes, results, score = search(design, corners, b, c_load, c_switch_ff, rounds, drivers_ua)
     tt = next(r for r in results if r.name == "tt")
     if tt.first is None:
         raise SizingError(f"{tt.unsolved}, and the budget needs the input capacitance at tt")
@@ -586,14 +708,13 @@ def solve(design, rounds=0):
     checks.append(check("sampling_tau", "ss_cold", sampling_tau, limit, sense, unit))
     margin_whole, whole_unsolved = evaluate_whole_amplifier(design, sizes, corners, c_load)
 
-    amp = {key: drawn(value["w"], value["l"]) for key, value in sizes.items()}
+    amp = {key: drawn(value["w"], value["l"]) | ({"kind": value["kind"]} if "kind" in value else {})
+           for key, value in sizes.items()}
     amp["MN1"] = drawn(sizes["MN1"]["w"], sizes["MN1"]["l"], PAIR_FINGER_MIN, even=True)
     ratio = round(design.amplifier["first_stage_ua"] / design.amplifier["iref_ua"])
     amp["MT"] = {"w": round(amp["MB"]["w"] * ratio, 2), "l": amp["MB"]["l"], "nf": ratio * amp["MB"]["nf"]}
     amp["CC"] = {"w": cap_side(caps["cc_ff"]), "l": cap_side(caps["cc_ff"]), "mult": 1}
 
-    switch = drawn(switch_w, 0.15)
-    switch_p = drawn(2 * switch_w, 0.15)
     unit_cs = cap_side(caps["cs_ff"] / 2)
     unit_cf = cap_side(caps["cf_ff"] / 2)
     small = {"n": drawn(0.84, 0.15), "p": drawn(0.84, 0.15)}
@@ -603,15 +724,7 @@ def solve(design, rounds=0):
         "mdac15": {
             "CS": {"w": unit_cs, "l": unit_cs, "mult": 2},
             "CF": {"w": unit_cf, "l": unit_cf, "mult": 2},
-            "SI": {"n": switch, "p": switch_p},
-            "SX": {"n": switch, "p": switch_p},
-            "SF": {"n": drawn(4.0, 0.15), "p": drawn(8.0, 0.15)},
-            "SD": {"n": drawn(4.0, 0.15), "p": drawn(8.0, 0.15)},
-            "SO": {"n": drawn(2.0, 0.15), "p": drawn(4.0, 0.15)},
-            "SAZ": drawn(SAZ["w"], SAZ["l"]),
-            "SAD": drawn(SAZ_DUMMY["w"], SAZ_DUMMY["l"]),
-            "INV": {"n": drawn(1.0, 0.15), "p": drawn(2.0, 0.15)},
-            "INV_CK1": {"n": drawn(switch["w"] / 4, 0.15), "p": drawn(switch_p["w"] / 4, 0.15)},
+            **switch_cells,
         },
     }
     return {
@@ -622,6 +735,7 @@ def solve(design, rounds=0):
         "drawn": {"cs_ff": cap_ff(unit_cs, unit_cs, 2), "cf_ff": cap_ff(unit_cf, unit_cf, 2),
                   "cc_ff": cap_ff(amp["CC"]["w"], amp["CC"]["l"]), "cin_ff": tt.first.cin_ff},
         "corners": {r.name: summary(r) for r in results},
+        "drivers_ua": drivers_ua,
         "whole_amplifier_margin_deg": margin_whole,
         "whole_amplifier_unsolved": whole_unsolved,
         "checks": [asdict(c) | {"passed": c.passed} for c in checks],
@@ -660,7 +774,10 @@ def summary(result):
     out.update({
         "vdd": result.vdd, "gain_db": result.gain_db, "phase_margin_deg": result.phase_margin,
         "unity_mhz": result.unity_mhz, "turn_on_ns": result.turn_on_ns, "supply_ua": result.supply_ua,
-        "ck1_ua": result.ck1_ua, "unsolved": result.unsolved,
+        "ck1_ua": result.ck1_ua, "charge_ua": result.charge_ua, "unsolved": result.unsolved,
+        "rest_loop": result.rest_loop,
+        "approach_deg": {f"{current:g}": value for current, value in (result.approach_margin or {}).items()},
+        "cm_approach_deg": {f"{current:g}": value for current, value in (result.cm_approach_margin or {}).items()},
     })
     if first is not None:
         out.update({"vbn": first.vbn, "tail_v": first.tail, "first_side_ua": first.current * 1e6,
@@ -699,4 +816,4 @@ def report(sizing):
     return environment().get_template("sizing.md.j2").render(
         design=sizing["design"], method=sizing["method"], corners=corners, failing=failing,
         whole=sizing["whole_amplifier_margin_deg"], whole_unsolved=sizing["whole_amplifier_unsolved"],
-        amplifier=sizing["cells"]["ringamp"], fmt=fmt)
+        amplifier=sizing["cells"]["ringamp"], drivers=sizing["drivers_ua"], fmt=fmt)

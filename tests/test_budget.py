@@ -37,6 +37,24 @@ def test_sampled_noise_hand_values(point):
     assert b.sampled_uv[85.0] == pytest.approx(117.2, abs=0.2)
 
 
+def test_wide_first_stage_raises_the_sampled_noise(point):
+    # 360 + 360 fF with 330 fF of first-stage gate and 25 fF of wiring: 1.075 pF a side,
+    # sqrt(2 k T 1.075p) / 720f
+    b = budget.build(point, cin_ff=330.0)
+    assert b.node_sampled_uv[27.0] == pytest.approx(131.1, abs=0.2)
+    assert b.node_sampled_uv[85.0] == pytest.approx(143.2, abs=0.2)
+    # the amplifier gets what is left of the 250 uV row in power
+    assert b.amplifier_uv_allowed[85.0] == pytest.approx(math.sqrt(250.0 ** 2 - 143.2 ** 2), abs=0.3)
+    assert b.amplifier_uv_allowed[27.0] > b.amplifier_uv_allowed[85.0]
+    # the plain kT/C of the hand values stays
+    assert b.sampled_uv[27.0] == pytest.approx(107.3, abs=0.2)
+
+
+def test_node_smaller_than_its_capacitors_fails():
+    with pytest.raises(budget.BudgetError):
+        budget.node_sampled_noise(360e-15, 360e-15, 700e-15, 27.0)
+
+
 def test_stability_hand_value(point):
     b = budget.build(point)
     assert b.stability_holds

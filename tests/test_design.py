@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import pytest
@@ -87,3 +88,20 @@ def test_unset_pdk_root_fails(monkeypatch):
     monkeypatch.delenv("PDK_ROOT", raising=False)
     with pytest.raises(design.DesignError, match="PDK_ROOT is not set"):
         design.kit_root(design.load("designs/mdac15.toml"))
+
+
+@pytest.mark.parametrize("candidate", ["vcm", "vcm_lvt"])
+def test_bias_candidate_is_read(candidate):
+    text = POINT.replace('second_stage_bias = "vcm"', f'second_stage_bias = "{candidate}"')
+    assert design.parse(text).amplifier["second_stage_bias"] == candidate
+
+
+@pytest.mark.parametrize("value", ['"replica"', '"mirror"', "1.0"])
+def test_unknown_bias_candidate_fails(value):
+    with pytest.raises(design.DesignError, match="second_stage_bias must be one of vcm, vcm_lvt"):
+        design.parse(POINT.replace('second_stage_bias = "vcm"', f"second_stage_bias = {value}"))
+
+
+def test_missing_bias_candidate_fails():
+    with pytest.raises(design.DesignError, match=r"\[amplifier\] lacks second_stage_bias"):
+        design.parse(re.sub(r"(?m)^second_stage_bias.*\n", "", POINT))

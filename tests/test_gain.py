@@ -85,7 +85,7 @@ def test_deck_states_gmin_bias_and_load(schematic):
     d, build = schematic
     text = _gain_bench(d, build)
     assert re.search(r"(?m)^\.option gmin=1e-12$", text)
-    assert re.search(r"(?m)^Xdut inp inn outp outn x1p x1n vfb vcm iref vbn vdd 0 ringamp$", text)
+    assert re.search(r"(?m)^Xdut inp inn outp outn x1p x1n vfb vcm 0 vdd iref vbn vdd 0 ringamp$", text)
     assert re.search(r"(?m)^Vcm vcm 0 0\.9$", text)
     assert re.search(r"(?m)^Iref vdd iref 10u$", text)
     load = d.capacitors["load_ff"] + benches.feedback_share_ff(d) + 2 * d.capacitors["cmfb_ff"]
@@ -163,7 +163,7 @@ def _hold_deck(d):
 
 IDEAL_GAIN = 3000.0
 IDEAL_RINGAMP = f"""
-.subckt ringamp inp inn outp outn x1p x1n vfb vb iref vbn vdd vss
+.subckt ringamp inp inn outp outn x1p x1n vfb vb rst rstb iref vbn vdd vss
 Riref iref vss 10k
 Vbn vbn vss 0.8
 Bx1p x1p vss V = v(vb) - 0.9 * tanh(20 * (v(inp) - v(vb)) / 0.9)

@@ -42,7 +42,7 @@ def test_settings_follow_the_design_file(tmp_path):
              .replace("t_nonoverlap_ns = 1.0", "t_nonoverlap_ns = 0.8")
              .replace("ckaz_lead_ns = 0.3", "ckaz_lead_ns = 0.5")
              .replace("cf_ff = 360.0", "cf_ff = 240.0")
-             .replace("gmin_floor_na = 50.0", "gmin_floor_na = 80.0"))
+             .replace("gmin_floor_na = 0.1 ", "gmin_floor_na = 80.0 "))
     text = noise_bench.noise_text(_design(tmp_path, moved))
     # SAZ opens 0.5 ns before ck1 falls, then a 0.8 ns gap and 9.2 ns of ck2
     assert _let(text, "hold_ns") == pytest.approx(10.5)

@@ -62,9 +62,9 @@ def test_netlists_name_no_local_path(views):
 def test_top_netlist_is_hierarchical(views):
     text = (views / "mdac15.spice").read_text()
     assert re.search(r"^\*\*\.subckt mdac15 ", text, re.MULTILINE)
-    assert re.search(r"^\.subckt ringamp inp inn outp outn x1p x1n vfb vb iref vbn vdd vss$", text, re.MULTILINE)
+    assert re.search(r"^\.subckt ringamp inp inn outp outn x1p x1n vfb vb rst rstb iref vbn vdd vss$", text, re.MULTILINE)
     assert re.search(r"^\.subckt cmfb ", text, re.MULTILINE)
-    assert re.search(r"^XAMP sump sumn outp outn x1p x1n vfb vcm iref vbn vdd vss ringamp$", text, re.MULTILINE)
+    assert re.search(r"^XAMP sump sumn outp outn x1p x1n vfb vcm ck1 ck1b iref vbn vdd vss ringamp$", text, re.MULTILINE)
 
 
 def test_rebuild_is_byte_identical(cells_json, views, tmp_path):

@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -19,8 +20,17 @@ def corner(name):
     return next(c for c in devices.corners() if c.name == name)
 
 
+# A fixed size set, apart from the design's starting sizes, so these cases keep their bias points
+# when the starting sizes move.
+SIZES = {
+    "MN1": (8.0, 0.3), "MP1": (12.0, 0.15), "MPR": (4.0, 0.15), "MT": (10.0, 0.5), "MB": (1.0, 0.5),
+    "MBR": (1.0, 0.15), "MP2": (1.0, 0.15), "MN4": (0.84, 0.5), "MN2": (1.0, 0.5), "MP3": (0.84, 0.15),
+    "MCP": (8.0, 0.5), "MCN": (2.0, 0.5), "MDP": (0.84, 0.15), "MDN": (0.84, 0.15),
+}
+
+
 def start_sizes(**changes):
-    sizes = {key: {"w": w, "l": l} for key, (w, l) in sizing.START.items()}
+    sizes = {key: {"w": w, "l": l} for key, (w, l) in SIZES.items()}
     sizes["MT"] = {"w": 10.0, "l": 0.5}
     sizes.update({key: {"w": w, "l": l} for key, (w, l) in changes.items()})
     return sizes
@@ -50,8 +60,8 @@ class Strong(devices.Mos):
 
 # each check just past its limit
 
-@pytest.mark.parametrize("name", ["static_current", "turn_on", "rest_current", "phase_margin", "random_terms",
-                                  "cm_phase_margin", "gain", "deadzone", "offset_term", "sampling_tau"])
+@pytest.mark.parametrize("name", ["static_current", "turn_on", "random_terms", "gain", "deadzone", "offset_term",
+                                  "sampling_tau"])
 def test_check_just_past_its_limit(point, name):
     limit, sense, unit = sizing.limits(point, budget.build(point, cin_ff=20.0))[name]
     inside, outside = (0.999, 1.001) if sense == "max" else (1.001, 0.999)
@@ -64,7 +74,7 @@ def test_static_current_limit_is_the_specification_row(point):
 
 
 def test_unmeasured_value_fails():
-    assert not sizing.check("rest_current", "tt", None, 50.0, "min", "nA").passed
+    assert not sizing.check("approach_margin", "tt", None, 0.0, "min", "deg").passed
     assert not sizing.check("deadzone", "tt", math.nan, 0.35, "max", "mV").passed
 
 
@@ -144,7 +154,7 @@ def test_condition_of_garbled_thresholds_fails():
 # bias points
 
 def test_load_that_always_wins_sits_at_its_rail():
-    sizes = {key: {"w": w, "l": l} for key, (w, l) in sizing.START.items()}
+    sizes = {key: {"w": w, "l": l} for key, (w, l) in SIZES.items()}
     m = sizing.devices_of(sizes)
     tt = corner("tt")
     vcp, vcn = sizing.second_stage(m, tt, 0.0, 0.9)
@@ -154,7 +164,7 @@ def test_load_that_always_wins_sits_at_its_rail():
 
 
 def test_rest_point_balances_the_output(point):
-    sizes = {key: {"w": w, "l": l} for key, (w, l) in sizing.START.items()}
+    sizes = {key: {"w": w, "l": l} for key, (w, l) in SIZES.items()}
     m = sizing.devices_of(sizes)
     tt = corner("tt")
     rest = sizing.rest_point(m, tt, 0.9, 0.9)
@@ -185,14 +195,14 @@ def test_unsolved_first_stage_fails_its_checks(point):
     assert result.first is None
     checks = {c.name: c for c in result.checks}
     assert set(checks) == set(sizing.CORNER_CHECKS)
-    for name in ("static_current", "tail_headroom", "phase_margin", "gain", "deadzone", "offset_term",
-                 "random_terms", "cm_phase_margin"):
+    for name in ("static_current", "tail_headroom", "approach_margin", "gain", "deadzone", "offset_term",
+                 "random_terms", "cm_approach_margin"):
         assert not checks[name].passed, name
         assert "no self-bias point" in checks[name].reason, name
 
 
 def test_first_stage_self_bias_carries_the_tail(point):
-    sizes = {key: {"w": w, "l": l} for key, (w, l) in sizing.START.items()}
+    sizes = {key: {"w": w, "l": l} for key, (w, l) in SIZES.items()}
     m = sizing.devices_of(sizes)
     tt = corner("tt")
     first = sizing.first_stage(m, tt, 10e-6)
@@ -241,11 +251,12 @@ def test_garbled_loop_fails():
 
 def test_margin_that_cannot_be_found_fails_its_checks(point, monkeypatch):
     monkeypatch.setattr(sizing, "loop_gain", lambda *args: 0.5 + 0j)
+    monkeypatch.setattr(sizing, "approach_gain", lambda *args: 0.5 + 0j)
     b = budget.build(point, cin_ff=20.0)
     result = sizing.evaluate(point, start_sizes(), corner("tt"), b, 1e-12, 1.0)
     assert result.phase_margin is None
     checks = {c.name: c for c in result.checks}
-    for name in ("phase_margin", "cm_phase_margin"):
+    for name in ("approach_margin", "cm_approach_margin"):
         assert not checks[name].passed
         assert "under one" in checks[name].reason
 
@@ -281,8 +292,8 @@ def test_every_corner_is_reported(result):
     assert set(result["corners"]) == {"tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"}
     for name in result["corners"]:
         names = {c["name"] for c in result["checks"] if c["corner"] == name}
-        assert {"static_current", "turn_on", "tail_headroom", "rest_current", "phase_margin", "gain",
-                "deadzone", "deadzone_condition", "offset_term", "random_terms", "cm_phase_margin"} <= names
+        assert {"static_current", "turn_on", "tail_headroom", "approach_margin", "cm_approach_margin", "gain",
+                "deadzone", "deadzone_condition", "offset_term", "random_terms"} <= names
     assert "sampling_tau" in {c["name"] for c in result["checks"]}
     assert result["failed"] == sorted({c["name"] for c in result["checks"] if not c["passed"]})
 
@@ -341,3 +352,98 @@ def test_random_terms_grow_as_the_first_gain_falls(point):
     # with the offset gone, capacitor ratio and injection in power, worst of 40
     expected = 2.25 * math.hypot(0.2627, sizing.injection_sigma_mv(saz, dummy, 360.0))
     assert sizing.random_terms_mv(point, 1e9, 0.46, saz, dummy) == pytest.approx(expected, rel=1e-3)
+
+
+# the approach
+
+@pytest.mark.parametrize("name", ["approach_margin", "cm_approach_margin"])
+def test_approach_margin_just_past_zero(point, name):
+    limit, sense, unit = sizing.limits(point, budget.build(point, cin_ff=20.0))[name]
+    assert (limit, sense) == (0.0, "min")
+    assert sizing.check(name, "tt", 0.01, limit, sense, unit).passed
+    assert not sizing.check(name, "tt", -0.01, limit, sense, unit).passed
+
+
+@pytest.mark.parametrize("worse", ["n", "p"])
+def test_approach_takes_the_worse_branch_and_the_least_current(monkeypatch, worse):
+    # margins by branch and current, with the worse branch swapped between the cases
+    table = {("n", 1.0): 40.0, ("p", 1.0): 50.0, ("n", 10.0): 20.0, ("p", 10.0): 30.0,
+             ("n", 50.0): 35.0, ("p", 50.0): 45.0}
+    if worse == "p":
+        table = {(("p" if branch == "n" else "n"), current): value for (branch, current), value in table.items()}
+    monkeypatch.setattr(sizing, "approach_point", lambda m, corner, vb, current, branch: (branch, round(current * 1e6, 6)))
+    monkeypatch.setattr(sizing, "phase_margin", lambda gain_at: (gain_at(0.0), 0.0))
+    monkeypatch.setattr(sizing, "approach_gain", lambda first, point, *rest: table[point])
+    found = sizing.approach_margins(None, corner("tt"), None, 0.5, 1e-12, 1e-15, 0.9)
+    assert found == {1.0: 40.0, 10.0: 20.0, 50.0: 35.0}
+    assert min(found, key=found.get) == 10.0
+
+
+def test_approach_margin_of_the_fixed_sizes_is_finite(point):
+    b = budget.build(point, cin_ff=20.0)
+    result = sizing.evaluate(point, start_sizes(), corner("tt"), b, 1.1e-12, 1.0)
+    assert set(result.approach_margin) == set(sizing.APPROACH_UA)
+    assert all(-180 < value < 180 for value in result.approach_margin.values())
+    check = next(c for c in result.checks if c.name == "approach_margin")
+    assert check.value == min(result.approach_margin.values())
+
+
+def test_output_device_that_cannot_carry_the_current_fails(point):
+    m = start_devices(MCN=(0.42, 1.0))
+    with pytest.raises(sizing.SizingError, match="MCN cannot carry 1e\\+06 uA"):
+        sizing.approach_point(m, corner("ss_cold"), 0.9, 1.0, "n")
+
+
+# currents
+
+def test_summing_node_charge_hand_value(point):
+    # 720 + 300 + 25 + 5 fF a side, trip point 0.2 V above VCM, 40 MHz: each side out to VCM through
+    # ckx and back from the supply through SAZ, 2 x 2 x 1.05 pF x 0.2 V x 40 MHz = 33.6 uA
+    first = type("First", (), {"trip": 1.1})
+    assert sizing.charge_current(point, first, 300.0, 5.0) == pytest.approx(33.6e-6, rel=1e-9)
+    below = type("First", (), {"trip": 0.7})
+    assert sizing.charge_current(point, below, 300.0, 5.0) == pytest.approx(33.6e-6, rel=1e-9)
+
+
+def test_drivers_hand_value(point):
+    cells = sizing.switches(10.0)
+    # SI twice and SO on ck1b; SF, SX, SAZ and the three decision lines once each, both sides,
+    # gate area at 8.5 fF/um2 and 1.2 fF of junction a line, charged to 1.8 V at 40 MHz
+    area = 2 * (2 * 20.0 * 0.15 + 4.0 * 0.15) + 2 * (8.0 * 0.15) + 2 * (20.0 * 0.15) + 2 * (1.68 * 0.15)
+    area += 3 * 2 * (8.0 * 0.15)
+    expected = (area * 8.5 + 7 * 1.2) * 1e-15 * 1.8 * 40e6
+    assert sizing.drivers_current(point, cells) == pytest.approx(expected, rel=1e-9)
+
+
+def test_ck1_current_counts_the_loads_into_their_holds(point):
+    b = budget.build(point, cin_ff=20.0)
+    tt = corner("tt")
+    sizes = start_sizes()
+    m = sizing.devices_of(sizes)
+    result = sizing.evaluate(point, sizes, tt, b, 1.1e-12, 1.0)
+    loads = m["MN4"].current(tt, 0.9, tt.vdd) + m["MP3"].current(tt, tt.vdd - 0.9, tt.vdd)
+    expected = 2 * result.first.current + 2 * loads + point.amplifier["iref_ua"] * 1e-6
+    assert result.ck1_ua == pytest.approx(expected * 1e6, rel=1e-9)
+
+
+def test_injection_of_a_transmission_gate_hand_value():
+    # each SAZ device gives half its channel-charge spread, each dummy all of its own
+    def spread(w, l):
+        return 8.5e-15 * 5e-3 * math.sqrt(w * l)
+    per_node = math.sqrt((0.5 * spread(0.84, 0.15)) ** 2 + (0.5 * spread(1.68, 0.15)) ** 2
+                         + spread(0.42, 0.15) ** 2 + spread(0.84, 0.15) ** 2)
+    found = sizing.injection_sigma_mv(sizing.SAZ, sizing.SAZ_DUMMY, 360.0)
+    assert found == pytest.approx(math.sqrt(2) * per_node / 360e-15 * 1e3, rel=1e-9)
+    single = sizing.injection_sigma_mv(sizing.SAZ["n"], sizing.SAZ_DUMMY["n"], 360.0)
+    assert found > single
+
+
+@pytest.mark.parametrize("candidate, kind", [("vcm", "pfet_01v8"), ("vcm_lvt", "pfet_01v8_lvt")])
+def test_candidate_sets_the_load_flavour(candidate, kind):
+    text = open("designs/mdac15.toml").read()
+    text = re.sub(r'(?m)^second_stage_bias = "\w+"', f'second_stage_bias = "{candidate}"', text)
+    d = design.parse(text)
+    sizes = sizing.starting_sizes(d)
+    assert sizing.kind_of(sizes, "MP3") == kind
+    if kind.endswith("lvt"):
+        assert sizes["MP3"]["l"] >= 0.35

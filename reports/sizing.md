@@ -5,15 +5,39 @@ gm/ID tables at the five locked corners, starting sizes kept. Each row below is 
 
 ## Bias points
 
-| Corner | Tail (V) | First stage a side (uA) | Trip point (V) | A1 | Cin (fF) | x1 at rest (V) | VOS (V) | Rest current (nA) | Deadzone window at x1 (mV) | Loop gain (dB) | Phase margin (deg) | Supply, ck1 and ck2 mean (uA) | Output turn-on (ns) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.190 | 47.2 | 0.948 | 18.8 | 23.4 | 0.827 | 0.261 | 343 | 23.5 | 73.3 | 52.1 | 326.3 | 0.54 |
-| ss_hot | 0.149 | 43.3 | 0.900 | 24.1 | 22.7 | 0.777 | 0.232 | 393 | 16.9 | 77.6 | 23.1 | 261.6 | 0.76 |
-| ss_cold | 0.024 | 14.5 | 0.773 | 24.0 | 22.5 | 0.620 | -0.379 | 2.35e+03 | -3.4 | 78.8 | -20.4 | 192.5 | 34.58 |
-| ff_cold | 0.229 | 47.2 | 0.998 | 13.6 | 24.2 | 0.873 | 0.258 | 280 | 30.6 | 69.0 | 73.9 | 382.4 | 0.51 |
-| ff_hot | 0.500 | 48.8 | 1.215 | 12.4 | 23.3 | 1.030 | 0.675 | 367 | 38.6 | 65.6 | 78.7 | 449.1 | 0.40 |
+| Corner | Tail (V) | First stage a side (uA) | Trip point (V) | A1 | Cin (fF) | x1 at rest (V) | VOS (V) | Rest current (nA) | Deadzone window at x1 (mV) | Loop gain (dB) | Output turn-on (ns) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.211 | 47.3 | 0.948 | 12.8 | 16.3 | 0.827 | 0.851 | 0.562 | 91.0 | 70.4 | 0.39 |
+| ss_hot | 0.159 | 44.5 | 0.896 | 16.0 | 15.9 | 0.779 | 0.970 | 0.479 | 84.2 | 74.4 | 0.65 |
+| ss_cold | 0.024 | 14.5 | 0.773 | 16.3 | 15.5 | 0.629 | 0.084 | 5.7 | 37.4 | 76.6 | 29.52 |
+| ff_cold | 0.261 | 47.3 | 0.998 | 10.4 | 16.7 | 0.870 | 0.715 | 0.51 | 96.8 | 67.3 | 0.37 |
+| ff_hot | 0.532 | 48.9 | 1.215 | 8.8 | 16.3 | 1.025 | 1.264 | 1.45 | 151.7 | 56.5 | 0.28 |
 
 A negative deadzone window is an overlap, where both output devices conduct at rest.
+
+## Supply current
+
+The mean of ck1 and ck2, as settle counts it. In ck1 MDP and MDN hold the output stage off and each weak load conducts into its hold. Every period ckx takes each summing node from its trip point to VCM and SAZ draws the charge back from the supply, and the clock inverters charge their switch gates (29.6 uA).
+
+| Corner | ck1 (uA) | Summing-node charge (uA) | Supply with charge and drivers (uA) |
+|---|---|---|---|
+| tt | 168.9 | 6.1 | 200.6 |
+| ss_hot | 145.9 | 0.5 | 174.2 |
+| ss_cold | 64.2 | 16.2 | 108.9 |
+| ff_cold | 194.8 | 12.5 | 228.4 |
+| ff_hot | 245.4 | 40.1 | 310.0 |
+
+## Stability
+
+A ring amplifier rings on the approach, while the output stage still carries current, so the margin is taken with the output stage forced to each current below, one branch and its output device carrying the loop, the worse branch shown. It must stay positive. The margin at rest is reported only.
+
+| Corner | At rest (deg) | 1 uA (deg) | 10 uA (deg) | 50 uA (deg) | Common mode, 1 uA (deg) | Common mode, 10 uA (deg) | Common mode, 50 uA (deg) |
+|---|---|---|---|---|---|---|---|
+| tt | 90.0 | 55.3 | 16.2 | -4.1 | 61.0 | 22.9 | 1.6 |
+| ss_hot | 89.9 | 32.7 | -2.2 | 61.6 | 43.9 | 7.5 | 70.1 |
+| ss_cold | 75.1 | 1.8 | -17.8 | -2.5 | 11.2 | 3.2 | 1.7 |
+| ff_cold | 90.0 | 69.4 | 33.4 | 9.1 | 73.2 | 40.3 | 15.2 |
+| ff_hot | 90.2 | 80.5 | 52.7 | 24.0 | 82.0 | 57.2 | 29.0 |
 
 ## Deadzone condition
 
@@ -21,67 +45,63 @@ VTHN + |VTHP| + VOS must exceed VDD at rest, and MCN and MCP must each sit below
 
 | Corner | VDD (V) | VTHN (V) | abs(VTHP) (V) | VOS (V) | Sum less VDD (mV) | MCN below threshold by (mV) | MCP below threshold by (mV) | Condition |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.80 | 0.838 | 0.895 | 0.261 | 194.6 | 114.3 | 80.3 | holds |
-| ss_hot | 1.71 | 0.825 | 0.835 | 0.232 | 182.9 | 117.1 | 65.8 | holds |
-| ss_cold | 1.71 | 0.971 | 1.083 | -0.379 | -34.9 | -7.3 | -27.7 | fails |
-| ff_cold | 1.89 | 0.861 | 0.969 | 0.258 | 197.3 | 106.7 | 90.6 | holds |
-| ff_hot | 1.89 | 0.717 | 0.728 | 0.675 | 229.5 | 137.7 | 91.8 | holds |
+| tt | 1.80 | 0.838 | 0.895 | 0.851 | 784.4 | 437.1 | 347.3 | holds |
+| ss_hot | 1.71 | 0.825 | 0.835 | 0.970 | 920.1 | 522.0 | 398.2 | holds |
+| ss_cold | 1.71 | 0.971 | 1.083 | 0.084 | 428.2 | 231.5 | 196.7 | holds |
+| ff_cold | 1.89 | 0.861 | 0.969 | 0.715 | 654.2 | 353.2 | 301.0 | holds |
+| ff_hot | 1.89 | 0.717 | 0.728 | 1.264 | 818.6 | 461.4 | 357.2 | holds |
 
 ## Checks that fail
 
 | Check | Corner | Value | Limit | Unit | Reason |
 |---|---|---|---|---|---|
-| static_current | tt | 326.3 | max 240 | uA |  |
-| phase_margin | tt | 52.1 | min 60 | deg |  |
-| gain | tt | 73.25 | min 75.66 | dB |  |
-| deadzone | tt | 2.789 | max 0.35 | mV |  |
-| offset_term | tt | 0.8392 | max 0.2944 | mV |  |
-| random_terms | tt | 1.982 | max 0.95 | mV |  |
-| cm_phase_margin | tt | 56.42 | min 60 | deg |  |
-| static_current | ss_hot | 261.6 | max 240 | uA |  |
-| tail_headroom | ss_hot | 0.1491 | min 0.2071 | V |  |
-| phase_margin | ss_hot | 23.05 | min 60 | deg |  |
-| deadzone | ss_hot | 1.569 | max 0.35 | mV |  |
-| offset_term | ss_hot | 0.6558 | max 0.2944 | mV |  |
-| random_terms | ss_hot | 1.594 | max 0.95 | mV |  |
-| cm_phase_margin | ss_hot | 33.56 | min 60 | deg |  |
-| turn_on | ss_cold | 34.58 | max 1.15 | ns |  |
-| tail_headroom | ss_cold | 0.024 | min 0.1392 | V |  |
-| phase_margin | ss_cold | -20.45 | min 60 | deg |  |
-| deadzone | ss_cold | -0.3209 | max 0.35 | mV | overlap, both output devices conduct at rest |
-| deadzone_condition | ss_cold | -34.92 | min 0 | mV | VTHN + abs(VTHP) + VOS is 34.9 mV short of VDD, MCN is 7.3 mV past its threshold, MCP is 27.7 mV past its threshold |
-| offset_term | ss_cold | 0.6578 | max 0.2944 | mV |  |
-| random_terms | ss_cold | 1.598 | max 0.95 | mV |  |
-| cm_phase_margin | ss_cold | 3.636 | min 60 | deg |  |
-| static_current | ff_cold | 382.4 | max 240 | uA |  |
-| gain | ff_cold | 69.04 | min 75.66 | dB |  |
-| deadzone | ff_cold | 5.025 | max 0.35 | mV |  |
-| offset_term | ff_cold | 1.162 | max 0.2944 | mV |  |
-| random_terms | ff_cold | 2.682 | max 0.95 | mV |  |
-| static_current | ff_hot | 449.1 | max 240 | uA |  |
-| gain | ff_hot | 65.6 | min 75.66 | dB |  |
-| deadzone | ff_hot | 6.932 | max 0.35 | mV |  |
-| offset_term | ff_hot | 1.27 | max 0.2944 | mV |  |
-| random_terms | ff_hot | 2.92 | max 0.95 | mV |  |
+| approach_margin | tt | -4.122 | min 0 | deg | negative at 50 uA |
+| gain | tt | 70.43 | min 75.66 | dB |  |
+| deadzone | tt | 15.7 | max 0.35 | mV |  |
+| offset_term | tt | 1.22 | max 0.2944 | mV |  |
+| random_terms | tt | 2.815 | max 0.95 | mV |  |
+| tail_headroom | ss_hot | 0.1592 | min 0.2071 | V |  |
+| approach_margin | ss_hot | -2.19 | min 0 | deg | negative at 10 uA |
+| gain | ss_hot | 74.42 | min 75.66 | dB |  |
+| deadzone | ss_hot | 11.63 | max 0.35 | mV |  |
+| offset_term | ss_hot | 0.9765 | max 0.2944 | mV |  |
+| random_terms | ss_hot | 2.284 | max 0.95 | mV |  |
+| turn_on | ss_cold | 29.52 | max 1.15 | ns |  |
+| tail_headroom | ss_cold | 0.02404 | min 0.1392 | V |  |
+| approach_margin | ss_cold | -17.81 | min 0 | deg | negative at 10 uA |
+| deadzone | ss_cold | 5.077 | max 0.35 | mV |  |
+| offset_term | ss_cold | 0.96 | max 0.2944 | mV |  |
+| random_terms | ss_cold | 2.248 | max 0.95 | mV |  |
+| gain | ff_cold | 67.33 | min 75.66 | dB |  |
+| deadzone | ff_cold | 20.57 | max 0.35 | mV |  |
+| offset_term | ff_cold | 1.502 | max 0.2944 | mV |  |
+| random_terms | ff_cold | 3.436 | max 0.95 | mV |  |
+| static_current | ff_hot | 310 | max 240 | uA |  |
+| gain | ff_hot | 56.53 | min 75.66 | dB |  |
+| deadzone | ff_hot | 38.11 | max 0.35 | mV |  |
+| offset_term | ff_hot | 1.776 | max 0.2944 | mV |  |
+| random_terms | ff_hot | 4.045 | max 0.95 | mV |  |
 | sampling_tau | ss_cold | 0.9835 | max 0.6606 | ns |  |
 
 ## Whole-amplifier auto-zero
 
-Phase margin of the unity-gain loop that whole-amplifier auto-zero would close in ck1, by corner: tt 44.8 deg, ss_hot 24.4 deg, ss_cold -6.2 deg, ff_cold 67.0 deg, ff_hot 74.0 deg.
+Phase margin of the unity-gain loop that whole-amplifier auto-zero would close in ck1, by corner: tt 90.0 deg, ss_hot 89.9 deg, ss_cold 68.0 deg, ff_cold 90.0 deg, ff_hot 90.1 deg.
 
 ## Amplifier sizes
 
 | Device | W (um) | L (um) | Fingers |
 |---|---|---|---|
-| MN1 | 8.0 | 0.3 | 2 |
+| MN1 | 8.0 | 0.15 | 2 |
 | MP1 | 12.0 | 0.15 | 3 |
 | MPR | 4.0 | 0.15 | 1 |
 | MT | 10.0 | 0.5 | 10 |
 | MB | 1.0 | 0.5 | 1 |
 | MBR | 1.0 | 0.15 | 1 |
-| MP2 | 1.0 | 0.15 | 1 |
+| MP2 | 1.3 | 0.15 | 1 |
 | MN4 | 0.84 | 0.5 | 1 |
-| MN2 | 1.0 | 0.5 | 1 |
+| MN2 | 1.3 | 0.5 | 1 |
 | MP3 | 0.84 | 0.15 | 1 |
-| MCP | 8.0 | 0.5 | 2 |
-| MCN | 2.0 | 0.5 | 1 |
+| MCP | 3.2 | 0.5 | 1 |
+| MCN | 0.8 | 0.5 | 1 |
+| MDP | 0.84 | 0.15 | 1 |
+| MDN | 0.84 | 0.15 | 1 |
