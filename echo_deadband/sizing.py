@@ -62,6 +62,7 @@ LENGTHS = {"nfet_01v8": (0.15, 0.3, 0.5, 1.0), "pfet_01v8": (0.15, 0.3, 0.5, 1.0
 WIDTH_STEPS = (0.7, 0.85, 1.2, 1.4)
 SAZ = {"n": {"w": 0.84, "l": 0.15}, "p": {"w": 1.68, "l": 0.15}}
 SAZ_DUMMY = {"n": {"w": 0.42, "l": 0.15}, "p": {"w": 0.84, "l": 0.15}}
+SAZ_TIME_CONSTANTS = 5.0  # the step from VCM to the trip point settles to under 1 %; the rest repeats every period
 SWITCH_MAX = 20.0         # NMOS width of an input or ckx gate; past it only bootstrapping helps
 WEIGHTS = {"approach_margin": 10.0, "cm_approach_margin": 10.0, "deadzone": 3.0, "static_current": 3.0}
 
@@ -123,6 +124,14 @@ def spec_limit(row, bound, limits="signoff/mdac15.limits.toml"):
     raise SizingError(f"the specification has no {bound} for {row}")
 
 
+def saz_window_ns(design, clock_limits="signoff/clockgen.limits.toml"):
+    """Shortest time from ckx falling to ckaz falling: the design's own leads, or the clock source's
+    shortest ckx lead against its longest ckaz lead."""
+    own = design.clock["ckx_lead_ns"] - design.clock["ckaz_lead_ns"]
+    shortest = spec_limit("ckx_lead", "min", clock_limits) - spec_limit("ckaz_lead", "max", clock_limits)
+    return min(own, shortest)
+
+
 def limits(design, b):
     """Every sizing check: (limit, sense, unit)."""
     return {
@@ -135,6 +144,7 @@ def limits(design, b):
         "offset_term": (b.offset_mv_allowed, "max", "mV"),
         "random_terms": (design.budget["random_mv"], "max", "mV"),
         "sampling_tau": (b.sampling_tau_ns, "max", "ns"),
+        "saz_settling": (SAZ_TIME_CONSTANTS, "min", "tau"),
     }
 
 
@@ -240,6 +250,7 @@ class Corner:
     checks: list = field(default_factory=list)
     unsolved: str = ""
     charge_ua: float | None = None
+    saz_tau_ns: float | None = None
     rest_loop: str = ""
     approach_margin: dict | None = None
     cm_approach_margin: dict | None = None
@@ -464,7 +475,7 @@ def turn_on(m, corner, vb):
 
 
 CORNER_CHECKS = ("static_current", "turn_on", "tail_headroom", "approach_margin", "cm_approach_margin", "gain",
-                 "deadzone", "deadzone_condition", "offset_term", "random_terms")
+                 "deadzone", "deadzone_condition", "offset_term", "random_terms", "saz_settling")
 UNSOLVED_LIMITS = {"tail_headroom": (math.nan, "min", "V"), "deadzone_condition": (0.0, "min", "mV")}
 
 
@@ -476,7 +487,34 @@ def charge_current(design, first, cin_ff, c_switch_ff):
     return 2 * 2 * node * abs(first.trip - design.stage["vcm"]) * design.stage["fs_hz"]
 
 
-def evaluate(design, sizes, corner, b, c_load, c_switch_ff, drivers_ua=0.0):
+def saz_settling(design, saz, corner, first, c_switch_ff):
+    """(time constant in ns, time constants in the window) of the summing node's step from VCM to the
+    trip point through SAZ, in the shortest ckx-to-ckaz window. Only the switch's own resistance is
+    counted, so this sizes SAZ and leaves the first stage's share to the settle benches."""
+    caps = design.capacitors
+    node = (caps["cs_ff"] + caps["cf_ff"] + first.cin_ff + design.budget["summing_parasitic_ff"] + c_switch_ff) * 1e-15
+    gate = {side: Mos(KINDS_SWITCH[side], saz[side]["w"], saz[side]["l"]) for side in ("n", "p")}
+    tau = switch_resistance(corner, gate["n"], gate["p"], first.trip) * node * 1e9
+    return tau, saz_window_ns(design) / tau
+
+
+def size_saz(design, corners, firsts, c_switch_ff):
+    """Narrowest SAZ (pfet twice the nfet) that settles the step at every corner, with its half-size dummy."""
+    width = SAZ["n"]["w"]
+    while True:
+        gate = {"n": {"w": width, "l": 0.15}, "p": {"w": round(2 * width, 2), "l": 0.15}}
+        if width >= SWITCH_MAX or all(saz_settling(design, gate, corner, first, c_switch_ff)[1] >= SAZ_TIME_CONSTANTS
+                                      for corner, first in zip(corners, firsts) if first is not None):
+            break
+        width = round(min(SWITCH_MAX, width * 1.25), 2)
+    dummy = {side: {"w": max(W_MIN, round(gate[side]["w"] / 2, 2)), "l": 0.15} for side in gate}
+    return gate, dummy
+
+
+KINDS_SWITCH = {"n": "nfet_01v8", "p": "pfet_01v8"}
+
+
+def evaluate(design, sizes, corner, b, c_load, c_switch_ff, drivers_ua=0.0, saz=SAZ, saz_dummy=SAZ_DUMMY):
     """Bias point and checks at one corner. Where the first stage or the rest point cannot be
     solved, every check that needs it fails with the reason."""
     m = devices_of(sizes)
@@ -511,7 +549,7 @@ def evaluate(design, sizes, corner, b, c_load, c_switch_ff, drivers_ua=0.0):
                                              first.cin_ff, design.budget["summing_parasitic_ff"] + c_switch_ff)
         found["tail_headroom"] = check("tail_headroom", corner.name, first.tail, first.tail_vdsat, "min", "V")
         row("offset_term", budget_module.residual_offset(design.budget["second_stage_offset_mv"], first.a1, beta))
-        row("random_terms", random_terms_mv(design, first.a1, beta, SAZ, SAZ_DUMMY))
+        row("random_terms", random_terms_mv(design, first.a1, beta, saz, saz_dummy))
 
         # ck1 current: MDP and MDN hold vcp at VDD and vcn at VSS, so the output stage is off and
         # each weak load conducts into its hold
@@ -520,6 +558,8 @@ def evaluate(design, sizes, corner, b, c_load, c_switch_ff, drivers_ua=0.0):
         ck1 = 2 * first.current + 2 * branches1 + iref
         result.ck1_ua = ck1 * 1e6
         result.charge_ua = charge_current(design, first, first.cin_ff, c_switch_ff) * 1e6
+        result.saz_tau_ns, time_constants = saz_settling(design, saz, corner, first, c_switch_ff)
+        row("saz_settling", time_constants)
 
     if rest is not None:
         found["deadzone_condition"] = condition_check(corner.name, rest.vthn, rest.vthp, rest.vcp, rest.vcn,
@@ -596,7 +636,7 @@ def size_switches(design, corner, b):
     return width, tau(width) * 1e9
 
 
-def switches(switch_w):
+def switches(switch_w, saz=SAZ, saz_dummy=SAZ_DUMMY):
     """Every switch and clock inverter of mdac15, sized."""
     switch = drawn(switch_w, 0.15)
     switch_p = drawn(2 * switch_w, 0.15)
@@ -606,8 +646,8 @@ def switches(switch_w):
         "SF": {"n": drawn(4.0, 0.15), "p": drawn(8.0, 0.15)},
         "SD": {"n": drawn(4.0, 0.15), "p": drawn(8.0, 0.15)},
         "SO": {"n": drawn(2.0, 0.15), "p": drawn(4.0, 0.15)},
-        "SAZ": {side: drawn(SAZ[side]["w"], SAZ[side]["l"]) for side in ("n", "p")},
-        "SAD": {side: drawn(SAZ_DUMMY[side]["w"], SAZ_DUMMY[side]["l"]) for side in ("n", "p")},
+        "SAZ": {side: drawn(saz[side]["w"], saz[side]["l"]) for side in ("n", "p")},
+        "SAD": {side: drawn(saz_dummy[side]["w"], saz_dummy[side]["l"]) for side in ("n", "p")},
         "INV": {"n": drawn(1.0, 0.15), "p": drawn(2.0, 0.15)},
         "INV_CK1": {"n": drawn(switch["w"] / 4, 0.15), "p": drawn(switch_p["w"] / 4, 0.15)},
     }
@@ -639,8 +679,8 @@ def cost(results):
     return total
 
 
-def run_corners(design, sizes, corners, b, c_load, c_switch_ff, drivers_ua=0.0):
-    return [evaluate(design, sizes, corner, b, c_load, c_switch_ff, drivers_ua) for corner in corners]
+def run_corners(design, sizes, corners, b, c_load, c_switch_ff, drivers_ua=0.0, saz=SAZ, saz_dummy=SAZ_DUMMY):
+    return [evaluate(design, sizes, corner, b, c_load, c_switch_ff, drivers_ua, saz, saz_dummy) for corner in corners]
 
 
 def neighbours(sizes):
@@ -653,6 +693,13 @@ def neighbours(sizes):
                 yield key, {**sizes[key], "l": other}
 
 
+def _tail(design):
+    """The tail as the reference diode times the current ratio."""
+    start = starting_sizes(design)
+    ratio = design.amplifier["first_stage_ua"] / design.amplifier["iref_ua"]
+    return {"MT": {"w": round(start["MB"]["w"] * ratio, 2), "l": start["MB"]["l"]}}
+
+
 def starting_sizes(design):
     candidate = design.amplifier["second_stage_bias"]
     sizes = {key: {"w": w, "l": l} for key, (w, l) in START[candidate].items()}
@@ -661,11 +708,11 @@ def starting_sizes(design):
     return sizes
 
 
-def search(design, corners, b, c_load, c_switch_ff, rounds=0, drivers_ua=0.0):
+def search(design, corners, b, c_load, c_switch_ff, rounds=0, drivers_ua=0.0, saz=SAZ, saz_dummy=SAZ_DUMMY):
     sizes = starting_sizes(design)
     ratio = design.amplifier["first_stage_ua"] / design.amplifier["iref_ua"]
     sizes["MT"] = {"w": round(sizes["MB"]["w"] * ratio, 2), "l": sizes["MB"]["l"]}
-    best_results = run_corners(design, sizes, corners, b, c_load, c_switch_ff, drivers_ua)
+    best_results = run_corners(design, sizes, corners, b, c_load, c_switch_ff, drivers_ua, saz, saz_dummy)
     best = cost(best_results)
     for _ in range(rounds):
         improved = False
@@ -673,7 +720,7 @@ def search(design, corners, b, c_load, c_switch_ff, rounds=0, drivers_ua=0.0):
             trial = dict(sizes)
             trial[key] = candidate
             try:
-                results = run_corners(design, trial, corners, b, c_load, c_switch_ff, drivers_ua)
+                results = run_corners(design, trial, corners, b, c_load, c_switch_ff, drivers_ua, saz, saz_dummy)
             except SizingError:
                 continue
             score = cost(results)
@@ -695,9 +742,20 @@ def solve(design, rounds=0):
     c_load = (caps["cc_ff"] + caps["load_ff"] + caps["cf_ff"] * (1 - beta0) + 2 * caps["cmfb_ff"]) * 1e-15
 
     b = budget_module.build(design, cin_ff=20.0)
-    switch_cells = switches(switch_w)
+
+    # SAZ from the first stage's trip points of the starting sizes
+    start = devices_of(starting_sizes(design) | _tail(design))
+    firsts = []
+    for corner in corners:
+        try:
+            firsts.append(first_stage(start, corner, design.amplifier["iref_ua"] * 1e-6))
+        except SizingError:
+            firsts.append(None)
+    saz, saz_dummy = size_saz(design, corners, firsts, c_switch_ff)
+
+    switch_cells = switches(switch_w, saz, saz_dummy)
     drivers_ua = drivers_current(design, switch_cells) * 1e6
-    sizes, results, score = search(design, corners, b, c_load, c_switch_ff, rounds, drivers_ua)
+    sizes, results, score = search(design, corners, b, c_load, c_switch_ff, rounds, drivers_ua, saz, saz_dummy)
     tt = next(r for r in results if r.name == "tt")
     if tt.first is None:
         raise SizingError(f"{tt.unsolved}, and the budget needs the input capacitance at tt")
@@ -736,6 +794,7 @@ def solve(design, rounds=0):
                   "cc_ff": cap_ff(amp["CC"]["w"], amp["CC"]["l"]), "cin_ff": tt.first.cin_ff},
         "corners": {r.name: summary(r) for r in results},
         "drivers_ua": drivers_ua,
+        "saz_window_ns": saz_window_ns(design),
         "whole_amplifier_margin_deg": margin_whole,
         "whole_amplifier_unsolved": whole_unsolved,
         "checks": [asdict(c) | {"passed": c.passed} for c in checks],
@@ -774,7 +833,8 @@ def summary(result):
     out.update({
         "vdd": result.vdd, "gain_db": result.gain_db, "phase_margin_deg": result.phase_margin,
         "unity_mhz": result.unity_mhz, "turn_on_ns": result.turn_on_ns, "supply_ua": result.supply_ua,
-        "ck1_ua": result.ck1_ua, "charge_ua": result.charge_ua, "unsolved": result.unsolved,
+        "ck1_ua": result.ck1_ua, "charge_ua": result.charge_ua, "saz_tau_ns": result.saz_tau_ns,
+        "unsolved": result.unsolved,
         "rest_loop": result.rest_loop,
         "approach_deg": {f"{current:g}": value for current, value in (result.approach_margin or {}).items()},
         "cm_approach_deg": {f"{current:g}": value for current, value in (result.cm_approach_margin or {}).items()},
@@ -798,6 +858,10 @@ def write(sizing, path):
     return path
 
 
+def _rows(gate):
+    return type("Gate", (), {side: type("Device", (), gate[side]) for side in gate})
+
+
 def report(sizing):
     """The sizing report as Markdown."""
     from .templating import environment
@@ -816,4 +880,5 @@ def report(sizing):
     return environment().get_template("sizing.md.j2").render(
         design=sizing["design"], method=sizing["method"], corners=corners, failing=failing,
         whole=sizing["whole_amplifier_margin_deg"], whole_unsolved=sizing["whole_amplifier_unsolved"],
-        amplifier=sizing["cells"]["ringamp"], drivers=sizing["drivers_ua"], fmt=fmt)
+        amplifier=sizing["cells"]["ringamp"], drivers=sizing["drivers_ua"], saz=_rows(sizing["cells"]["mdac15"]["SAZ"]),
+        window=sizing["saz_window_ns"], fmt=fmt)

@@ -221,7 +221,7 @@ def test_ck2_hold_reads_the_gain_of_an_ideal_amplifier(schematic, tmp_path):
 
 def test_gain_does_not_depend_on_gmin(schematic, bench_gain, tmp_path):
     d, build = schematic
-    low_gmin = _run(tmp_path, _deck(d, build, _gain_bench(d, build, gmin="1e-14")), ["gain_db"])["gain_db"]
+    low_gmin = _run(tmp_path, _deck(d, build, _gain_bench(d, build, gmin="1e-15")), ["gain_db"])["gain_db"]
     assert bench_gain >= 40
     assert low_gmin == pytest.approx(bench_gain, abs=1.0)
 

@@ -447,3 +447,38 @@ def test_candidate_sets_the_load_flavour(candidate, kind):
     assert sizing.kind_of(sizes, "MP3") == kind
     if kind.endswith("lvt"):
         assert sizes["MP3"]["l"] >= 0.35
+
+
+# SAZ
+
+def test_saz_window_is_the_shortest_of_the_design_and_the_clock_source(point):
+    # design leads 4.5 and 0.3 ns, clock source at least 3.5 and at most 1.0 ns
+    assert sizing.saz_window_ns(point) == pytest.approx(2.5)
+
+
+def test_saz_settling_hand_value(point):
+    first = type("First", (), {"trip": 1.1, "cin_ff": 300.0})
+    saz = {"n": {"w": 4.0, "l": 0.15}, "p": {"w": 8.0, "l": 0.15}}
+    tt = corner("tt")
+    tau, count = sizing.saz_settling(point, saz, tt, first, 5.0)
+    gate = sizing.switch_resistance(tt, devices.Mos("nfet_01v8", 4.0, 0.15), devices.Mos("pfet_01v8", 8.0, 0.15), 1.1)
+    assert tau == pytest.approx(gate * 1050e-15 * 1e9, rel=1e-9)
+    assert count == pytest.approx(2.5 / tau, rel=1e-9)
+
+
+@pytest.mark.parametrize("count, passed", [(5.01, True), (4.99, False)])
+def test_saz_settling_just_past_its_limit(point, count, passed):
+    limit, sense, unit = sizing.limits(point, budget.build(point))["saz_settling"]
+    assert sizing.check("saz_settling", "tt", count, limit, sense, unit).passed == passed
+
+
+def test_saz_is_sized_for_the_slowest_corner(point):
+    corners = devices.corners()
+    firsts = [type("First", (), {"trip": trip, "cin_ff": 20.0}) for trip in (0.95, 0.9, 0.77, 1.0, 1.22)]
+    saz, dummy = sizing.size_saz(point, corners, firsts, 5.0)
+    counts = [sizing.saz_settling(point, saz, c, f, 5.0)[1] for c, f in zip(corners, firsts)]
+    assert min(counts) >= sizing.SAZ_TIME_CONSTANTS
+    narrower = {"n": {"w": saz["n"]["w"] / 1.25, "l": 0.15}, "p": {"w": saz["p"]["w"] / 1.25, "l": 0.15}}
+    assert min(sizing.saz_settling(point, narrower, c, f, 5.0)[1] for c, f in zip(corners, firsts)) < 5.0
+    assert dummy["n"]["w"] == pytest.approx(max(0.42, round(saz["n"]["w"] / 2, 2)))
+    assert dummy["p"]["w"] == pytest.approx(round(saz["p"]["w"] / 2, 2))

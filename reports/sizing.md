@@ -17,15 +17,27 @@ A negative deadzone window is an overlap, where both output devices conduct at r
 
 ## Supply current
 
-The mean of ck1 and ck2, as settle counts it. In ck1 MDP and MDN hold the output stage off and each weak load conducts into its hold. Every period ckx takes each summing node from its trip point to VCM and SAZ draws the charge back from the supply, and the clock inverters charge their switch gates (29.6 uA).
+The mean of ck1 and ck2, as settle counts it. In ck1 MDP and MDN hold the output stage off and each weak load conducts into its hold. Every period ckx takes each summing node from its trip point to VCM and SAZ draws the charge back from the supply, and the clock inverters charge their switch gates (32.1 uA).
 
 | Corner | ck1 (uA) | Summing-node charge (uA) | Supply with charge and drivers (uA) |
 |---|---|---|---|
-| tt | 168.9 | 6.1 | 200.6 |
-| ss_hot | 145.9 | 0.5 | 174.2 |
-| ss_cold | 64.2 | 16.2 | 108.9 |
-| ff_cold | 194.8 | 12.5 | 228.4 |
-| ff_hot | 245.4 | 40.1 | 310.0 |
+| tt | 168.9 | 6.1 | 203.2 |
+| ss_hot | 145.9 | 0.5 | 176.8 |
+| ss_cold | 64.2 | 16.2 | 111.5 |
+| ff_cold | 194.8 | 12.5 | 231.0 |
+| ff_hot | 245.4 | 40.1 | 312.5 |
+
+## Auto-zero switch
+
+SAZ is a transmission gate of 7.8/0.15 um (NMOS) and 15.6/0.15 um (PMOS), with a half-size dummy. After ckx falls it must take each summing node from VCM to its trip point within 2.5 ns, the shortest ckx-to-ckaz time of the design and the clock source. The time constant counts the switch's own resistance at the trip point.
+
+| Corner | Trip point (V) | Time constant (ns) | Time constants in the window |
+|---|---|---|---|
+| tt | 0.948 | 0.339 | 7.4 |
+| ss_hot | 0.896 | 0.466 | 5.4 |
+| ss_cold | 0.773 | 0.300 | 8.3 |
+| ff_cold | 0.998 | 0.233 | 10.7 |
+| ff_hot | 1.215 | 0.311 | 8.0 |
 
 ## Stability
 
@@ -59,28 +71,28 @@ VTHN + |VTHP| + VOS must exceed VDD at rest, and MCN and MCP must each sit below
 | gain | tt | 70.43 | min 75.66 | dB |  |
 | deadzone | tt | 15.7 | max 0.35 | mV |  |
 | offset_term | tt | 1.22 | max 0.2944 | mV |  |
-| random_terms | tt | 2.815 | max 0.95 | mV |  |
+| random_terms | tt | 2.873 | max 0.95 | mV |  |
 | tail_headroom | ss_hot | 0.1592 | min 0.2071 | V |  |
 | approach_margin | ss_hot | -2.19 | min 0 | deg | negative at 10 uA |
 | gain | ss_hot | 74.42 | min 75.66 | dB |  |
 | deadzone | ss_hot | 11.63 | max 0.35 | mV |  |
 | offset_term | ss_hot | 0.9765 | max 0.2944 | mV |  |
-| random_terms | ss_hot | 2.284 | max 0.95 | mV |  |
+| random_terms | ss_hot | 2.356 | max 0.95 | mV |  |
 | turn_on | ss_cold | 29.52 | max 1.15 | ns |  |
 | tail_headroom | ss_cold | 0.02404 | min 0.1392 | V |  |
 | approach_margin | ss_cold | -17.81 | min 0 | deg | negative at 10 uA |
 | deadzone | ss_cold | 5.077 | max 0.35 | mV |  |
 | offset_term | ss_cold | 0.96 | max 0.2944 | mV |  |
-| random_terms | ss_cold | 2.248 | max 0.95 | mV |  |
+| random_terms | ss_cold | 2.321 | max 0.95 | mV |  |
 | gain | ff_cold | 67.33 | min 75.66 | dB |  |
 | deadzone | ff_cold | 20.57 | max 0.35 | mV |  |
 | offset_term | ff_cold | 1.502 | max 0.2944 | mV |  |
-| random_terms | ff_cold | 3.436 | max 0.95 | mV |  |
-| static_current | ff_hot | 310 | max 240 | uA |  |
+| random_terms | ff_cold | 3.484 | max 0.95 | mV |  |
+| static_current | ff_hot | 312.5 | max 240 | uA |  |
 | gain | ff_hot | 56.53 | min 75.66 | dB |  |
 | deadzone | ff_hot | 38.11 | max 0.35 | mV |  |
 | offset_term | ff_hot | 1.776 | max 0.2944 | mV |  |
-| random_terms | ff_hot | 4.045 | max 0.95 | mV |  |
+| random_terms | ff_hot | 4.086 | max 0.95 | mV |  |
 | sampling_tau | ss_cold | 0.9835 | max 0.6606 | ns |  |
 
 ## Whole-amplifier auto-zero
