@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import os
 import stat
@@ -8,15 +9,19 @@ import klayout.db as db
 import pytest
 
 from echo_deadband import cli, layout
-from echo_deadband.layout import magic, tech, tiles
-from echo_deadband.layout.floorplan import ARRAY_PREFIX, PAIR_GROUP
-from echo_deadband.layout.geometry import LayoutError, common_centroid
+from echo_deadband.layout import floorplan, magic, tech, tiles
+from echo_deadband.layout.floorplan import ARRAY_PREFIX, PAIR_GROUP, Library, pair_tile
+from echo_deadband.layout.geometry import LayoutError, common_centroid, interleave
 from echo_deadband.layout.magic import DeviceSpec
 
 
-def _build(cells_json, work, gds):
+def _need_kit():
     if not os.environ.get("PDK_ROOT"):
         pytest.fail("PDK_ROOT is not set; Magic needs the sky130A kit to draw the devices")
+
+
+def _build(cells_json, work, gds):
+    _need_kit()
     return layout.build(cells_json, work, gds)
 
 
@@ -209,6 +214,62 @@ def centroid_problems(path, cell):
     return problems
 
 
+CHAIN = ("poly", "licon", "li", "mcon", "m1", "via1", "m2", "via2", "m3")
+
+
+def gate_groups(source, tile):
+    """Fingers of a MOS tile, left to right, grouped by what joins their gates through poly,
+    contacts, vias and metal1 to metal3."""
+    layers = {}
+    for name in CHAIN + ("diff",):
+        layers[name] = db.Region(tile.begin_shapes_rec(source.layer(*tech.LAYERS[name])))
+        layers[name].merge()
+    channels = layers["poly"] & layers["diff"]
+    gates = sorted(channels.each(), key=lambda polygon: polygon.bbox().center().x)
+
+    groups, seen = [], set()
+    for index, gate in enumerate(gates):
+        if index in seen:
+            continue
+        reached = [db.Region() for _ in CHAIN]
+        reached[0] = layers["poly"].interacting(db.Region(gate))
+        size = -1
+        while size != sum(region.count() for region in reached):
+            size = sum(region.count() for region in reached)
+            for position, name in enumerate(CHAIN):
+                near = db.Region()
+                for other in (position - 1, position + 1):
+                    if 0 <= other < len(CHAIN):
+                        near += reached[other]
+                reached[position] = (reached[position] + layers[name].interacting(near)).merged()
+        group = tuple(other for other, polygon in enumerate(gates) if reached[0].interacting(db.Region(polygon)).count())
+        seen.update(group)
+        groups.append(group)
+    return gates, groups
+
+
+def pair_gate_problems(path, cell):
+    """The input pair's gates: two nets, each on the fingers that the A B B A order gives its half."""
+    source, top = _open(path, cell["name"])
+    if top is None:
+        return [f"{path.name} holds no cell {cell['name']}"]
+    pair = sorted((device for device in cell["devices"] if device["group"] == PAIR_GROUP), key=lambda d: d["side"] != "p")
+    if len(pair) != 2:
+        return [f"{cell['name']}: {len(pair)} devices in the input pair, expected two"]
+    name = "_".join([cell["name"]] + [device["name"] for device in pair])
+    if not any(instance.cell.name == name for instance in top.each_inst()):
+        return [f"{name}: not placed"]
+
+    gates, groups = gate_groups(source, source.cell(name))
+    if not gates or len(gates) % 4:
+        return [f"{name}: {len(gates)} gate fingers, not a whole number of A B B A groups"]
+    order, _ = interleave(len(gates) // 2)
+    expected = sorted(tuple(index for index, owner in enumerate(order) if owner == half) for half in "AB")
+    if sorted(groups) != expected:
+        return [f"{name}: the gates join as {sorted(groups)}, expected {expected}"]
+    return []
+
+
 # the built layout
 
 @pytest.mark.parametrize("name", ["ringamp", "cmfb", "mdac15"])
@@ -229,6 +290,81 @@ def test_arrays_are_common_centroid(built):
     paths, cells = built
     assert _arrays(cells["mdac15"])
     assert centroid_problems(paths["mdac15"], cells["mdac15"]) == []
+
+
+def test_input_pair_gates_are_two_interleaved_nets(built):
+    paths, cells = built
+    assert pair_gate_problems(paths["ringamp"], cells["ringamp"]) == []
+
+
+# the input pair alone, at sizes the sizing may reach
+
+def _pair_devices(kind, w, l, nf):
+    return [{"name": f"M{side}", "kind": kind, "w": w, "l": l, "nf": nf, "mult": 1, "side": side, "group": PAIR_GROUP,
+             "role": "", "nets": {"d": f"x{side}", "g": f"in{side}", "s": "tail", "b": "vss"}} for side in "pn"]
+
+
+def _pair_gds(folder, kind, w, l, nf):
+    """The pair tile of one size, drawn by Magic and placed alone in a cell named pair."""
+    _need_kit()
+    devices = _pair_devices(kind, w, l, nf)
+    paths = magic.generate([floorplan.spec_of(devices[0], pair=True)], folder / "devices")
+    drawing = db.Layout()
+    drawing.dbu = 0.001
+    tile, _ = pair_tile(Library(tiles.Canvas(drawing), paths), "pair", devices[0], devices[1], parity=0)
+    top = drawing.create_cell("pair")
+    top.insert(db.DCellInstArray(tile.cell.cell_index(), db.DTrans()))
+    options = db.SaveLayoutOptions()
+    options.select_cell(top.cell_index())
+    path = folder / "pair.gds"
+    drawing.write(str(path), options)
+    return path, {"name": "pair", "devices": devices}
+
+
+@pytest.mark.parametrize("kind, w, l, nf", [
+    ("nfet_01v8", 8.0, 0.15, 2), ("nfet_01v8", 8.0, 0.25, 2), ("nfet_01v8", 8.0, 0.26, 2), ("nfet_01v8", 8.0, 0.3, 2),
+    ("nfet_01v8", 200.0, 0.15, 40), ("pfet_01v8", 12.0, 0.15, 3)])
+def test_pair_tile_keeps_its_gates_apart(tmp_path, kind, w, l, nf):
+    path, cell = _pair_gds(tmp_path, kind, w, l, nf)
+    assert pair_gate_problems(path, cell) == []
+
+
+@pytest.mark.parametrize("short_by, fits", [(0.0, True), (0.005, False)])
+def test_staggered_pair_needs_room_under_the_guard_ring(tmp_path, monkeypatch, short_by, fits):
+    """The guard ring moved in until the outer gate strap and the body strap are exactly one
+    strap pitch apart, then 5 nm further."""
+    _need_kit()
+    devices = _pair_devices("nfet_01v8", 8.0, 0.15, 2)
+    spec = floorplan.spec_of(devices[0], pair=True)
+    assert spec.gate_levels == 2
+    paths = magic.generate([spec], tmp_path / "devices")
+    _, shape = Library(tiles.Canvas(db.Layout()), paths).mos(spec)
+    pad_y = max(box.center().y for box in shape.pads.values())
+    spare = shape.ring.center().y - pad_y - 2 * tech.STRAP_PITCH
+    monkeypatch.setattr(tech, "GUARD_Y", round(tech.GUARD_Y - spare - short_by, 3))
+    if fits:
+        path, cell = _pair_gds(tmp_path / "moved", "nfet_01v8", 8.0, 0.15, 2)
+        assert pair_gate_problems(path, cell) == []
+    else:
+        with pytest.raises(LayoutError, match="guard ring sits too close"):
+            _pair_gds(tmp_path / "moved", "nfet_01v8", 8.0, 0.15, 2)
+
+
+def test_staggered_pair_without_a_second_level_is_refused(tmp_path, monkeypatch):
+    spec_of = floorplan.spec_of
+
+    def one_level(device, pair=False):
+        return dataclasses.replace(spec_of(device, pair), gate_levels=1)
+    monkeypatch.setattr(floorplan, "spec_of", one_level)
+    with pytest.raises(LayoutError, match="guard ring sits too close"):
+        _pair_gds(tmp_path, "nfet_01v8", 8.0, 0.15, 2)
+
+
+def test_second_gate_level_moves_the_guard_ring():
+    one, two = DeviceSpec("nfet_01v8", 4.0, 0.15, 4, True), DeviceSpec("nfet_01v8", 4.0, 0.15, 4, True, 2)
+    assert "set_y_to_guard" not in one.overrides
+    assert two.overrides == f"{two.parameters} set_y_to_guard {tech.GUARD_Y + tech.STRAP_PITCH:.3f}"
+    assert one.name != two.name
 
 
 # the measurements on broken copies
@@ -318,6 +454,59 @@ def test_lost_unit_is_caught(built, tmp_path):
     assert len(problems) == 2 and all(problem.endswith("2 units of CSp expected, 1 found") for problem in problems)
 
 
+def _pair_tile_of(source):
+    return next(cell for cell in source.each_cell() if cell.name == "ringamp_MN1p_MN1n")
+
+
+def test_poly_bridge_between_the_halves_is_caught(built, tmp_path):
+    paths, cells = built
+
+    def change(source):
+        tile = _pair_tile_of(source)
+        gates, _ = gate_groups(source, tile)
+        first, second = gates[0].bbox(), gates[1].bbox()
+        diff = db.Region(tile.begin_shapes_rec(source.layer(*tech.LAYERS["diff"]))).bbox()
+        tile.shapes(source.layer(*tech.LAYERS["poly"])).insert(
+            db.Box(first.center().x, diff.top + 20, second.center().x, diff.top + 100))
+    copy = _copy(paths["ringamp"], tmp_path, change)
+    problems = pair_gate_problems(copy, cells["ringamp"])
+    assert len(problems) == 1 and "the gates join as" in problems[0]
+
+
+def test_lost_gate_via_is_caught(built, tmp_path):
+    paths, cells = built
+
+    def change(source):
+        tile = _pair_tile_of(source)
+        gates, _ = gate_groups(source, tile)
+        x = gates[0].bbox().center().x
+        shapes = tile.shapes(source.layer(*tech.LAYERS["via1"]))
+        cuts = [shape for shape in shapes.each() if abs(shape.bbox().center().x - x) <= 5]
+        assert cuts
+        for shape in cuts:
+            shapes.erase(shape)
+    copy = _copy(paths["ringamp"], tmp_path, change)
+    problems = pair_gate_problems(copy, cells["ringamp"])
+    assert len(problems) == 1 and "(0,)" in problems[0]
+
+
+def test_missing_pair_or_fingers_are_problems(built, tmp_path):
+    paths, cells = built
+    assert pair_gate_problems(paths["mdac15"], cells["mdac15"]) == ["mdac15: 0 devices in the input pair, expected two"]
+
+    def unplaced(source):
+        _copies(source, "ringamp", "ringamp_MN1p_MN1n")[0].delete()
+    copy = _copy(paths["ringamp"], tmp_path, unplaced)
+    assert pair_gate_problems(copy, cells["ringamp"]) == ["ringamp_MN1p_MN1n: not placed"]
+
+    def no_diffusion(source):
+        for cell in _pair_tile_of(source).each_child_cell():
+            source.cell(cell).shapes(source.layer(*tech.LAYERS["diff"])).clear()
+    copy = _copy(paths["ringamp"], tmp_path, no_diffusion)
+    assert pair_gate_problems(copy, cells["ringamp"]) == [
+        "ringamp_MN1p_MN1n: 0 gate fingers, not a whole number of A B B A groups"]
+
+
 def test_swapped_units_break_the_centroid(cells_json, built, tmp_path, monkeypatch):
     _, cells = built
 
@@ -332,7 +521,7 @@ def test_swapped_units_break_the_centroid(cells_json, built, tmp_path, monkeypat
     assert len(problems) == 4 and all("has its centroid at" in problem for problem in problems)
 
 
-@pytest.mark.parametrize("check", [symmetry_problems, axis_problems, centroid_problems])
+@pytest.mark.parametrize("check", [symmetry_problems, axis_problems, centroid_problems, pair_gate_problems])
 def test_unreadable_or_wrong_gds_fails(built, tmp_path, check):
     paths, cells = built
     garbled = tmp_path / "mdac15.gds"

@@ -45,7 +45,11 @@ def spec_of(device, pair=False):
         if width < THREE_STRAP_FINGER:
             raise LayoutError(f"{device['name']}: fingers of {width} um are too narrow to interleave the pair "
                               f"(at least {THREE_STRAP_FINGER} um)")
-        return DeviceSpec(device["kind"], width, snap(device["l"], 0.01), 2 * fingers, bottom_gates=True)
+        # Short gates get one contact a finger, alternately at each end, so the two
+        # gate nets interleave on both rows and need a second strap level on each.
+        length = snap(device["l"], 0.01)
+        levels = 2 if length < tech.STAGGERED_BELOW else 1
+        return DeviceSpec(device["kind"], width, length, 2 * fingers, bottom_gates=True, gate_levels=levels)
 
     # Narrow fingers are merged into fewer, wider ones: LVS compares the total width only.
     total = device["w"] * device["mult"]

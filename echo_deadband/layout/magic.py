@@ -8,6 +8,7 @@ from pathlib import Path
 
 
 from ..templating import environment
+from . import tech
 from .geometry import LayoutError
 
 TIMEOUT_S = 300
@@ -21,6 +22,7 @@ class DeviceSpec:
     l: float
     nf: int = 1
     bottom_gates: bool = False
+    gate_levels: int = 1         # strap levels on each row of gate contacts
 
     @property
     def is_cap(self):
@@ -33,11 +35,20 @@ class DeviceSpec:
         if self.is_cap:
             return f"ed_{self.kind}_w{number(self.w)}_l{number(self.l)}"
         ends = "tb" if self.bottom_gates else "t"
-        return f"ed_{self.kind}_w{number(self.w)}_l{number(self.l)}_nf{self.nf}_{ends}"
+        levels = f"_g{self.gate_levels}" if self.gate_levels > 1 else ""
+        return f"ed_{self.kind}_w{number(self.w)}_l{number(self.l)}_nf{self.nf}_{ends}{levels}"
 
     @property
     def generator(self):
         return f"sky130_fd_pr__{self.kind}"
+
+    @property
+    def overrides(self):
+        """The generator's parameters, with the guard ring moved out by a strap pitch for every extra gate level."""
+        if self.is_cap or self.gate_levels == 1:
+            return self.parameters
+        guard = tech.GUARD_Y + (self.gate_levels - 1) * tech.STRAP_PITCH
+        return f"{self.parameters} set_y_to_guard {guard:.3f}"
 
     @property
     def parameters(self):
@@ -60,7 +71,7 @@ def kit_root():
 
 
 def script(specs, folder):
-    devices = [{"name": spec.name, "generator": spec.generator, "parameters": spec.parameters,
+    devices = [{"name": spec.name, "generator": spec.generator, "parameters": spec.overrides,
                 "path": str((folder / f"{spec.name}.gds").resolve())} for spec in specs]
     return environment().get_template("devices.tcl.j2").render(devices=devices)
 

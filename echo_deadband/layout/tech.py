@@ -26,6 +26,12 @@ VIA3 = 0.20
 VIA3_M3_END = 0.09
 VIA3_M4_END = 0.065
 
+# Magic gives a multi-finger device shorter than this one poly contact a finger, at alternate ends
+STAGGERED_BELOW = 0.26
+
+# guard ring contact centre past the poly ends of a 1.8 V device, as Magic draws it by default
+GUARD_Y = 0.345
+
 # metal2 straps and tracks
 STRAP = 0.32
 STRAP_PITCH = 0.46

@@ -18,6 +18,7 @@ STRAP_HALF = tech.STRAP / 2
 RISER_HALF = tech.RISER / 2
 VIA1_REACH = VIA1_HALF + tech.VIA1_M2_SIDE     # strap end past a via1 centre
 VIA2_REACH = VIA2_HALF + tech.VIA2_M2_END      # strap end past a via2 centre
+GATE_OUTWARD = {"top": 1, "bottom": -1}
 
 
 class Canvas:
@@ -199,11 +200,26 @@ def mos_tile(canvas, name, device, shape, stripe_keys, finger_keys, bulk_key, jo
 
     # gate straps, on the row of contacts above the fingers or below them
     pad_y = {row: snap(box.center().y) for (row, _), box in shape.pads.items()}
-    taken = {"top": [], "bottom": []}
+    taken = {"top": [], "bottom": []}           # (level, low, high) of the straps on each row
 
     def pads_in(row, fingers):
         return [snap(shape.pads[row, finger].center().x) for finger in fingers]
 
+    def free_level(row, fingers, riser_x):
+        low, high = extent(pads_in(row, fingers), riser_x)
+        level = 0
+        while any(level == other and not (high + tech.M2_SPACE <= other_low or low >= other_high + tech.M2_SPACE)
+                  for other, other_low, other_high in taken[row]):
+            level += 1
+        return level, low, high
+
+    def lay(item, row, fingers):
+        level, low, high = free_level(row, fingers, item.x)
+        taken[row].append((level, low, high))
+        y = snap(pad_y[row] + GATE_OUTWARD[row] * level * tech.STRAP_PITCH)
+        item.levels.append((y, [(x, "pad" if level == 0 else "stub", pad_y[row]) for x in pads_in(row, fingers)]))
+
+    fixed, free = {"top": [], "bottom": []}, []
     for item in ordered:
         if not item.fingers:
             continue
@@ -211,25 +227,25 @@ def mos_tile(canvas, name, device, shape, stripe_keys, finger_keys, bulk_key, jo
         if any(not rows for rows in rows_of.values()):
             raise LayoutError(f"{name}: a finger of {item.key} has no gate contact")
         if all(len(rows) == 1 for rows in rows_of.values()):
-            # short fingers, contacts alternating between the two ends
-            plan = {}
-            for finger, rows in rows_of.items():
-                plan.setdefault(next(iter(rows)), []).append(finger)
-        else:
-            plan = None
             for row in ("top", "bottom"):
-                if all(row in rows for rows in rows_of.values()):
-                    low, high = extent(pads_in(row, item.fingers), item.x)
-                    if all(high + tech.M2_SPACE <= other_low or low >= other_high + tech.M2_SPACE
-                           for other_low, other_high in taken[row]):
-                        plan = {row: item.fingers}
-                        break
-            if plan is None:
-                raise LayoutError(f"{name}: no free row of gate contacts for {item.key}")
-        for row, fingers in plan.items():
-            points = pads_in(row, fingers)
-            taken[row].append(extent(points, item.x))
-            item.levels.append((pad_y[row], [(x, "pad") for x in points]))
+                fingers = [finger for finger, rows in rows_of.items() if row in rows]
+                if fingers:
+                    fixed[row].append((item, fingers))
+        elif all(len(rows) == 2 for rows in rows_of.values()):
+            free.append(item)
+        else:
+            raise LayoutError(f"{name}: the gate contacts of {item.key} are neither on one row nor on both")
+
+    # Where the contacts alternate, every gate net has contacts on both rows, interleaved with
+    # those of the other nets. A strap that would touch another on its row moves out by a strap
+    # pitch and reaches its contacts through metal1 stubs. The rows take the nets in opposite
+    # orders, so no half of the pair gets the stubs on both.
+    for row, backwards in (("top", False), ("bottom", True)):
+        for item, fingers in sorted(fixed[row], key=lambda entry: entry[0].rank, reverse=backwards):
+            lay(item, row, fingers)
+    for item in free:
+        row = min(("top", "bottom"), key=lambda row: (free_level(row, item.fingers, item.x)[0], row != "top"))
+        lay(item, row, item.fingers)
 
     # source and drain straps, packed into levels across the stripes
     stripe_top = min(box.top for box in shape.stripes)
@@ -252,8 +268,10 @@ def mos_tile(canvas, name, device, shape, stripe_keys, finger_keys, bulk_key, jo
 
     # body strap on the guard ring
     ring_y = snap(shape.ring.center().y)
-    if "top" in pad_y and ring_y - pad_y["top"] < tech.STRAP + tech.M2_SPACE - 1e-9:
-        raise LayoutError(f"{name}: the guard ring sits too close to the gate contacts for two straps")
+    outermost = max((level for level, _, _ in taken["top"]), default=-1)
+    if outermost >= 0 and ring_y - pad_y["top"] - outermost * tech.STRAP_PITCH < tech.STRAP + tech.M2_SPACE - 1e-9:
+        raise LayoutError(f"{name}: the guard ring sits too close to the gate contacts for "
+                          f"{outermost + 2} straps")
     for item in ordered:
         if item.ring:
             x = min(max(item.x, shape.ring.left + tech.VIA1_PAD_LONG / 2), shape.ring.right - tech.VIA1_PAD_LONG / 2)
@@ -273,7 +291,10 @@ def mos_tile(canvas, name, device, shape, stripe_keys, finger_keys, bulk_key, jo
     for item in ordered:
         for y, points in item.levels:
             for point in points:
-                canvas.via1(cell, point[0], y, upright=point[1] == "stripe")
+                if point[1] == "stub":
+                    canvas.rect(cell, "m1", point[0] - tech.VIA1_PAD_SHORT / 2, point[2],
+                                point[0] + tech.VIA1_PAD_SHORT / 2, y)
+                canvas.via1(cell, point[0], y, upright=point[1] in ("stripe", "stub"))
             low_x, high_x = extent([point[0] for point in points], item.x)
             extent_box += canvas.strap(cell, low_x, high_x, y)
             canvas.via2(cell, item.x, y)
