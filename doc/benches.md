@@ -4,7 +4,7 @@ Every bench of the stage is a plain ngspice deck that `echo-deadband benches` wr
 
 ## Gain
 
-The gain bench (benches/gain.sp) measures the open-loop DC gain of ringamp at the operating point it has in a settled ck2 at mid-scale. Each output is fed back to its own input through a 1e15 H inductor, so at DC the amplifier finds its own differential balance, while at 0.1 mHz, where the gain is read, the loop is open and the AC input arrives through 1 F coupling capacitors. The gain is the ratio of the differential output to the differential input taken at the amplifier's own pins. The fed-back common mode is swapped for that of a replica ringamp held in its ck1 state (inputs on x1, vfb on vbn, outputs at vcm). In mdac15 the summing nodes keep the trip point that the auto-zero stored, about 50 mV above vcm at tt and 320 mV above it at ff_hot, and tying the inputs to the output common mode instead would bias the first stage somewhere it never sits. vfb comes from an ideal high-gain loop that holds the output common mode at vcm and saturates smoothly at the rails. The outputs carry the ck2 load beside Cc: 720 fF of next stage, 186 fF for Cf in series with Cs and the summing-node wiring, and 100 fF of CMFB capacitors. gmin is stated in the deck as 1e-12.
+The gain bench (benches/gain.sp) measures the open-loop DC gain of ringamp at the operating point it has in a settled ck2 at mid-scale. rst is low and rstb high, so the hold devices MDP and MDN are off as they are in ck2. Each output is fed back to its own input through a 1e15 H inductor, so at DC the amplifier finds its own differential balance, while at 0.1 mHz, where the gain is read, the loop is open and the AC input arrives through 1 F coupling capacitors. The gain is the ratio of the differential output to the differential input taken at the amplifier's own pins. The fed-back common mode is swapped for that of a replica ringamp held in its ck1 state (inputs on x1, vfb on vbn, outputs at vcm, and rst high, so that MDP and MDN hold its output stage off). In mdac15 the summing nodes keep the trip point that the auto-zero stored, and tying the inputs to the output common mode instead would bias the first stage somewhere it never sits. The sizing's table model puts that trip point 48 mV above vcm at tt and 315 mV above it at ff_hot (reports/sizing.md at commit d8004c1). vfb comes from an ideal high-gain loop that holds the output common mode at vcm and saturates smoothly at the rails. The outputs carry the ck2 load beside Cc: 720 fF of next stage, 186 fF for Cf in series with Cs and the summing-node wiring, and 100 fF of CMFB capacitors, as the deck states them. gmin is stated in the deck as 1e-12.
 
 The output devices cannot be probed by name on the extracted netlist, so each one has a copy in the bench with the same gate, drain and source voltages, and the copy's current is printed. The copies are given a huge `mult`, which in the kit's models only divides the mismatch term, so in a mismatch sample they show the current of a nominal device at that sample's bias. signoff notes them as kit devices that are in no layout.
 
@@ -16,13 +16,26 @@ The output devices cannot be probed by name on the extracted netlist, so each on
 | mcp_p_na, mcn_p_na, mcp_n_na, mcn_n_na | drain current of each output device |
 | phase_deg | phase of the gain away from inverting |
 
-gain_db is printed only when the output common mode is within 1 mV of vcm, which fails only once vfb is pinned at a rail, and the phase is within 5 degrees of inverting, which tells us that 0.1 mHz is still on the plateau below the output pole. One run takes under a second on the extracted cell.
+gain_db is printed only when the output common mode is within 1 mV of vcm, which fails only once vfb is pinned at a rail, and the phase is within 5 degrees of inverting, which tells us that 0.1 mHz is still on the plateau below the output pole.
 
-tests/test_gain.py checks the bench at tt on the schematic. Rerunning it with gmin = 1e-14 must move the gain by less than 1 dB (it moves by 1e-4 dB, since the output devices rest near 170 nA). The second method holds mdac15 in ck2 for 1 us and steps the references by 0.1 V halfway, and the ratio of the output step to the summing-node step must agree with gain_db within 1 dB. With an ideal amplifier of gain 3000 in place of ringamp the hold reads 69.54 dB, as it should. The real stage oscillates in that hold by tens of mV, so no ratio exists, and the test is marked as an expected failure until ck2 settles.
+### Checks
+
+tests/test_gain.py checks the bench at tt on the schematic. Rerunning it with gmin = 1e-15 must move the gain by less than 1 dB. The second method holds mdac15 in ck2 for 1 us and steps the references by 0.1 V halfway. Once the output and the summing node are each flat to 5 % of their steps, the ratio of the output step to the summing-node step must agree with gain_db within 1 dB. With an ideal amplifier of gain 3000 in place of ringamp the same hold must read 20 log10(3000) within 0.1 dB.
+
+The figures below are from `.venv/bin/python doc/scripts/gain_bench.py` at commit d8004c1. The script builds the schematic as the test does and runs the test's own decks, and it writes doc/scripts/gain_bench.md.
+
+| Run | Result |
+|---|---|
+| Bench, gmin 1e-12 | gain_db 69.39 dB, every output device at 0.289 nA |
+| Bench, gmin 1e-15 | gain_db 69.44 dB |
+| ck2 hold, ideal amplifier | 69.54 dB |
+| ck2 hold, ringamp | output steps by 94.8 mV and summing node by 2.26 mV, summing node 201 uV peak to peak in the last 100 ns |
+
+The gain moves by only 0.044 dB with gmin, even though the output devices rest at 0.29 nA. With ringamp the output is flat (0.46 mV peak to peak after the step), but the summing node still moves by 9 % of its step at the end of the hold. The test therefore takes no ratio and stays an expected failure. Note that the ratio of the two steps would be 32.5 dB, far from gain_db. One run of the bench on the schematic took 7.8 s of wall time on one thread of a machine shared with other work.
 
 ### Results on the extracted stage
 
-The corner figures and the tt samples are from the sign-off run in CI of commit f4216c6. The ff_hot samples come from `signoff sim signoff/mdac15.toml gain --corner ff_hot` on the working tree that was then committed as 901d33c.
+The corner figures and the 40 samples at tt are from `signoff run signoff/mdac15.toml` as CI ran it (.ci/run) on commit f4216c6. The ff_hot samples come from `signoff sim signoff/mdac15.toml gain --corner ff_hot` on the working tree that was then committed as 901d33c, whose cells, benches and sign-off configuration equal those of f4216c6. That stage had b2's amplifier sizes (doc/attempts), an nfet SAZ and no output-stage hold, so the table is a record of it. It has not been measured again on the current stage.
 
 | Corner | gain_db | Output devices (nA) |
 |---|---|---|
@@ -40,7 +53,7 @@ The noise bench (benches/noise.sp) holds two copies of mdac15 in one deck, each 
 
 ### ck1 hold
 
-ck1 and ckaz are high, ckx, ck2 and the decision lines are low, and the bottom plates sit at a mid-scale input through the input switches. What the next phases keep is the charge on each summing node when SAZ opens, not its voltage. The node sits near 1/gm1, so noise on the bottom plates moves its voltage while the charge stays put, and reading v(sump, sumn) would report far too much. The deck therefore reads, through a behavioural source on each side,
+ck1 and ckaz are high, ckx, ck2 and the decision lines are low, and the bottom plates sit at a mid-scale input through the input switches. rst follows ck1 inside mdac15, so MDP and MDN hold the output stage off. What the next phases keep is the charge on each summing node when SAZ opens, not its voltage. The node sits near 1/gm1, so noise on the bottom plates moves its voltage while the charge stays put, and reading v(sump, sumn) would report far too much. The deck therefore reads, through a behavioural source on each side,
 
     q = ((Cs + Cf)(Vx - Vb) + Cp Vx) / (Cs + Cf)
 
@@ -69,19 +82,29 @@ The first stage's own noise (MN1, MP1, MPR and MT, found by their tail and xr ne
 | mcp_p_ua, mcn_p_ua, mcp_n_ua, mcn_n_ua | ck2 rest current of each output device, from the operating point |
 | top_decade_share | share of the noise power between 10 and 100 GHz |
 
-The three noise figures are printed only when the ck2 output common mode lies within 50 mV of vcm and every output device rests between 50 nA and 5 uA. Below 50 nA (the design file's gmin floor) the operating point follows the simulator's gmin. Above 5 uA, each side's half of the 10 uA output-stage budget, the output stage is no longer at rest. Otherwise the script prints the reason after "no noise figure". It exits non-zero and prints nothing if an input file is missing or garbled.
+The three noise figures are printed only when the ck2 output common mode lies within 50 mV of vcm and every output device rests between 0.1 nA (gmin_floor_na in the design file) and 5 uA. Below 0.1 nA the operating point follows the simulator's gmin, since 1e-12 S carries about 1 pA here. Above 5 uA, each side's half of the 10 uA output-stage budget, the output stage is no longer at rest. Otherwise the script prints the reason after "no noise figure". It exits non-zero and prints nothing if an input file is missing or garbled.
 
-The spectra take about 6 MB each, so the script deletes them once read and keeps what it used in noise_spectra.csv. One run takes about 8 s of ngspice and under a second of the script.
+The spectra are large, so the script deletes them once read and keeps what it used in noise_spectra.csv. On the schematic at tt each spectrum file takes 6.5 MB and the summary 0.02 MB, and one run took 7.0 s of ngspice and 0.4 s of the script (`.venv/bin/python doc/scripts/noise_bench.py` at commit d8004c1, which writes doc/scripts/noise_bench.md).
 
 Note that a noise figure says nothing about stability. `.noise` gives the same spectrum for a loop and for its unstable mirror, so the settle rows have to show that the stage settles.
 
 ### Checks
 
-tests/test_noise.py runs both holds at tt on the committed schematic netlist. The sampled term must lie within 10 % of the budget's sqrt(2kT/(Cs+Cf)), 107 uV at 27 C, and it comes out at 103 uV. Without the common-mode loop the same run must print no noise figure. The script must fail on each missing input and on a truncated or garbled one.
+tests/test_noise.py runs both holds at tt on the committed schematic netlist. The sampled term must lie within 10 % of the budget's sqrt(2kT/(Cs+Cf)), 107.3 uV at 27 C. Without the common-mode loop the same run must print no noise figure. The script must fail on each missing input and on a truncated or garbled one.
+
+doc/scripts/noise_bench.py makes the test's run and starts the script on it as signoff does. At commit d8004c1 it gives the figures below, with every output device resting at 0.288 nA.
+
+| Figure | tt, schematic (uV) |
+|---|---|
+| sampled_uv | 135.3 |
+| amplifier_uv | 23.7 |
+| input_noise_uv | 137.3 |
+
+The sampled term is 26 % above the hand value, so the check of the sampled term fails on the current stage. The same script gives 103.4 uV on commit aa4f7a4, before SAZ became a transmission gate, and 112.5 uV on commit 6627df7 with a 0.84/1.68 um gate. Commit 570e882 widened SAZ to 7.8/15.6 um, which is the only change it made to the netlists, and the term rose to 135.3 uV there.
 
 ### Results on the extracted stage
 
-The figures below and the 40 samples are from the sign-off run in CI of commit f4216c6.
+The figures below and the 40 samples are from `signoff run signoff/mdac15.toml` as CI ran it (.ci/run) on commit f4216c6, on the same stage as the gain results above. They have not been measured again on the current stage.
 
 | Corner | sampled_uv | amplifier_uv | input_noise_uv |
 |---|---|---|---|
@@ -91,4 +114,4 @@ The figures below and the 40 samples are from the sign-off run in CI of commit f
 | ff_cold | 99 | 104 | 144 |
 | ff_hot | 44 | 112 | 120 |
 
-In 40 mismatch samples at tt, 17 print no figure because an output device rests below 50 nA, and the other 23 give 161 to 667 uV. The ck2 term peaks between 45 and 110 MHz where the loop at rest has little margin. At ff_hot the sampled term is low because SAZ, an nfet passing a 1.22 V trip point, is nearly off (about 360 kohm), so the first stage's loop suppresses the held noise. The ck1 hold's pole near 8 MHz also means that the auto-zero cannot settle within ck1 at that corner.
+In 40 mismatch samples at tt, 17 print no figure because an output device rests below 50 nA, the lower bound of the bench at that commit, and the other 23 give 161 to 667 uV. At ff_hot the sampled term is low because SAZ, an nfet of 0.84/0.15 um at that commit, is nearly off while it passes the 1.215 V trip point, so the first stage's loop suppresses the held noise. Such an nfet is 351 kohm there with 10 mV across it, where the transmission gate that replaced it is 390 ohm (`.venv/bin/python doc/scripts/switch_resistance.py` at commit d8004c1, which writes doc/scripts/switch_resistance.md).
