@@ -166,6 +166,13 @@ def cmd_predict(args):
     return 1 if problems else 0
 
 
+def cmd_search(args):
+    from . import search
+    d = _design(args)
+    search.run(d, build=args.build, jobs=args.jobs, commit=args.commit, source=_source(args))
+    return 0
+
+
 def parser():
     common = argparse.ArgumentParser(add_help=False)
     common.add_argument("--design", default=argparse.SUPPRESS, metavar="FILE",
@@ -208,11 +215,18 @@ def parser():
                             help="pending list whose predict: rows excuse a miss (default: %(default)s under the repository root)")
     prediction.add_argument("--jobs", type=int, default=None,
                             help="ngspice runs at once, one thread each (default: the number of cores)")
+    searching = command("search", "refine the first cut's amplifier sizes in short settle runs on the schematic "
+                                  "at the five corners, from the design file's [search] table")
+    searching.add_argument("--jobs", type=int, default=None,
+                           help="ngspice runs at once, one thread each (default: the number of cores)")
+    searching.add_argument("--commit", nargs="?", const="doc/attempts", metavar="DIR",
+                           help="then copy the records of the three best candidates into DIR "
+                                "(doc/attempts/ when DIR is left out)")
     return top
 
 
 HANDLERS = {"gmid": cmd_gmid, "size": cmd_size, "cells": cmd_cells, "views": cmd_views, "layout": cmd_layout,
-            "benches": cmd_benches, "predict": cmd_predict}
+            "benches": cmd_benches, "predict": cmd_predict, "search": cmd_search}
 
 # paths a user gives relative to where the command is run
 USER_PATHS = ("design", "build", "tables", "report", "commit", "pending")

@@ -27,6 +27,12 @@ OPTIONAL = {
     "clock": {"ckx_lead_ns": 4.5, "ckaz_lead_ns": 0.3, "edge_ns": 0.1, "freeze_lead_ns": 1.0},
 }
 
+# The search scores every corner of the locked specification, because each row binds at a different one.
+SEARCH_CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot")
+SEARCH_KEYS = ("seed", "count", "corners", "knobs")
+# sizes the search leaves alone: the tail and the reference diode set the current ratio
+FIXED_DEVICES = ("MT", "MB")
+
 
 class DesignError(ValueError):
     pass
@@ -41,6 +47,7 @@ class Design:
     amplifier: dict
     budget: dict
     clock: dict
+    search: dict | None = None
 
     @property
     def name(self):
@@ -67,7 +74,7 @@ def parse(text, path="<design>"):
     if kit not in KITS:
         raise DesignError(f"{path}: unknown kit {kit!r}; this tool knows {', '.join(KITS)}")
 
-    known = set(REQUIRED) | set(OPTIONAL) | {"kit"}
+    known = set(REQUIRED) | set(OPTIONAL) | {"kit", "search"}
     extra = sorted(set(raw) - known)
     if extra:
         raise DesignError(f"{path}: unknown section {extra[0]!r}")
@@ -125,7 +132,84 @@ def parse(text, path="<design>"):
     if not 0 <= stage["t_nonoverlap_ns"] < 0.5e9 / stage["fs_hz"]:
         raise DesignError(f"{path}: [stage] t_nonoverlap_ns must be shorter than half a period")
 
-    return Design(path=str(path), kit=kit, **sections)
+    search = _search(path, raw["search"], sections["amplifier"]) if "search" in raw else None
+    return Design(path=str(path), kit=kit, search=search, **sections)
+
+
+def _whole(path, key, value, least):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise DesignError(f"{path}: [search] {key} must be a whole number, got {value!r}")
+    if value < least:
+        raise DesignError(f"{path}: [search] {key} must be {least} or more, got {value}")
+    return value
+
+
+def _knob(path, name, span, amplifier):
+    from . import sizing
+
+    device, _, key = name.rpartition("_")
+    if device in FIXED_DEVICES:
+        raise DesignError(f"{path}: [search] knob {name!r}: {', '.join(FIXED_DEVICES)} are not searched, "
+                          f"they set the tail current")
+    if device not in sizing.AMPLIFIER_KEYS:
+        searched = [other for other in sizing.AMPLIFIER_KEYS if other not in FIXED_DEVICES]
+        raise DesignError(f"{path}: [search] knob {name!r} names none of the searched devices "
+                          f"{', '.join(searched)}")
+    if key not in ("w", "l"):
+        raise DesignError(f"{path}: [search] knob {name!r} must end in _w or _l")
+    if not isinstance(span, list) or len(span) != 2:
+        raise DesignError(f"{path}: [search] knob {name} must be [min, max], got {span!r}")
+    low, high = (_number(path, "search", f"knob {name}", value) for value in span)
+    if not low < high:
+        raise DesignError(f"{path}: [search] knob {name} needs min < max, got [{low:g}, {high:g}]")
+
+    if key == "w" and low < sizing.W_MIN:
+        raise DesignError(f"{path}: [search] knob {name} starts below the narrowest device, "
+                          f"{sizing.W_MIN:g} um")
+    if key == "l":
+        kind = sizing.CANDIDATE_KINDS[amplifier["second_stage_bias"]].get(device, sizing.KINDS[device])
+        allowed = [length for length in sizing.LENGTHS[kind] if low <= length <= high]
+        if len(allowed) < 2:
+            raise DesignError(f"{path}: [search] knob {name} holds {len(allowed)} of the lengths of {kind} "
+                              f"({', '.join(f'{length:g}' for length in sizing.LENGTHS[kind])} um), "
+                              f"so it cannot move")
+    return low, high
+
+
+def _search(path, table, amplifier):
+    """The [search] table: seed, count of candidates, corners and knob ranges."""
+    from . import sizing
+
+    if not isinstance(table, dict):
+        raise DesignError(f"{path}: [search] must be a table")
+    unknown = sorted(set(table) - set(SEARCH_KEYS))
+    if unknown:
+        raise DesignError(f"{path}: [search] has unknown key {unknown[0]!r}")
+    for key in ("seed", "count", "knobs"):
+        if key not in table:
+            raise DesignError(f"{path}: [search] lacks {key}")
+
+    corners = table.get("corners", list(SEARCH_CORNERS))
+    if not isinstance(corners, list) or not all(isinstance(name, str) for name in corners):
+        raise DesignError(f"{path}: [search] corners must be a list of corner names")
+    twice = sorted({name for name in corners if corners.count(name) > 1})
+    missing = [name for name in SEARCH_CORNERS if name not in corners]
+    extra = sorted(set(corners) - set(SEARCH_CORNERS))
+    if twice or missing or extra:
+        problem = (f"{twice[0]} is listed twice" if twice else f"{missing[0]} is missing" if missing
+                   else f"{extra[0]} is not one of them")
+        raise DesignError(f"{path}: [search] corners must be the five locked corners "
+                          f"{', '.join(SEARCH_CORNERS)}, and {problem}")
+
+    knobs = table["knobs"]
+    if not isinstance(knobs, dict) or not knobs:
+        raise DesignError(f"{path}: [search] knobs must be a table of DEVICE_w or DEVICE_l = [min, max]")
+    spans = {name: _knob(path, name, span, amplifier) for name, span in knobs.items()}
+
+    # the order of the hypercube's columns, whatever the order in the file
+    order = [f"{device}_{key}" for device in sizing.AMPLIFIER_KEYS for key in ("w", "l")]
+    return {"seed": _whole(path, "seed", table["seed"], 0), "count": _whole(path, "count", table["count"], 1),
+            "corners": SEARCH_CORNERS, "knobs": {name: spans[name] for name in order if name in spans}}
 
 
 def load(path):

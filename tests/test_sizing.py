@@ -482,3 +482,23 @@ def test_saz_is_sized_for_the_slowest_corner(point):
     assert min(sizing.saz_settling(point, narrower, c, f, 5.0)[1] for c, f in zip(corners, firsts)) < 5.0
     assert dummy["n"]["w"] == pytest.approx(max(0.42, round(saz["n"]["w"] / 2, 2)))
     assert dummy["p"]["w"] == pytest.approx(round(saz["p"]["w"] / 2, 2))
+
+
+# the table model's switch against ngspice
+
+@pytest.mark.xfail(strict=True, reason=(
+    "the gm/ID tables are swept with source and body joined, so the table model leaves out the body effect "
+    "of a switch whose source sits at VCM (doc/scripts/switch_resistance.md gives 14 kohm in ngspice against "
+    "1.82 kohm for a 10/20 um gate at ss_cold), and the sampling_tau and saz_settling checks are optimistic"))
+def test_switch_resistance_matches_ngspice(tmp_path):
+    from echo_deadband import ngspice, predict
+    table = predict.corner_table()["ss_cold"]
+    lines = ["* transmission gate at VCM", *predict.model_header(table), f".temp {table['temp']}",
+             f"Vdd vdd 0 {table['vdd']}", "Vs s 0 0.9", "Vd d s 0.01",
+             "Xn d vdd s 0 sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=1",
+             "Xp d 0 s vdd sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=1",
+             ".control", "op", "let r_ohm = 0.01 / (-i(vd))", "print r_ohm", "echo gate done", ".endc", ".end"]
+    measured = ngspice.run(tmp_path / "gate", "\n".join(lines) + "\n", names=["r_ohm"], done="gate done")
+    model = sizing.switch_resistance(corner("ss_cold"), devices.Mos("nfet_01v8", 10.0, 0.15),
+                                     devices.Mos("pfet_01v8", 20.0, 0.15), 0.9)
+    assert model == pytest.approx(measured.figures["r_ohm"], rel=0.3)
