@@ -52,9 +52,10 @@ def measured_inputs(d):
     return [-full, full, -full / 2, full / 2, -above, above, -below, below, -SMALL_INPUT_V, 0.0, 0.0]
 
 
-def periods(d, phases):
+def periods(d, phases, inputs=None):
+    """Warm-up periods, then the measured inputs (the bench's own unless given)."""
     stage = d.stage
-    inputs = [stage["input_range"]] * WARM_UP_PERIODS + measured_inputs(d)
+    inputs = [stage["input_range"]] * WARM_UP_PERIODS + (measured_inputs(d) if inputs is None else list(inputs))
     found = []
     for index, vin in enumerate(inputs):
         code = decision(vin, stage["thresholds"])
@@ -109,11 +110,11 @@ def _largest(names):
     return f"max({_largest(names[:half])}, {_largest(names[half:])})"
 
 
-def settle_text(d, name="settle", source=None):
+def settle_text(d, name="settle", source=None, inputs=None):
     if name not in SETTLE_VARIANTS:
         raise BenchError(f"unknown settle bench {name!r}; known: {', '.join(SETTLE_VARIANTS)}")
     phases = timing(d, **SETTLE_VARIANTS[name])
-    found = periods(d, phases)
+    found = periods(d, phases, inputs)
     measured = [period.index for period in found[WARM_UP_PERIODS:]]
     last = found[-1].index
     stage = d.stage
