@@ -48,6 +48,7 @@ class Design:
     budget: dict
     clock: dict
     search: dict | None = None
+    sizes: dict | None = None
 
     @property
     def name(self):
@@ -74,7 +75,7 @@ def parse(text, path="<design>"):
     if kit not in KITS:
         raise DesignError(f"{path}: unknown kit {kit!r}; this tool knows {', '.join(KITS)}")
 
-    known = set(REQUIRED) | set(OPTIONAL) | {"kit", "search"}
+    known = set(REQUIRED) | set(OPTIONAL) | {"kit", "search", "sizes"}
     extra = sorted(set(raw) - known)
     if extra:
         raise DesignError(f"{path}: unknown section {extra[0]!r}")
@@ -133,7 +134,36 @@ def parse(text, path="<design>"):
         raise DesignError(f"{path}: [stage] t_nonoverlap_ns must be shorter than half a period")
 
     search = _search(path, raw["search"], sections["amplifier"]) if "search" in raw else None
-    return Design(path=str(path), kit=kit, search=search, **sections)
+    sizes = _sizes(path, raw["sizes"], sections["amplifier"]) if "sizes" in raw else None
+    return Design(path=str(path), kit=kit, search=search, sizes=sizes, **sections)
+
+
+def _sizes(path, table, amplifier):
+    """The [sizes] table: W and L in um of every amplifier device, in place of the tool's starting sizes."""
+    from . import sizing
+
+    if not isinstance(table, dict):
+        raise DesignError(f"{path}: [sizes] must be a table")
+    unknown = sorted(set(table) - set(sizing.AMPLIFIER_KEYS))
+    if unknown:
+        raise DesignError(f"{path}: [sizes] names {unknown[0]!r}, which is no amplifier device")
+    missing = [device for device in sizing.AMPLIFIER_KEYS if device not in table]
+    if missing:
+        raise DesignError(f"{path}: [sizes] lacks {missing[0]}")
+    found = {}
+    for device in sizing.AMPLIFIER_KEYS:
+        pair = table[device]
+        if not isinstance(pair, list) or len(pair) != 2:
+            raise DesignError(f"{path}: [sizes] {device} must be [W, L] in um, got {pair!r}")
+        w, l = (_number(path, "sizes", device, value) for value in pair)
+        kind = sizing.CANDIDATE_KINDS[amplifier["second_stage_bias"]].get(device, sizing.KINDS[device])
+        if w < sizing.W_MIN:
+            raise DesignError(f"{path}: [sizes] {device} is narrower than {sizing.W_MIN:g} um")
+        if l not in sizing.LENGTHS[kind]:
+            raise DesignError(f"{path}: [sizes] {device} has L = {l:g} um, which the {kind} tables lack "
+                              f"({', '.join(f'{length:g}' for length in sizing.LENGTHS[kind])} um)")
+        found[device] = (w, l)
+    return found
 
 
 def _whole(path, key, value, least):

@@ -702,7 +702,8 @@ def _tail(design):
 
 def starting_sizes(design):
     candidate = design.amplifier["second_stage_bias"]
-    sizes = {key: {"w": w, "l": l} for key, (w, l) in START[candidate].items()}
+    chosen = design.sizes or START[candidate]
+    sizes = {key: {"w": w, "l": l} for key, (w, l) in chosen.items()}
     for key, kind in CANDIDATE_KINDS[candidate].items():
         sizes[key]["kind"] = kind
     return sizes

@@ -105,3 +105,52 @@ def test_unknown_bias_candidate_fails(value):
 def test_missing_bias_candidate_fails():
     with pytest.raises(design.DesignError, match=r"\[amplifier\] lacks second_stage_bias"):
         design.parse(re.sub(r"(?m)^second_stage_bias.*\n", "", POINT))
+
+
+SIZES = """
+[sizes]
+MN1 = [8.0, 0.15]
+MP1 = [12.0, 0.15]
+MPR = [4.0, 0.15]
+MT = [10.0, 0.5]
+MB = [1.0, 0.5]
+MBR = [1.0, 0.15]
+MP2 = [1.3, 0.15]
+MN4 = [0.84, 0.5]
+MN2 = [1.3, 0.5]
+MP3 = [0.84, 0.15]
+MCP = [3.2, 0.5]
+MCN = [0.8, 0.5]
+MDP = [0.84, 0.15]
+MDN = [0.84, 0.15]
+"""
+
+
+def _without_sizes(text):
+    return text[: text.index("[sizes]")] if "[sizes]" in text else text
+
+
+def test_sizes_table_is_read():
+    d = design.parse(_without_sizes(POINT) + SIZES)
+    assert d.sizes["MN1"] == (8.0, 0.15)
+    assert len(d.sizes) == 14
+
+
+@pytest.mark.parametrize("change, message", [
+    (("MCN = [0.8, 0.5]\n", ""), r"\[sizes\] lacks MCN"),
+    (("MCN = [0.8, 0.5]", "MCN = [0.8, 0.5]\nMXX = [1.0, 0.5]"), "'MXX', which is no amplifier device"),
+    (("MCN = [0.8, 0.5]", "MCN = [0.8, 0.4]"), "L = 0.4 um, which the nfet_g5v0d10v5 tables lack"),
+    (("MCN = [0.8, 0.5]", "MCN = [0.3, 0.5]"), "MCN is narrower than 0.42 um"),
+    (("MCN = [0.8, 0.5]", "MCN = 0.8"), r"MCN must be \[W, L\] in um"),
+    (("MCN = [0.8, 0.5]", 'MCN = ["wide", 0.5]'), "MCN must be a number"),
+])
+def test_garbled_sizes_fail(change, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.parse(_without_sizes(POINT) + SIZES.replace(*change))
+
+
+def test_lvt_load_lengths_follow_the_candidate():
+    text = _without_sizes(POINT).replace('second_stage_bias = "vcm"', 'second_stage_bias = "vcm_lvt"')
+    with pytest.raises(design.DesignError, match="pfet_01v8_lvt tables lack"):
+        design.parse(text + SIZES)
+    assert design.parse(text + SIZES.replace("MP3 = [0.84, 0.15]", "MP3 = [0.84, 0.35]")).sizes["MP3"] == (0.84, 0.35)

@@ -1,3 +1,4 @@
+import dataclasses
 import math
 import re
 
@@ -502,3 +503,11 @@ def test_switch_resistance_matches_ngspice(tmp_path):
     model = sizing.switch_resistance(corner("ss_cold"), devices.Mos("nfet_01v8", 10.0, 0.15),
                                      devices.Mos("pfet_01v8", 20.0, 0.15), 0.9)
     assert model == pytest.approx(measured.figures["r_ohm"], rel=0.3)
+
+
+def test_design_sizes_take_the_place_of_the_starting_sizes(point):
+    chosen = {key: (round(w * 1.5, 2), l) for key, (w, l) in sizing.START["vcm"].items()}
+    d = dataclasses.replace(point, sizes=chosen)
+    sizes = sizing.starting_sizes(d)
+    assert {key: (value["w"], value["l"]) for key, value in sizes.items()} == chosen
+    assert sizing.starting_sizes(dataclasses.replace(point, sizes=None))["MN1"]["w"] == sizing.START["vcm"]["MN1"][0]
