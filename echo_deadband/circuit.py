@@ -95,6 +95,18 @@ def _tg(devices, name, a, b, on, off, size, side="", group="", role=""):
     devices.append(_mos(f"{name}P", "pfet_01v8", a, off, b, "vdd", size["p"], side, group, role))
 
 
+def _nor(devices, name, a, b, y, size, group="clocks"):
+    """Two-input NOR: nfets in parallel to ground, pfets in series from the supply."""
+    middle = f"{y}_stack"
+    for pin in (a, b):
+        devices.append(_mos(f"{name}N{pin.upper()}", "nfet_01v8", y, pin, "vss", "vss", size["n"], group=group,
+                            role=f"{y} from {a} and {b}"))
+    devices.append(_mos(f"{name}PA", "pfet_01v8", middle, a, "vdd", "vdd", size["p"], group=group,
+                        role=f"{y} from {a} and {b}"))
+    devices.append(_mos(f"{name}PB", "pfet_01v8", y, b, middle, "vdd", size["p"], group=group,
+                        role=f"{y} from {a} and {b}"))
+
+
 def _inverter(devices, name, a, y, size, group="clocks"):
     devices.append(_mos(f"{name}N", "nfet_01v8", y, a, "vss", "vss", size["n"], group=group,
                         role=f"{y} from {a}"))
@@ -196,15 +208,19 @@ def mdac15(sizes):
         _tg(devices, f"SX{s}", sum_, "vcm", "ckx", "ckxb", sizes["SX"], s, "summing",
             "summing node to VCM, early ck1")
         _tg(devices, f"SO{s}", out, "vcm", "ck1", "ck1b", sizes["SO"], s, "output", "output reset to VCM")
-        _tg(devices, f"SAZ{s}", sum_, f"x1{s}", "ckaz", "ckazb", sizes["SAZ"], s, "summing", "auto-zero switch")
+        _tg(devices, f"SAZ{s}", sum_, f"x1{s}", "az", "azb", sizes["SAZ"], s, "summing", "auto-zero switch")
         # The dummy's halves are gated in antiphase to SAZ's, so they take back its channel charge.
-        devices.append(_mos(f"SAD{s}N", "nfet_01v8", sum_, "ckazb", sum_, "vss", sizes["SAD"]["n"], s,
+        devices.append(_mos(f"SAD{s}N", "nfet_01v8", sum_, "azb", sum_, "vss", sizes["SAD"]["n"], s,
                             "summing", "half-size dummy of SAZ, NMOS"))
-        devices.append(_mos(f"SAD{s}P", "pfet_01v8", sum_, "ckaz", sum_, "vdd", sizes["SAD"]["p"], s,
+        devices.append(_mos(f"SAD{s}P", "pfet_01v8", sum_, "az", sum_, "vdd", sizes["SAD"]["p"], s,
                             "summing", "half-size dummy of SAZ, PMOS"))
     for signal in ("ck1", "ck2", "ckx", "ckaz", "dp", "dz", "dn"):
         size = sizes["INV_CK1"] if signal == "ck1" else sizes["INV"]
         _inverter(devices, f"I{signal.upper()}", signal, f"{signal}b", size)
+    # SAZ closes only once ckx has let go of the summing node: with both closed, the first stage's
+    # output would be tied to VCM and drive a steady current into it.
+    _nor(devices, "NAZ", "ckazb", "ckx", "az", sizes["NOR"])
+    _inverter(devices, "IAZ", "az", "azb", sizes["INV"])
     instances = [
         Instance("XAMP", "ringamp", {
             "inp": "sump", "inn": "sumn", "outp": "outp", "outn": "outn", "x1p": "x1p", "x1n": "x1n",

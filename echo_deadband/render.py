@@ -191,10 +191,20 @@ def _environment():
     return env
 
 
+def _netlisted(device):
+    """(W, nf, mult) as the schematic gives them. A device of several fingers is written as that many
+    one-finger devices in parallel, as the layout draws it and extraction returns it, because with the
+    kit's ngbehavior=hsa the models treat nf > 1 as one device with a different current."""
+    if not device.is_mos:
+        return device.w, 1, device.mult
+    return round(device.w / device.nf, 6), 1, device.nf * device.mult
+
+
 def _device_props(device):
-    props = [f"name={device.name}", f"model={device.kind}", f"W={_number(device.w)}", f"L={_number(device.l)}"]
+    w, nf, mult = _netlisted(device)
+    props = [f"name={device.name}", f"model={device.kind}", f"W={_number(w)}", f"L={_number(device.l)}"]
     if device.is_mos:
-        props += [f"nf={device.nf}", f"mult={device.mult}"]
+        props += [f"nf={nf}", f"mult={mult}"]
     else:
         props.append(f"MF={device.mult}")
     return " ".join(props + ["spiceprefix=X"])
@@ -453,8 +463,9 @@ def check_netlist(text, cell, cells, source):
                 problems.append(f"{where}: X{device.name} on {' '.join(element.nodes)}, expected {' '.join(nodes)}")
             if element.model != f"sky130_fd_pr__{device.kind}":
                 problems.append(f"{where}: X{device.name} is {element.model}, expected sky130_fd_pr__{device.kind}")
-            wanted = {"w": device.w, "l": device.l, "m": device.mult}
-            wanted.update({"nf": device.nf, "mult": device.mult} if device.is_mos else {"mf": device.mult})
+            w, nf, mult = _netlisted(device)
+            wanted = {"w": w, "l": device.l, "m": mult}
+            wanted.update({"nf": nf, "mult": mult} if device.is_mos else {"mf": device.mult})
             for key, value in wanted.items():
                 if not _same(element.params.get(key, ""), value):
                     problems.append(f"{where}: X{device.name} has {key}={element.params.get(key)}, "

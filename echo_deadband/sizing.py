@@ -46,13 +46,13 @@ CANDIDATE_KINDS = {"vcm": {}, "vcm_lvt": {"MP3": "pfet_01v8_lvt"}}
 # doc/attempts.
 START = {
     "vcm": {
-        "MN1": (8.0, 0.15), "MP1": (12.0, 0.15), "MPR": (4.0, 0.15), "MT": (10.0, 0.5), "MB": (1.0, 0.5),
-        "MBR": (1.0, 0.15), "MP2": (1.3, 0.15), "MN4": (0.84, 0.5), "MN2": (1.3, 0.5), "MP3": (0.84, 0.15),
+        "MN1": (60.0, 0.15), "MP1": (90.0, 0.15), "MPR": (20.0, 0.15), "MT": (20.0, 0.5), "MB": (2.0, 0.5),
+        "MBR": (1.0, 0.15), "MP2": (8.0, 0.15), "MN4": (0.84, 1.0), "MN2": (0.42, 0.5), "MP3": (0.84, 0.15),
         "MCP": (3.2, 0.5), "MCN": (0.8, 0.5), "MDP": (0.84, 0.15), "MDN": (0.84, 0.15),
     },
     "vcm_lvt": {
-        "MN1": (8.0, 0.15), "MP1": (12.0, 0.15), "MPR": (4.0, 0.15), "MT": (10.0, 0.5), "MB": (1.0, 0.5),
-        "MBR": (1.0, 0.15), "MP2": (1.3, 0.15), "MN4": (0.84, 0.5), "MN2": (1.3, 0.5), "MP3": (0.84, 0.35),
+        "MN1": (60.0, 0.15), "MP1": (90.0, 0.15), "MPR": (20.0, 0.15), "MT": (40.0, 0.5), "MB": (4.0, 0.5),
+        "MBR": (1.0, 0.15), "MP2": (8.0, 0.15), "MN4": (0.84, 1.0), "MN2": (0.84, 1.0), "MP3": (0.84, 0.5),
         "MCP": (3.2, 0.5), "MCN": (0.8, 0.5), "MDP": (0.84, 0.15), "MDN": (0.84, 0.15),
     },
 }
@@ -62,7 +62,7 @@ LENGTHS = {"nfet_01v8": (0.15, 0.3, 0.5, 1.0), "pfet_01v8": (0.15, 0.3, 0.5, 1.0
 WIDTH_STEPS = (0.7, 0.85, 1.2, 1.4)
 SAZ = {"n": {"w": 0.84, "l": 0.15}, "p": {"w": 1.68, "l": 0.15}}
 SAZ_DUMMY = {"n": {"w": 0.42, "l": 0.15}, "p": {"w": 0.84, "l": 0.15}}
-SAZ_TIME_CONSTANTS = 5.0  # the step from VCM to the trip point settles to under 1 %; the rest repeats every period
+SAZ_TIME_CONSTANTS = 2.0  # the switch leaves e^-2 of the step; what is left repeats every period, mostly in common mode
 SWITCH_MAX = 20.0         # NMOS width of an input or ckx gate; past it only bootstrapping helps
 WEIGHTS = {"approach_margin": 10.0, "cm_approach_margin": 10.0, "deadzone": 3.0, "static_current": 3.0}
 
@@ -649,12 +649,13 @@ def switches(switch_w, saz=SAZ, saz_dummy=SAZ_DUMMY):
         "SAZ": {side: drawn(saz[side]["w"], saz[side]["l"]) for side in ("n", "p")},
         "SAD": {side: drawn(saz_dummy[side]["w"], saz_dummy[side]["l"]) for side in ("n", "p")},
         "INV": {"n": drawn(1.0, 0.15), "p": drawn(2.0, 0.15)},
+        "NOR": {"n": drawn(1.0, 0.15), "p": drawn(4.0, 0.15)},
         "INV_CK1": {"n": drawn(switch["w"] / 4, 0.15), "p": drawn(switch_p["w"] / 4, 0.15)},
     }
 
 
 # clock line: the gates that each inverter output drives, per side where the switch is repeated on both
-DRIVEN = {"ck1b": (("SI", 2), ("SO", 1)), "ck2b": (("SF", 1),), "ckxb": (("SX", 1),), "ckazb": (("SAZ", 1),),
+DRIVEN = {"ck1b": (("SI", 2), ("SO", 1)), "ck2b": (("SF", 1),), "ckxb": (("SX", 1),), "azb": (("SAZ", 1),),
           "dpb": (("SD", 1),), "dzb": (("SD", 1),), "dnb": (("SD", 1),)}
 
 

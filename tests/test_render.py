@@ -128,7 +128,9 @@ def test_netlists_agree_with_cells(views, cells):
 
 def test_changed_width_is_caught(views, cells):
     text = (views / "ringamp.spice").read_text()
-    width = next(d.w for d in cells["ringamp"].devices if d.name == "MN1p")
+    device = next(d for d in cells["ringamp"].devices if d.name == "MN1p")
+    # written as one-finger devices in parallel
+    width = device.w / device.nf
     line = re.search(r"^XMN1p .* W=(\S+)", text, flags=re.MULTILINE)
     assert float(line.group(1)) == pytest.approx(width)
     text = text.replace(line.group(0), line.group(0)[: line.start(1) - line.start(0)] + f"{width + 1:g}")

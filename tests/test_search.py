@@ -9,6 +9,8 @@ import pytest
 from echo_deadband import benches, cli, deck, design, ngspice, predict, search, sizing
 
 POINT = Path("designs/mdac15.toml").read_text()
+# the cases below start from the vcm candidate, whichever one the design point signs off
+POINT = re.sub(r'(?m)^second_stage_bias = "\w+"', 'second_stage_bias = "vcm"', POINT)
 KNOBS = ("MN1_w = [4.0, 40.0], MN1_l = [0.15, 0.3], MP1_w = [6.0, 60.0], MP2_w = [0.84, 3.0], "
          "MN2_w = [0.84, 3.0], MCP_w = [1.0, 8.0], MCN_w = [0.42, 4.0]")
 SEARCH = f"""
@@ -208,7 +210,7 @@ def test_width_ends_are_the_range_ends(tmp_path):
 
 @pytest.fixture(scope="module")
 def first_cut():
-    return sizing.solve(design.load("designs/mdac15.toml"))
+    return sizing.solve(design.parse(POINT, "designs/mdac15.toml"))
 
 
 def test_candidate_cell_is_drawn_as_the_sizing_draws(tmp_path, first_cut):
@@ -231,7 +233,8 @@ def test_candidate_cell_keeps_the_lvt_load(tmp_path):
     d = _design(tmp_path, _table("MN1_l = [0.15, 0.3]", "MP3_w = [0.84, 4.0]"), LVT)
     amp = sizing.solve(d)["cells"]["ringamp"]
     cell = search.ringamp_cell(d, amp, {"MP3_w": 2.0})
-    assert cell["MP3"] == sizing.drawn(2.0, 0.35) | {"kind": "pfet_01v8_lvt"}
+    assert cell["MP3"] == sizing.drawn(2.0, amp["MP3"]["l"]) | {"kind": "pfet_01v8_lvt"}
+    assert amp["MP3"]["l"] >= 0.35
 
 
 # the short settle deck

@@ -467,10 +467,11 @@ def test_saz_settling_hand_value(point):
     assert count == pytest.approx(2.5 / tau, rel=1e-9)
 
 
-@pytest.mark.parametrize("count, passed", [(5.01, True), (4.99, False)])
-def test_saz_settling_just_past_its_limit(point, count, passed):
+@pytest.mark.parametrize("offset, passed", [(0.01, True), (-0.01, False)])
+def test_saz_settling_just_past_its_limit(point, offset, passed):
     limit, sense, unit = sizing.limits(point, budget.build(point))["saz_settling"]
-    assert sizing.check("saz_settling", "tt", count, limit, sense, unit).passed == passed
+    assert (limit, sense) == (sizing.SAZ_TIME_CONSTANTS, "min")
+    assert sizing.check("saz_settling", "tt", limit + offset, limit, sense, unit).passed == passed
 
 
 def test_saz_is_sized_for_the_slowest_corner(point):
@@ -480,7 +481,8 @@ def test_saz_is_sized_for_the_slowest_corner(point):
     counts = [sizing.saz_settling(point, saz, c, f, 5.0)[1] for c, f in zip(corners, firsts)]
     assert min(counts) >= sizing.SAZ_TIME_CONSTANTS
     narrower = {"n": {"w": saz["n"]["w"] / 1.25, "l": 0.15}, "p": {"w": saz["p"]["w"] / 1.25, "l": 0.15}}
-    assert min(sizing.saz_settling(point, narrower, c, f, 5.0)[1] for c, f in zip(corners, firsts)) < 5.0
+    assert min(sizing.saz_settling(point, narrower, c, f, 5.0)[1]
+               for c, f in zip(corners, firsts)) < sizing.SAZ_TIME_CONSTANTS
     assert dummy["n"]["w"] == pytest.approx(max(0.42, round(saz["n"]["w"] / 2, 2)))
     assert dummy["p"]["w"] == pytest.approx(round(saz["p"]["w"] / 2, 2))
 

@@ -7,37 +7,37 @@ gm/ID tables at the five locked corners, starting sizes kept. Each row below is 
 
 | Corner | Tail (V) | First stage a side (uA) | Trip point (V) | A1 | Cin (fF) | x1 at rest (V) | VOS (V) | Rest current (nA) | Deadzone window at x1 (mV) | Loop gain (dB) | Output turn-on (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.211 | 47.3 | 0.948 | 12.8 | 16.3 | 0.827 | 0.851 | 0.562 | 91.0 | 70.4 | 0.39 |
-| ss_hot | 0.159 | 44.5 | 0.896 | 16.0 | 15.9 | 0.779 | 0.970 | 0.479 | 84.2 | 74.4 | 0.65 |
-| ss_cold | 0.024 | 14.5 | 0.773 | 16.3 | 15.5 | 0.629 | 0.084 | 5.7 | 37.4 | 76.6 | 29.52 |
-| ff_cold | 0.261 | 47.3 | 0.998 | 10.4 | 16.7 | 0.870 | 0.715 | 0.51 | 96.8 | 67.3 | 0.37 |
-| ff_hot | 0.532 | 48.9 | 1.215 | 8.8 | 16.3 | 1.025 | 1.264 | 1.45 | 151.7 | 56.5 | 0.28 |
+| tt | 0.486 | 48.7 | 1.118 | 9.2 | 109.1 | 1.012 | 1.202 | 0.019 | 162.5 | 57.6 | 0.58 |
+| ss_hot | 0.470 | 48.8 | 1.092 | 12.5 | 105.4 | 1.004 | 1.253 | 0.0485 | 197.3 | 62.1 | 0.62 |
+| ss_cold | 0.110 | 45.9 | 0.822 | 16.4 | 109.9 | 0.797 | 0.007 | 14.3 | 19.2 | 83.1 | 1.68 |
+| ff_cold | 0.480 | 48.4 | 1.129 | 6.1 | 114.3 | 1.027 | 0.965 | 0.0229 | 130.2 | 66.1 | 0.54 |
+| ff_hot | 0.812 | 50.8 | 1.375 | 4.5 | 112.5 | 1.283 | 1.246 | 1.67 | 271.2 | 47.1 | 0.44 |
 
 A negative deadzone window is an overlap, where both output devices conduct at rest.
 
 ## Supply current
 
-The mean of ck1 and ck2, as settle counts it. In ck1 MDP and MDN hold the output stage off and each weak load conducts into its hold. Every period ckx takes each summing node from its trip point to VCM and SAZ draws the charge back from the supply, and the clock inverters charge their switch gates (32.1 uA).
+The mean of ck1 and ck2, as settle counts it. In ck1 MDP and MDN hold the output stage off and each weak load conducts into its hold. Every period ckx takes each summing node from its trip point to VCM and SAZ draws the charge back from the supply, and the clock inverters charge their switch gates (31.1 uA).
 
 | Corner | ck1 (uA) | Summing-node charge (uA) | Supply with charge and drivers (uA) |
 |---|---|---|---|
-| tt | 168.9 | 6.1 | 203.2 |
-| ss_hot | 145.9 | 0.5 | 176.8 |
-| ss_cold | 64.2 | 16.2 | 111.5 |
-| ff_cold | 194.8 | 12.5 | 231.0 |
-| ff_hot | 245.4 | 40.1 | 312.5 |
+| tt | 158.5 | 31.1 | 219.9 |
+| ss_hot | 144.3 | 27.3 | 202.2 |
+| ss_cold | 127.1 | 11.1 | 168.0 |
+| ff_cold | 180.4 | 32.8 | 242.4 |
+| ff_hot | 195.3 | 67.9 | 292.5 |
 
 ## Auto-zero switch
 
-SAZ is a transmission gate of 7.8/0.15 um (NMOS) and 15.6/0.15 um (PMOS), with a half-size dummy. After ckx falls it must take each summing node from VCM to its trip point within 2.5 ns, the shortest ckx-to-ckaz time of the design and the clock source. The time constant counts the switch's own resistance at the trip point.
+SAZ is a transmission gate of 5.0/0.15 um (NMOS) and 10.0/0.15 um (PMOS), with a half-size dummy. After ckx falls it must take each summing node from VCM to its trip point within 2.5 ns, the shortest ckx-to-ckaz time of the design and the clock source. The time constant counts the switch's own resistance at the trip point.
 
 | Corner | Trip point (V) | Time constant (ns) | Time constants in the window |
 |---|---|---|---|
-| tt | 0.948 | 0.339 | 7.4 |
-| ss_hot | 0.896 | 0.466 | 5.4 |
-| ss_cold | 0.773 | 0.300 | 8.3 |
-| ff_cold | 0.998 | 0.233 | 10.7 |
-| ff_hot | 1.215 | 0.311 | 8.0 |
+| tt | 1.118 | 0.957 | 2.6 |
+| ss_hot | 1.092 | 0.941 | 2.7 |
+| ss_cold | 0.822 | 0.830 | 3.0 |
+| ff_cold | 1.129 | 1.041 | 2.4 |
+| ff_hot | 1.375 | 0.473 | 5.3 |
 
 ## Stability
 
@@ -45,11 +45,11 @@ A ring amplifier rings on the approach, while the output stage still carries cur
 
 | Corner | At rest (deg) | 1 uA (deg) | 10 uA (deg) | 50 uA (deg) | Common mode, 1 uA (deg) | Common mode, 10 uA (deg) | Common mode, 50 uA (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 90.0 | 55.3 | 16.2 | -4.1 | 61.0 | 22.9 | 1.6 |
-| ss_hot | 89.9 | 32.7 | -2.2 | 61.6 | 43.9 | 7.5 | 70.1 |
-| ss_cold | 75.1 | 1.8 | -17.8 | -2.5 | 11.2 | 3.2 | 1.7 |
-| ff_cold | 90.0 | 69.4 | 33.4 | 9.1 | 73.2 | 40.3 | 15.2 |
-| ff_hot | 90.2 | 80.5 | 52.7 | 24.0 | 82.0 | 57.2 | 29.0 |
+| tt | 90.2 | 26.0 | -12.6 | -20.3 | 34.1 | -6.2 | -13.8 |
+| ss_hot | 90.1 | 6.1 | -25.8 | 40.6 | 13.2 | -20.5 | 47.9 |
+| ss_cold | 72.3 | -17.9 | -40.1 | 13.8 | -11.4 | -35.0 | 24.4 |
+| ff_cold | 90.1 | 45.8 | 5.6 | 1.8 | 55.1 | 14.6 | 11.9 |
+| ff_hot | 90.6 | 78.2 | 47.1 | 27.9 | 81.5 | 56.2 | 38.2 |
 
 ## Deadzone condition
 
@@ -57,62 +57,64 @@ VTHN + |VTHP| + VOS must exceed VDD at rest, and MCN and MCP must each sit below
 
 | Corner | VDD (V) | VTHN (V) | abs(VTHP) (V) | VOS (V) | Sum less VDD (mV) | MCN below threshold by (mV) | MCP below threshold by (mV) | Condition |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.80 | 0.838 | 0.895 | 0.851 | 784.4 | 437.1 | 347.3 | holds |
-| ss_hot | 1.71 | 0.825 | 0.835 | 0.970 | 920.1 | 522.0 | 398.2 | holds |
-| ss_cold | 1.71 | 0.971 | 1.083 | 0.084 | 428.2 | 231.5 | 196.7 | holds |
-| ff_cold | 1.89 | 0.861 | 0.969 | 0.715 | 654.2 | 353.2 | 301.0 | holds |
-| ff_hot | 1.89 | 0.717 | 0.728 | 1.264 | 818.6 | 461.4 | 357.2 | holds |
+| tt | 1.80 | 0.838 | 0.895 | 1.202 | 1135.8 | 635.9 | 499.9 | holds |
+| ss_hot | 1.71 | 0.825 | 0.835 | 1.253 | 1203.8 | 682.1 | 521.7 | holds |
+| ss_cold | 1.71 | 0.971 | 1.083 | 0.007 | 351.0 | 189.7 | 161.3 | holds |
+| ff_cold | 1.89 | 0.861 | 0.969 | 0.965 | 904.4 | 494.8 | 409.6 | holds |
+| ff_hot | 1.89 | 0.717 | 0.728 | 1.246 | 801.2 | 451.6 | 349.6 | holds |
 
 ## Checks that fail
 
 | Check | Corner | Value | Limit | Unit | Reason |
 |---|---|---|---|---|---|
-| approach_margin | tt | -4.122 | min 0 | deg | negative at 50 uA |
-| gain | tt | 70.43 | min 75.66 | dB |  |
-| deadzone | tt | 15.7 | max 0.35 | mV |  |
-| offset_term | tt | 1.22 | max 0.2944 | mV |  |
-| random_terms | tt | 2.873 | max 0.95 | mV |  |
-| tail_headroom | ss_hot | 0.1592 | min 0.2071 | V |  |
-| approach_margin | ss_hot | -2.19 | min 0 | deg | negative at 10 uA |
-| gain | ss_hot | 74.42 | min 75.66 | dB |  |
-| deadzone | ss_hot | 11.63 | max 0.35 | mV |  |
-| offset_term | ss_hot | 0.9765 | max 0.2944 | mV |  |
-| random_terms | ss_hot | 2.356 | max 0.95 | mV |  |
-| turn_on | ss_cold | 29.52 | max 1.15 | ns |  |
-| tail_headroom | ss_cold | 0.02404 | min 0.1392 | V |  |
-| approach_margin | ss_cold | -17.81 | min 0 | deg | negative at 10 uA |
-| deadzone | ss_cold | 5.077 | max 0.35 | mV |  |
-| offset_term | ss_cold | 0.96 | max 0.2944 | mV |  |
-| random_terms | ss_cold | 2.321 | max 0.95 | mV |  |
-| gain | ff_cold | 67.33 | min 75.66 | dB |  |
-| deadzone | ff_cold | 20.57 | max 0.35 | mV |  |
-| offset_term | ff_cold | 1.502 | max 0.2944 | mV |  |
-| random_terms | ff_cold | 3.484 | max 0.95 | mV |  |
-| static_current | ff_hot | 312.5 | max 240 | uA |  |
-| gain | ff_hot | 56.53 | min 75.66 | dB |  |
-| deadzone | ff_hot | 38.11 | max 0.35 | mV |  |
-| offset_term | ff_hot | 1.776 | max 0.2944 | mV |  |
-| random_terms | ff_hot | 4.086 | max 0.95 | mV |  |
+| approach_margin | tt | -20.27 | min 0 | deg | negative at 50 uA |
+| cm_approach_margin | tt | -13.83 | min 0 | deg | common-mode loop: negative at 50 uA |
+| gain | tt | 57.63 | min 75.66 | dB |  |
+| deadzone | tt | 43.61 | max 0.35 | mV |  |
+| offset_term | tt | 1.897 | max 0.2944 | mV |  |
+| random_terms | tt | 4.337 | max 0.95 | mV |  |
+| approach_margin | ss_hot | -25.82 | min 0 | deg | negative at 10 uA |
+| cm_approach_margin | ss_hot | -20.52 | min 0 | deg | common-mode loop: negative at 10 uA |
+| gain | ss_hot | 62.11 | min 75.66 | dB |  |
+| deadzone | ss_hot | 38.91 | max 0.35 | mV |  |
+| offset_term | ss_hot | 1.395 | max 0.2944 | mV |  |
+| random_terms | ss_hot | 3.231 | max 0.95 | mV |  |
+| turn_on | ss_cold | 1.683 | max 1.15 | ns |  |
+| approach_margin | ss_cold | -40.09 | min 0 | deg | negative at 10 uA |
+| cm_approach_margin | ss_cold | -34.96 | min 0 | deg | common-mode loop: negative at 10 uA |
+| deadzone | ss_cold | 2.892 | max 0.35 | mV |  |
+| offset_term | ss_cold | 1.066 | max 0.2944 | mV |  |
+| random_terms | ss_cold | 2.518 | max 0.95 | mV |  |
+| static_current | ff_cold | 242.4 | max 240 | uA |  |
+| gain | ff_cold | 66.07 | min 75.66 | dB |  |
+| deadzone | ff_cold | 52.71 | max 0.35 | mV |  |
+| offset_term | ff_cold | 2.863 | max 0.2944 | mV |  |
+| random_terms | ff_cold | 6.486 | max 0.95 | mV |  |
+| static_current | ff_hot | 292.5 | max 240 | uA |  |
+| gain | ff_hot | 47.1 | min 75.66 | dB |  |
+| deadzone | ff_hot | 150 | max 0.35 | mV |  |
+| offset_term | ff_hot | 3.911 | max 0.2944 | mV |  |
+| random_terms | ff_hot | 8.833 | max 0.95 | mV |  |
 | sampling_tau | ss_cold | 0.9835 | max 0.6606 | ns |  |
 
 ## Whole-amplifier auto-zero
 
-Phase margin of the unity-gain loop that whole-amplifier auto-zero would close in ck1, by corner: tt 90.0 deg, ss_hot 89.9 deg, ss_cold 68.0 deg, ff_cold 90.0 deg, ff_hot 90.1 deg.
+Phase margin of the unity-gain loop that whole-amplifier auto-zero would close in ck1, by corner: tt 90.1 deg, ss_hot 90.0 deg, ss_cold 63.5 deg, ff_cold 90.0 deg, ff_hot 90.3 deg.
 
 ## Amplifier sizes
 
 | Device | W (um) | L (um) | Fingers |
 |---|---|---|---|
-| MN1 | 8.0 | 0.15 | 2 |
-| MP1 | 12.0 | 0.15 | 3 |
-| MPR | 4.0 | 0.15 | 1 |
-| MT | 10.0 | 0.5 | 10 |
-| MB | 1.0 | 0.5 | 1 |
+| MN1 | 60.0 | 0.15 | 12 |
+| MP1 | 90.0 | 0.15 | 18 |
+| MPR | 20.0 | 0.15 | 4 |
+| MT | 40.0 | 0.5 | 10 |
+| MB | 4.0 | 0.5 | 1 |
 | MBR | 1.0 | 0.15 | 1 |
-| MP2 | 1.3 | 0.15 | 1 |
-| MN4 | 0.84 | 0.5 | 1 |
-| MN2 | 1.3 | 0.5 | 1 |
-| MP3 | 0.84 | 0.15 | 1 |
+| MP2 | 8.0 | 0.15 | 2 |
+| MN4 | 0.84 | 1.0 | 1 |
+| MN2 | 0.84 | 1.0 | 1 |
+| MP3 | 0.84 | 0.5 | 1 |
 | MCP | 3.2 | 0.5 | 1 |
 | MCN | 0.8 | 0.5 | 1 |
 | MDP | 0.84 | 0.15 | 1 |
