@@ -19,9 +19,9 @@ WORK = common.ROOT / "build" / "candidates"
 DESIGN = "designs/mdac15.toml"
 
 
-def run(command, folder, **extra):
-    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=extra.get("env"))
-    if done.returncode != 0:
+def run(command, folder, env=None, codes=(0,)):
+    done = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=env)
+    if done.returncode not in codes:
         raise SystemExit(f"{' '.join(command)} failed in {folder}:\n{(done.stdout + done.stderr)[-2000:]}")
     return done.stdout
 
@@ -39,12 +39,15 @@ def build(candidate, head):
         raise SystemExit(f"{DESIGN} names no second_stage_bias")
     path.write_text(text)
     env = dict(os.environ, PYTHON=sys.executable, PYTHONPATH=str(folder))
-    run(["make", "build"], folder, env=env)
+    run(["make", "build"], folder, env)
     return folder
 
 
 def figures(log):
+    # every run prints its common mode, whether or not it withholds the spec figures
     text = log.read_text() if log.is_file() else ""
+    if not re.search(r"(?m)^output_cm_mv = ", text):
+        raise SystemExit(f"{log} holds no settle output")
     found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", text)}
     residues = [value for name, value in found.items() if re.fullmatch(r"residue_mv\d+", name)]
     found["worst_period_mv"] = max(residues) if residues else None
@@ -54,7 +57,8 @@ def figures(log):
 def simulate(folder, bench, corners):
     out = folder / "build" / "sim" / bench
     run(["signoff", "sim", "signoff/mdac15.toml", bench, "--corner", ",".join(corners), "--schematic",
-         "--samples", "0", "-j", str(common.RUNS_AT_ONCE), "--out", str(out.relative_to(folder))], folder)
+         "--samples", "0", "-j", str(common.RUNS_AT_ONCE), "--out", str(out.relative_to(folder))], folder,
+        codes=(0, 1))
     return {corner: figures(out / "spec" / bench / corner / "run.log") for corner in corners}
 
 
