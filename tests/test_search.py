@@ -11,6 +11,8 @@ from echo_deadband import benches, cli, deck, design, ngspice, predict, search, 
 POINT = Path("designs/mdac15.toml").read_text()
 # the cases below start from the vcm candidate, whichever one the design point signs off
 POINT = re.sub(r'(?m)^second_stage_bias = "\w+"', 'second_stage_bias = "vcm"', POINT)
+# and with the search table of each case in place of the design's own
+POINT = POINT[: POINT.index("[search]")] if "[search]" in POINT else POINT
 KNOBS = ("MN1_w = [4.0, 40.0], MN1_l = [0.15, 0.3], MP1_w = [6.0, 60.0], MP2_w = [0.84, 3.0], "
          "MN2_w = [0.84, 3.0], MCP_w = [1.0, 8.0], MCN_w = [0.42, 4.0]")
 SEARCH = f"""

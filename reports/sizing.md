@@ -7,11 +7,11 @@ gm/ID tables at the five locked corners, starting sizes kept. Each row below is 
 
 | Corner | Tail (V) | First stage a side (uA) | Trip point (V) | A1 | Cin (fF) | x1 at rest (V) | VOS (V) | Rest current (nA) | Deadzone window at x1 (mV) | Loop gain (dB) | Output turn-on (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.486 | 48.7 | 1.118 | 9.2 | 109.1 | 1.012 | 1.202 | 0.019 | 162.5 | 57.6 | 0.58 |
-| ss_hot | 0.470 | 48.8 | 1.092 | 12.5 | 105.4 | 1.004 | 1.253 | 0.0485 | 197.3 | 62.1 | 0.62 |
-| ss_cold | 0.110 | 45.9 | 0.822 | 16.4 | 109.9 | 0.797 | 0.007 | 14.3 | 19.2 | 83.1 | 1.68 |
-| ff_cold | 0.480 | 48.4 | 1.129 | 6.1 | 114.3 | 1.027 | 0.965 | 0.0229 | 130.2 | 66.1 | 0.54 |
-| ff_hot | 0.812 | 50.8 | 1.375 | 4.5 | 112.5 | 1.283 | 1.246 | 1.67 | 271.2 | 47.1 | 0.44 |
+| tt | 0.487 | 48.6 | 1.118 | 9.2 | 109.1 | 1.021 | 1.114 | 0.0447 | 175.4 | 59.7 | 0.58 |
+| ss_hot | 0.470 | 48.6 | 1.093 | 12.5 | 105.4 | 1.006 | 1.232 | 0.0577 | 204.6 | 62.3 | 0.65 |
+| ss_cold | 0.110 | 46.2 | 0.822 | 16.4 | 109.9 | 0.721 | 1.327 | 1.18e-06 | 156.8 | 66.3 | 29.52 |
+| ff_cold | 0.480 | 48.4 | 1.129 | 6.1 | 114.3 | 1.052 | 0.776 | 0.24 | 150.8 | 58.3 | 0.54 |
+| ff_hot | 0.813 | 50.5 | 1.375 | 4.5 | 112.5 | 1.350 | 0.767 | 72.8 | 86.1 | 52.3 | 0.44 |
 
 A negative deadzone window is an overlap, where both output devices conduct at rest.
 
@@ -21,11 +21,11 @@ The mean of ck1 and ck2, as settle counts it. In ck1 MDP and MDN hold the output
 
 | Corner | ck1 (uA) | Summing-node charge (uA) | Supply with charge and drivers (uA) |
 |---|---|---|---|
-| tt | 158.5 | 31.1 | 219.9 |
-| ss_hot | 144.3 | 27.3 | 202.2 |
-| ss_cold | 127.1 | 11.1 | 168.0 |
-| ff_cold | 180.4 | 32.8 | 242.4 |
-| ff_hot | 195.3 | 67.9 | 292.5 |
+| tt | 160.4 | 31.1 | 220.3 |
+| ss_hot | 143.8 | 27.3 | 201.3 |
+| ss_cold | 120.8 | 11.1 | 162.8 |
+| ff_cold | 185.8 | 32.8 | 242.1 |
+| ff_hot | 233.5 | 67.9 | 322.6 |
 
 ## Auto-zero switch
 
@@ -33,9 +33,9 @@ SAZ is a transmission gate of 5.0/0.15 um (NMOS) and 10.0/0.15 um (PMOS), with a
 
 | Corner | Trip point (V) | Time constant (ns) | Time constants in the window |
 |---|---|---|---|
-| tt | 1.118 | 0.957 | 2.6 |
-| ss_hot | 1.092 | 0.941 | 2.7 |
-| ss_cold | 0.822 | 0.830 | 3.0 |
+| tt | 1.118 | 0.956 | 2.6 |
+| ss_hot | 1.093 | 0.941 | 2.7 |
+| ss_cold | 0.822 | 0.827 | 3.0 |
 | ff_cold | 1.129 | 1.041 | 2.4 |
 | ff_hot | 1.375 | 0.473 | 5.3 |
 
@@ -45,11 +45,11 @@ A ring amplifier rings on the approach, while the output stage still carries cur
 
 | Corner | At rest (deg) | 1 uA (deg) | 10 uA (deg) | 50 uA (deg) | Common mode, 1 uA (deg) | Common mode, 10 uA (deg) | Common mode, 50 uA (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 90.2 | 26.0 | -12.6 | -20.3 | 34.1 | -6.2 | -13.8 |
-| ss_hot | 90.1 | 6.1 | -25.8 | 40.6 | 13.2 | -20.5 | 47.9 |
-| ss_cold | 72.3 | -17.9 | -40.1 | 13.8 | -11.4 | -35.0 | 24.4 |
-| ff_cold | 90.1 | 45.8 | 5.6 | 1.8 | 55.1 | 14.6 | 11.9 |
-| ff_hot | 90.6 | 78.2 | 47.1 | 27.9 | 81.5 | 56.2 | 38.2 |
+| tt | 90.1 | 69.8 | 14.3 | -19.8 | 75.6 | 25.9 | -11.2 |
+| ss_hot | 90.1 | 45.7 | -11.0 | 41.2 | 54.2 | -3.4 | 49.1 |
+| ss_cold | n/a | 1.3 | -27.7 | -3.3 | 5.1 | -19.9 | -1.5 |
+| ff_cold | 90.2 | 82.4 | 45.0 | 2.4 | 84.8 | 55.8 | 13.1 |
+| ff_hot | 90.0 | 87.7 | 69.2 | 28.5 | 88.5 | 74.6 | 38.3 |
 
 ## Deadzone condition
 
@@ -57,49 +57,50 @@ VTHN + |VTHP| + VOS must exceed VDD at rest, and MCN and MCP must each sit below
 
 | Corner | VDD (V) | VTHN (V) | abs(VTHP) (V) | VOS (V) | Sum less VDD (mV) | MCN below threshold by (mV) | MCP below threshold by (mV) | Condition |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.80 | 0.838 | 0.895 | 1.202 | 1135.8 | 635.9 | 499.9 | holds |
-| ss_hot | 1.71 | 0.825 | 0.835 | 1.253 | 1203.8 | 682.1 | 521.7 | holds |
-| ss_cold | 1.71 | 0.971 | 1.083 | 0.007 | 351.0 | 189.7 | 161.3 | holds |
-| ff_cold | 1.89 | 0.861 | 0.969 | 0.965 | 904.4 | 494.8 | 409.6 | holds |
-| ff_hot | 1.89 | 0.717 | 0.728 | 1.246 | 801.2 | 451.6 | 349.6 | holds |
+| tt | 1.80 | 0.838 | 0.895 | 1.114 | 1047.3 | 585.7 | 461.6 | holds |
+| ss_hot | 1.71 | 0.825 | 0.835 | 1.232 | 1182.3 | 669.9 | 512.4 | holds |
+| ss_cold | 1.71 | 0.971 | 1.083 | 1.327 | 1670.5 | 932.1 | 738.4 | holds |
+| ff_cold | 1.89 | 0.861 | 0.969 | 0.776 | 715.2 | 387.6 | 327.6 | holds |
+| ff_hot | 1.89 | 0.717 | 0.728 | 0.767 | 321.3 | 186.9 | 134.4 | holds |
 
 ## Checks that fail
 
 | Check | Corner | Value | Limit | Unit | Reason |
 |---|---|---|---|---|---|
-| approach_margin | tt | -20.27 | min 0 | deg | negative at 50 uA |
-| cm_approach_margin | tt | -13.83 | min 0 | deg | common-mode loop: negative at 50 uA |
-| gain | tt | 57.63 | min 75.66 | dB |  |
-| deadzone | tt | 43.61 | max 0.35 | mV |  |
-| offset_term | tt | 1.897 | max 0.2944 | mV |  |
-| random_terms | tt | 4.337 | max 0.95 | mV |  |
-| approach_margin | ss_hot | -25.82 | min 0 | deg | negative at 10 uA |
-| cm_approach_margin | ss_hot | -20.52 | min 0 | deg | common-mode loop: negative at 10 uA |
-| gain | ss_hot | 62.11 | min 75.66 | dB |  |
-| deadzone | ss_hot | 38.91 | max 0.35 | mV |  |
-| offset_term | ss_hot | 1.395 | max 0.2944 | mV |  |
-| random_terms | ss_hot | 3.231 | max 0.95 | mV |  |
-| turn_on | ss_cold | 1.683 | max 1.15 | ns |  |
-| approach_margin | ss_cold | -40.09 | min 0 | deg | negative at 10 uA |
-| cm_approach_margin | ss_cold | -34.96 | min 0 | deg | common-mode loop: negative at 10 uA |
-| deadzone | ss_cold | 2.892 | max 0.35 | mV |  |
-| offset_term | ss_cold | 1.066 | max 0.2944 | mV |  |
-| random_terms | ss_cold | 2.518 | max 0.95 | mV |  |
-| static_current | ff_cold | 242.4 | max 240 | uA |  |
-| gain | ff_cold | 66.07 | min 75.66 | dB |  |
-| deadzone | ff_cold | 52.71 | max 0.35 | mV |  |
+| approach_margin | tt | -19.77 | min 0 | deg | negative at 50 uA |
+| cm_approach_margin | tt | -11.23 | min 0 | deg | common-mode loop: negative at 50 uA |
+| gain | tt | 59.67 | min 75.66 | dB |  |
+| deadzone | tt | 47.08 | max 0.35 | mV |  |
+| offset_term | tt | 1.898 | max 0.2944 | mV |  |
+| random_terms | tt | 4.339 | max 0.95 | mV |  |
+| approach_margin | ss_hot | -11.04 | min 0 | deg | negative at 10 uA |
+| cm_approach_margin | ss_hot | -3.421 | min 0 | deg | common-mode loop: negative at 10 uA |
+| gain | ss_hot | 62.3 | min 75.66 | dB |  |
+| deadzone | ss_hot | 40.38 | max 0.35 | mV |  |
+| offset_term | ss_hot | 1.396 | max 0.2944 | mV |  |
+| random_terms | ss_hot | 3.233 | max 0.95 | mV |  |
+| turn_on | ss_cold | 29.52 | max 1.15 | ns |  |
+| approach_margin | ss_cold | -27.66 | min 0 | deg | negative at 10 uA |
+| cm_approach_margin | ss_cold | -19.9 | min 0 | deg | common-mode loop: negative at 10 uA |
+| gain | ss_cold | 66.26 | min 75.66 | dB |  |
+| deadzone | ss_cold | 23.62 | max 0.35 | mV |  |
+| offset_term | ss_cold | 1.065 | max 0.2944 | mV |  |
+| random_terms | ss_cold | 2.516 | max 0.95 | mV |  |
+| static_current | ff_cold | 242.1 | max 240 | uA |  |
+| gain | ff_cold | 58.29 | min 75.66 | dB |  |
+| deadzone | ff_cold | 61.04 | max 0.35 | mV |  |
 | offset_term | ff_cold | 2.863 | max 0.2944 | mV |  |
-| random_terms | ff_cold | 6.486 | max 0.95 | mV |  |
-| static_current | ff_hot | 292.5 | max 240 | uA |  |
-| gain | ff_hot | 47.1 | min 75.66 | dB |  |
-| deadzone | ff_hot | 150 | max 0.35 | mV |  |
-| offset_term | ff_hot | 3.911 | max 0.2944 | mV |  |
-| random_terms | ff_hot | 8.833 | max 0.95 | mV |  |
+| random_terms | ff_cold | 6.487 | max 0.95 | mV |  |
+| static_current | ff_hot | 322.6 | max 240 | uA |  |
+| gain | ff_hot | 52.32 | min 75.66 | dB |  |
+| deadzone | ff_hot | 47.79 | max 0.35 | mV |  |
+| offset_term | ff_hot | 3.923 | max 0.2944 | mV |  |
+| random_terms | ff_hot | 8.861 | max 0.95 | mV |  |
 | sampling_tau | ss_cold | 0.9835 | max 0.6606 | ns |  |
 
 ## Whole-amplifier auto-zero
 
-Phase margin of the unity-gain loop that whole-amplifier auto-zero would close in ck1, by corner: tt 90.1 deg, ss_hot 90.0 deg, ss_cold 63.5 deg, ff_cold 90.0 deg, ff_hot 90.3 deg.
+Phase margin of the unity-gain loop that whole-amplifier auto-zero would close in ck1, by corner: tt 90.1 deg, ss_hot 90.0 deg, ss_cold n/a (the loop gain is 0.000498 at 1 kHz, under one, so it has no crossing), ff_cold 90.1 deg, ff_hot 89.8 deg.
 
 ## Amplifier sizes
 
@@ -108,13 +109,13 @@ Phase margin of the unity-gain loop that whole-amplifier auto-zero would close i
 | MN1 | 60.0 | 0.15 | 12 |
 | MP1 | 90.0 | 0.15 | 18 |
 | MPR | 20.0 | 0.15 | 4 |
-| MT | 40.0 | 0.5 | 10 |
-| MB | 4.0 | 0.5 | 1 |
+| MT | 20.0 | 0.5 | 10 |
+| MB | 2.0 | 0.5 | 1 |
 | MBR | 1.0 | 0.15 | 1 |
 | MP2 | 8.0 | 0.15 | 2 |
 | MN4 | 0.84 | 1.0 | 1 |
-| MN2 | 0.84 | 1.0 | 1 |
-| MP3 | 0.84 | 0.5 | 1 |
+| MN2 | 0.42 | 0.5 | 1 |
+| MP3 | 0.84 | 0.15 | 1 |
 | MCP | 3.2 | 0.5 | 1 |
 | MCN | 0.8 | 0.5 | 1 |
 | MDP | 0.84 | 0.15 | 1 |
