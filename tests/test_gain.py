@@ -189,7 +189,7 @@ HOLD_FIGURES = ["out_before", "out_after", "sum_before", "sum_after", "out_pp_be
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="in a ck2 hold the ring amplifier comes to rest anywhere inside its deadzone, so the ratio of "
                           "the output step to the summing-node step follows the deadzone and not the small-signal gain: "
-                          "at tt on the schematic a 0.1 V step reads 30 dB against the bench's 65 dB")
+                          "at tt on the schematic a 0.1 V step reads 30 dB against the bench's 66 dB")
 def test_gain_matches_the_closed_loop_ratio_of_a_ck2_hold(schematic, bench_gain, tmp_path):
     d, build = schematic
     found = _run(tmp_path, _deck(d, build, _hold_deck(d)), HOLD_FIGURES)

@@ -2,7 +2,19 @@
 
 echo-deadband sizes a fully differential ring amplifier for one 1.5-bit MDAC stage of a 10-bit, 40 MS/s column ADC on SKY130 at 1.8 V. From a short design file (designs/mdac15.toml) it derives the error, noise and timing budgets, sizes the three cells (ringamp, cmfb and mdac15), writes their xschem schematics and the SPICE netlists that xschem makes of them, and draws their layouts with Magic's sky130 device generators placed and wired in klayout.db. The stage is then signed off with `signoff`, which runs DRC, LVS and extraction and simulates the benches in ngspice on the extracted netlists.
 
-The design itself is described in doc/ (the review table is doc/design_review.rst). Figures that are not met yet, and parts that are not built yet, stand in signoff/pending. The stage does not meet its specification yet: on the extracted layout it oscillates in the amplify phase at every corner, and with the second-stage loads at VB = VCM no sizing meets the ss_cold and ff_hot checks together (doc/load_bias.md).
+The design itself is described in doc/ (the review table is doc/design_review.rst). Figures that are not met yet, and parts that are not built yet, stand in signoff/pending. The stage does not meet its specification yet. Its residue error is set by a deadzone window at the first-stage output that does not track the corners, and on the extracted layout it still rings in common mode at every corner, so settle withholds its figures there (signoff/pending gives the figures of the last sign-off run).
+
+## Second-stage bias
+
+The weak loads of the second stage take their gate bias from the design file's `second_stage_bias`. Two of the architecture's three candidates are built.
+
+| Candidate | Loads | Status |
+|---|---|---|
+| vcm | VB = VCM, every load a 01v8 device, the circuit as written | signed off |
+| vcm_lvt | VB = VCM, MP3 a pfet_01v8_lvt, one device flavour changed from the circuit as written | built and recorded, not signed off |
+| replica | load gates from a scaled replica of each branch | not built |
+
+The vcm candidate is signed off. Neither candidate meets the residue row at any corner, and on the tool's own schematic both settle at the same two corners (ff_cold and ff_hot). vcm leaves less residue error there (8.2 against 17.6 mV at ff_cold, 44.7 against 97.6 mV at ff_hot) and keeps every device of the circuit as written, so vcm_lvt, which changes MP3's flavour, brings nothing that pays for the change. Both records are in doc/attempts/candidate-vcm.md and candidate-vcm_lvt.md (`python doc/scripts/candidates.py` at commit c0ac987). The replica candidate, which sets the deadzone window by design, is the next step.
 
 ## Tools
 
@@ -31,13 +43,13 @@ The first `make` creates a virtual environment in .venv and installs the package
 
 `make` takes a few minutes for the build and then tens of minutes for sign-off, which simulates every bench at five corners and in 40 mismatch samples and plants each fault in a copy of the project. It prints a line before sign-off starts, and sign-off's logs grow under build/signoff/mdac15/ while it runs. Its results are in build/signoff/mdac15/spec/table.md (every row with its figure at each corner) and build/signoff/mdac15/report.json (the verdict, every check and its items). The cost of the last full run is at the end of this page.
 
-Single steps: `make size`, `make views`, `make layout`, `make benches`, `make predict` (after a build; it writes build/reports/predictions.md, and `echo-deadband predict --commit` copies it to reports/), and `.venv/bin/echo-deadband --help`. The command can be run from any folder; its default paths are taken from the repository root.
+Single steps: `make size`, `make views`, `make layout`, `make benches`, `echo-deadband search` (a Latin hypercube over the design file's [search] knobs, each candidate settled on its schematic at the five corners, about 5 minutes on 6 jobs for 40 candidates; `--commit` writes the three best as records in doc/attempts), `make predict` (after a build; it writes build/reports/predictions.md, and `echo-deadband predict --commit` copies it to reports/), and `.venv/bin/echo-deadband --help`. The command can be run from any folder; its default paths are taken from the repository root.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| designs/ | design files |
+| designs/ | design files, with the search's knobs and, where chosen, the amplifier's sizes |
 | echo_deadband/ | the package: budget, sizing, cells, views, benches, layout |
 | data/gmid/ | gm/ID tables of the four device kinds at the five corners, from `echo-deadband gmid` |
 | views/ | committed schematics, symbols and netlists, each generated (its first line names the command); `signoff` holds them equal to a rebuild (`echo-deadband views --commit` renews them) |
@@ -53,7 +65,9 @@ These tests fail on the current design and stay in as expected failures (pytest 
 
 | Test | Why it fails |
 |---|---|
-| tests/test_gain.py, the closed-loop cross-check of the gain in a long ck2 hold of mdac15 | the stage oscillates in the hold (65 mV peak to peak at the output, seen in that test's run at tt on the schematic), so no closed-loop ratio exists; the same hold with an ideal amplifier in place of ringamp reads the expected gain |
+| tests/test_gain.py, the closed-loop cross-check of the gain in a long ck2 hold of mdac15 | in the hold the ring amplifier comes to rest anywhere in its deadzone, so the ratio of output step to summing-node step reads 30 dB at tt on the schematic against the bench's 66 dB; the same hold with an ideal amplifier in place of ringamp reads the expected gain |
+| tests/test_noise.py, the sampled term against kT/C and the three cases of the bench's gates that need a printed figure | the ck1 hold's noise density stays nearly flat past 10 GHz, so the top decade of the 1 Hz to 100 GHz sweep holds 2.1 % of the power and the bench prints no noise figure at tt on the schematic |
+| tests/test_sizing.py, the table model's switch resistance against ngspice | the gm/ID tables are swept with source and body joined, so a switch at VCM reads several times too low (1.82 against 14 kohm for a 10/20 um gate at ss_cold), and the sampling_tau and saz_settling checks are optimistic |
 
 ## Last full sign-off run
 
