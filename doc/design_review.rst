@@ -24,7 +24,7 @@ The architecture was read against its requirements for ordinary operation, for l
      - high
      - The amplifier input is the summing node itself, self-biased in ck1, so the offset is stored on Cs and Cf. Cc becomes the output compensation load of Cc + CLA > 2 C1.
      - Noise bench ``sampled_uv`` against the kT/C hand value at tt, and ``input_noise`` at ss_hot and ff_hot.
-     - Circuit built as fixed (Cc is ``CCp``, ``CCn`` in ringamp, from output to ground). The noise bench holds ck1 before SAZ opens, and its sampled term at tt on the schematic lies within 4 % of the 107 uV hand value (tests/test_noise.py). ``input_noise`` is unmet at ss_hot and ss_cold (the ck2 amplifier term) and is listed.
+     - Circuit built as fixed (Cc is ``CCp``, ``CCn`` in ringamp, from output to ground). The noise bench holds ck1 before SAZ opens. With the first build's sizes its sampled term at tt on the schematic was 103 uV against the 107 uV hand value (doc/scripts/noise_bench.py run on a clean copy of commit aa4f7a4). With the second-round sizes the bench prints no noise figure at tt, because the top decade of its sweep holds 2.1 % of the power, so the test of the sampled term stands as a listed miss and ``input_noise`` is listed.
    * - 3
      - The second-stage loads see VDD/2 on their gates, so a load of 27.6 uA at tt carries 2.2 uA at ss_cold and 69.5 uA at ff_hot. At ss_cold and 1.71 V the first-stage stack leaves the tail 18 to 26 mV of drain voltage.
      - high
@@ -36,7 +36,7 @@ The architecture was read against its requirements for ordinary operation, for l
      - high
      - The input-referred deadzone is bounded by its residue share, the output rest current is kept above 50 nA, and the gain bench states gmin and is run at two values.
      - ``predict`` deadzone row, gain test at two gmin values.
-     - The sizing checks the signed deadzone window, the deadzone condition on MCN and MCP, and a 50 nA rest-current floor at every corner. At commit f13ff32 (reports/sizing.md) the window fails at tt, ss_hot, ff_cold and ff_hot (2.8 to 6.9 mV at the output against 0.35 mV) and at ss_cold as an overlap (-0.32 mV), where the deadzone condition also fails by 34.9 mV. ``echo-deadband predict`` reports the input-referred deadzone and the deadzone condition on MCN and MCP at all five corners (MCP is 1 mV past its threshold at ss_cold on the schematic). The gain bench states gmin and is tested at two values.
+     - The sizing checks the signed deadzone window and the deadzone condition on MCN and MCP at every corner (the 50 nA floor was dropped in the second round, finding 16). At commit f13ff32 (reports/sizing.md) the window fails at tt, ss_hot, ff_cold and ff_hot (2.8 to 6.9 mV at the output against 0.35 mV) and at ss_cold as an overlap (-0.32 mV), where the deadzone condition also fails by 34.9 mV. ``echo-deadband predict`` reports the input-referred deadzone and the deadzone condition on MCN and MCP at all five corners (MCP is 1 mV past its threshold at ss_cold on the schematic). The gain bench states gmin and is tested at two values.
    * - 5
      - The ck2 noise hold has no DC path, so the output devices settle near a rail and vfb follows leakage, and the noise row can pass or fail for the wrong reason.
      - high
@@ -60,7 +60,7 @@ The architecture was read against its requirements for ordinary operation, for l
      - medium
      - Input and ckx switches sized at ss_cold or bootstrapped, with the sampling time constant checked at ss_cold and their gate charge in the mismatch runs.
      - Budget test of the sampling time constant, and settle at ss_cold.
-     - The sizing checks the sampling time constant at ss_cold (``sampling_tau``). A 10/20 um gate is 11.1 kohm there (ngspice operating point, doc/load_bias.md), so plain gates cannot meet it and bootstrapping is needed. The check fails and settle at ss_cold is listed.
+     - The sizing checks the sampling time constant at ss_cold (``sampling_tau``). A 10/20 um gate is 14 kohm there at VCM (ngspice operating point, `doc/scripts/switch_resistance.py` at commit d8004c1), and the sizing's table model, which leaves out the body effect, gives 1.82 kohm, so plain gates cannot meet it and bootstrapping is needed. The check fails and settle at ss_cold is listed.
    * - 9
      - Benches, samples and faults add up to 58 to 70 minutes on 2 cores, and CI never ran the clock source.
      - medium
@@ -84,13 +84,13 @@ The architecture was read against its requirements for ordinary operation, for l
      - high
      - SAZ sized from its injection mismatch, since ckx takes the signal charge.
      - ``residue_error_mc``, and ``test_injection_term_matches_review_case``.
-     - SAZ stays small (0.84/0.15 um, dummy 0.42/0.15 um) and the sizing's ``random_terms`` check carries its injection (about 0.05 mV sigma at the output). The mismatch rows run and are listed as unmet.
+     - SAZ is now a transmission gate sized for settling (finding 19), 5/0.15 um and 10/0.15 um at commit 167b864, with a half-size dummy, and the sizing's ``random_terms`` check carries the injection of all four devices. The mismatch rows run and are listed as unmet.
    * - 13
      - A first-stage gain of 70 with 0.5 uA of output rest current puts the crossing at 522 MHz against a 171 MHz first-stage pole, 32 degrees of margin.
      - high
      - A 50 nA rest-current floor from gmin only, the margin at rest checked at every corner against 60 degrees, and whole-amplifier auto-zero if offset and margin cannot both hold.
      - Sizing test of the margin at each corner, and ``ringing`` at ff_hot.
-     - The sizing computes the phase margin at rest of the differential and common-mode loops at every corner. At commit f13ff32 (reports/sizing.md) the differential margin fails at tt (52.1 degrees), ss_hot (23.1 degrees) and ss_cold (-20.5 degrees) against 60 degrees, and the common-mode margin at the same corners (56.4, 33.6 and 3.6 degrees). Settle on the extracted stage rings by 64 to 633 mV at every corner (sign-off run in CI of commit f4216c6), so ``ringing`` is listed.
+     - Replaced by finding 16: the margin at rest is now reported only, and the approach margins are checked. Before that change, at commit f13ff32 (reports/sizing.md) the differential margin fails at tt (52.1 degrees), ss_hot (23.1 degrees) and ss_cold (-20.5 degrees) against 60 degrees, and the common-mode margin at the same corners (56.4, 33.6 and 3.6 degrees). Settle on the extracted stage rings by 64 to 633 mV at every corner (sign-off run in CI of commit f4216c6), so ``ringing`` is listed.
    * - 14
      - Reading v(inp, inn) in the ck1 hold gave 365 to 400 uV, a false fail, where the held charge gave 174 to 184 uV, of which 128 to 133 uV is flicker that the auto-zero cancels.
      - medium
@@ -105,6 +105,70 @@ The architecture was read against its requirements for ordinary operation, for l
      - Budget built and tested. The mismatch rows run with the kit's capacitor mismatch on (tt_mm) and are listed as unmet.
 
 The review also noted that the output NMOS width fault moves the MCN threshold by only 86 to 102 mV, so whether it rings depends on the margin at ff_hot. Its ``[[fault]]`` entry runs settle, and it stands in ``signoff/pending`` as ``mdac15:faults:mcn_width`` while the clean stage still misses ringing.
+
+Second round, after the first build
+-----------------------------------
+
+The first build oscillated in ck2 at every corner after extraction. The findings below replace the targets of findings 4 and 13, and the table keeps them as the first fifteen are kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 6 24 22 22
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+     - Status
+   * - 16
+     - The loop rings on the approach, while the output stage still carries 10 to 50 uA, and a rest-current floor only pushes the rest point toward that region. With the first sizing the margin was -15 degrees at 10 uA.
+     - high
+     - No floor on the rest current. The sizing reports the loop's margin with the output stage forced to 1, 10 and 50 uA, for the differential and the common-mode loop, at every corner, and keeps it positive. The gain bench is held to agree within 1 dB at gmin 1e-12 and 1e-15 S.
+     - ``approach_margin`` and ``cm_approach_margin`` in the sizing (tests/test_sizing.py), ``test_gain_does_not_depend_on_gmin`` in tests/test_gain.py, and settle at the five corners.
+     - Built. At commit 167b864 (reports/sizing.md) the table model's approach margin is negative at every corner but ff_cold and ff_hot, and on the schematic settle rings in common mode at tt, ss_hot and ss_cold (doc/attempts/candidate-vcm.md). ``ringing`` stays listed with the extracted figures in signoff/pending.
+   * - 17
+     - With the outputs reset to VCM in ck1 and x1 at the trip point, the output stage drew 80 to 233 uA a side through the reset switch, and ck2 started with the output common mode 300 to 600 mV off.
+     - high
+     - MDP and MDN in ringamp hold vcp at VDD and vcn at VSS while ck1 is high (ports rst and rstb, from ck1 and ck1b in mdac15). The sizing counts each weak load conducting into its hold in ck1.
+     - ``static_current`` at the five corners, the output common mode that settle checks, and signoff's LVS of ringamp and mdac15.
+     - Built and through LVS. The sizing's ck1 current counts each weak load conducting into its hold. On the schematic the vcm candidate meets ``static_current`` at ff_cold with 239 uA and reads 312 uA at ff_hot (doc/attempts/candidate-vcm.md). A second cause of ck1 current, the first stage driving VCM through SAZ and SX while both were closed, was found in the schematic study (doc/attempts/schematic-study.md), and mdac15 now closes SAZ only after ckx has fallen.
+   * - 18
+     - With VB = VCM the pfet_01v8 load moves from 0.2 to 40 uA/um across the corners, so the output stage turns on too slowly at ss_cold and the deadzone is wide at ff_hot.
+     - high
+     - The design file names the second-stage bias (``second_stage_bias``), vcm or vcm_lvt, tried in that order and recorded at the five corners in doc/attempts. The gm/ID tables include pfet_01v8_lvt for the sizing of vcm_lvt.
+     - The attempt records of each candidate, and settle at ss_cold and ff_hot.
+     - Both candidates are built and recorded (doc/attempts/candidate-vcm.md and candidate-vcm_lvt.md, from doc/scripts/candidates.py at commit c0ac987). Neither meets the residue row at any corner. vcm is signed off, because vcm_lvt settles no more corners and leaves more residue error (17.6 against 8.2 mV at ff_cold, 97.6 against 44.7 mV at ff_hot). The replica candidate, which sets the deadzone window by design, is the next one and is not built.
+   * - 19
+     - At ss_cold the first-stage tail sat at 15 mV against a 146 mV saturation voltage, and a single nfet SAZ is hundreds of kilohms at the ff_hot trip point.
+     - high
+     - SAZ is a transmission gate with a half-size transmission-gate dummy, sized so that the switch alone gives five time constants in the shortest ckx-to-ckaz window (2.5 ns, from the clock source's limits) at every corner. The first stage's gate capacitance is counted in the feedback factor and in the sampled noise.
+     - ``saz_settling`` and ``tail_headroom`` in the sizing, settle_az_short at tt, ss_cold and ff_hot.
+     - Built. The first stage is 60/0.15 and 90/0.15 um in weak inversion (Cin 105 to 114 fF a side in the table model), SAZ is sized by ``saz_settling`` at two time constants of the switch alone, and the table model's switch resistance leaves out the body effect, which is kept as a listed test miss (``test_switch_resistance_matches_ngspice``). settle_az_short is listed as unmet.
+   * - 20
+     - Whole-amplifier auto-zero under the ck1 hold stores VCM and none of the offset.
+     - high
+     - That scheme needs its own ck1 with the hold and the output reset released. It is built only if the offset term needs it.
+     - A mismatch settle run of that scheme, if it is built.
+     - Not built. The sizing still reports the margin of its ck1 loop at every corner (reports/sizing.md), and the offset term is judged by ``residue_error_mc``.
+   * - 21
+     - Settle counts the charge that ckx and SAZ move every period and the phase drivers, which the sizing's current check left out, so a sizing at 220 uA read 270 to 320 uA.
+     - high
+     - The sizing's supply figure adds the summing-node charge (each node from its trip point to VCM and back from the supply, every period) and the clock inverters' gate charge at every corner.
+     - ``test_summing_node_charge_hand_value`` and ``test_drivers_hand_value``, and one settle run at ff_hot set beside the sizing's figure.
+     - Built. At ff_hot on the schematic the sizing predicts 322.6 uA and settle measures 311.8 uA for the vcm candidate, and 292.5 uA against 282.7 uA for vcm_lvt (doc/attempts/candidate-vcm.md and candidate-vcm_lvt.md).
+   * - 22
+     - A search tuned at three corners can miss ringing at ss_hot, which rang about twice as much as tt.
+     - high
+     - Every sizing check and every settle study runs at the five locked corners.
+     - The search of the next issue must use the five locked corners, and a test will hold it to them.
+     - The sizing evaluates all five corners (``test_every_corner_is_reported``). The search is not built yet.
+   * - 23
+     - 330 fF of first-stage gate and 25 fF of wiring make the summing node 1.075 pF, so the sampled term is 131 uV at 27 C and 143 uV at 85 C, and a 215 uV amplifier allowance overruns the row.
+     - medium
+     - The budget takes the sampled term from the sized node capacitance and gives the amplifier the rest of the 250 uV row in power.
+     - ``test_wide_first_stage_raises_the_sampled_noise`` in tests/test_budget.py, and the noise bench at ss_hot and ff_hot.
+     - Budget built and tested. With the second-round sizes the noise bench prints no noise figure at tt on the schematic, because the top decade of its sweep holds 2.1 % of the power (tests/test_noise.py, listed misses), so ``input_noise`` stays listed.
 
 Cases from a second review
 --------------------------

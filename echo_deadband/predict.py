@@ -33,7 +33,8 @@ LOOP_GAIN = 1e3
 HELD_MV = 1.0
 FLAT_DB = 0.05
 AC = {"points": 20, "start": 10, "stop": 1e10}
-SWEEP = {"start": -0.02, "stop": 0.02, "step": 2e-5}
+# 50 uV a side between points: the edges are interpolated, and finer steps cost minutes a run
+SWEEP = {"start": -0.02, "stop": 0.02, "step": 1e-4}
 TIMEOUT_S = 900
 DONE = "predict done"
 SIDES = ("p", "n")
