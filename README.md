@@ -71,11 +71,11 @@ These tests fail on the current design and stay in as expected failures (pytest 
 
 ## Last full sign-off run
 
-Taken from `bash .ci/run` on a clean clone of commit 901d33c with an empty HOME, on a machine with 8 cores that ran other simulations at the same time. Wall time is the whole CI run, pip install and unit tests included. The check seconds are the sum of the checks' `seconds` in report.json (wall time of each check). The CPU minutes are the user time of the whole CI run, which is the thread-minute figure the CI budget of the architecture counts; report.json gives no per-run CPU time.
+Taken from `time bash .ci/run` on a clean clone of commit 8cc8fd9 with an empty HOME, on a machine with 8 cores. Wall time is the whole CI run, pip install and unit tests included. The check seconds are the sum of the checks' `seconds` in report.json (wall time of each check). The CPU minutes are the user time of the whole CI run, the thread-minute figure that the CI budget of the architecture counts; report.json gives no per-run CPU time. That run ended in SIGNOFF FAIL for mdac15 because the gain rows, newly unmet with the second-round sizes, were not listed yet; signoff/pending lists them with that run's figures, and every other failing item was already listed.
 
 | Configuration | Commit | Wall time of CI | Check seconds (report.json) | CPU minutes (whole CI run) | Verdict |
 |---|---|---|---|---|---|
-| mdac15 | 901d33c | 9 min 50 s | 472 (spec 291, faults 170, drc 7, lvs 2, pex 2) | 44.6 | SIGNOFF OPEN |
-| clockgen | 901d33c | (same run) | 0 | (same run) | SIGNOFF OPEN |
+| mdac15 | 8cc8fd9 | 23 min 28 s | 1161 (spec 561, faults 579, drc 13, lvs 4, pex 4) | 99.4 | SIGNOFF FAIL (gain rows unlisted) |
+| clockgen | 8cc8fd9 | (same run) | 0 | (same run) | SIGNOFF OPEN |
 
-Spread over 2 cores the same CPU time would come to about 23 minutes, inside the 60 minutes of the specification; this is an estimate, since CI was not run on a 2-core machine. One settle run on the extracted stage at ss_cold took 33 s on one thread (`signoff sim signoff/mdac15.toml settle --corner ss_cold` at commit c29ab73, from its run folder's file times, with other runs sharing the machine).
+Spread over 2 cores the same CPU time would come to about 50 minutes, inside the 60 minutes of the specification but above the architecture's 90 thread-minutes; this is an estimate, since CI was not run on a 2-core machine. Most of the fault time was the clean run of the ln2 fault's `make predict`, whose deadzone sweep took about 4 minutes a netlist; commit 31ec182 cuts that sweep to a fifth of its points (the schematic run at tt went from 241 s to 47 s, timed with `ngspice -b` on its deck). One settle run on the extracted stage at ss_cold took 33 s on one thread at commit c29ab73 (`signoff sim signoff/mdac15.toml settle --corner ss_cold`), before the second-round sizes.
