@@ -369,7 +369,7 @@ def _ideal_residues(text):
 
 
 def _worst_deck(text, worst, instant):
-    """The deck's per-period and worst-of lines on measures set by hand, the worst of each in period worst."""
+    """The deck's per-period and worst-of lines on measures set in the deck, the worst of each in period worst."""
     lines = ["* worst of the settle periods", "V1 a 0 1", "R1 a 0 1", ".control", "op"]
     for index, ideal in _ideal_residues(text).items():
         base = 0.1 + 0.01 * index

@@ -35,6 +35,15 @@ def commit():
     return head
 
 
+def test_module(name):
+    """tests/NAME.py loaded as a module, for the scripts that run its decks unchanged."""
+    import importlib.util
+    spec = importlib.util.spec_from_file_location(name, ROOT / "tests" / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
 def pdk_root():
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -2,7 +2,6 @@
 figures that the test compares and the time of one bench run."""
 
 import contextlib
-import importlib.util
 import io
 import math
 import os
@@ -18,12 +17,6 @@ GAIN_FIGURES = ["gain_db", "output_cm_mv", "vfb_v", "phase_deg", "mcp_p_na", "mc
 LOW_GMIN = "1e-15"
 
 
-def test_module():
-    """tests/test_gain.py, whose decks these runs use unchanged."""
-    spec = importlib.util.spec_from_file_location("test_gain", common.ROOT / "tests" / "test_gain.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def schematic(d, build, home):
@@ -50,7 +43,7 @@ def main():
     head = common.commit()
     common.pdk_root()
     os.chdir(common.ROOT)
-    test = test_module()
+    test = common.test_module("test_gain")
     d = design.load(test.DESIGN)
 
     with tempfile.TemporaryDirectory() as scratch:

@@ -1,7 +1,6 @@
 """Writes noise_bench.md: the noise bench of tests/test_noise.py at tt on the committed schematic netlist, the
 figures that echo_deadband.noise_post makes of it, and what the run costs in time and disk."""
 
-import importlib.util
 import os
 import subprocess
 import sys
@@ -16,19 +15,13 @@ FIGURES = ("sampled_uv", "amplifier_uv", "input_noise_uv")
 WITHHELD = "no noise figure"
 
 
-def test_module():
-    """tests/test_noise.py, whose run of the bench this is."""
-    spec = importlib.util.spec_from_file_location("test_noise", common.ROOT / "tests" / "test_noise.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
 
 
 def main():
     head = common.commit()
     common.pdk_root()
     os.chdir(common.ROOT)
-    test = test_module()
+    test = common.test_module("test_noise")
     d = design.load(test.DESIGN)
     hand_uv = 1e6 * budget.sampled_noise(d.capacitors["cs_ff"] * 1e-15, d.capacitors["cf_ff"] * 1e-15, 27.0)
 
