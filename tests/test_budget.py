@@ -100,6 +100,17 @@ def test_residue_budget_adds_up(point):
     assert b.residue_mv == pytest.approx(1.95, rel=1e-6)
 
 
+def test_random_terms_hand_value(point):
+    # A1 of 50 and 38 fF of input: beta = 360 / 783 = 0.4598
+    # capacitor ratio 0.0047 / sqrt(180) x 0.75 V = 0.2627 mV, injection sqrt(2) x 0.05 / 0.4598 = 0.1538 mV,
+    # offset sqrt(2) x 5 / (50 x 0.4598) = 0.3076 mV, in power at 2.25 sigma: 0.9737 mV
+    b = budget.build(point, cin_ff=38.0, first_gain=50.0)
+    assert b.cap_ratio_mv == pytest.approx(0.2627, abs=1e-4)
+    assert b.injection_mv == pytest.approx(0.1538, abs=1e-4)
+    assert b.offset_mv == pytest.approx(0.3076, abs=1e-4)
+    assert b.random_mv == pytest.approx(0.9737, abs=1e-3)
+
+
 def test_sampling_time_constant_hand_value(point):
     # 7 ns window, a 4 V output step to 0.1 mV: 7 / ln(40000)
     b = budget.build(point)

@@ -41,7 +41,7 @@ PDK_ROOT must name the folder that holds sky130A (`export PDK_ROOT=/opt/pdk` on 
 
 The first `make` creates a virtual environment in .venv and installs the package and its test dependency from PyPI. Every package the tool imports is served there, so no substitute was needed. xschem is run with its own HOME under build/, so an empty HOME works.
 
-`make` takes a few minutes for the build and then tens of minutes for sign-off, which simulates every bench at five corners and in 40 mismatch samples and plants each fault in a copy of the project. It prints a line before sign-off starts, and sign-off's logs grow under build/signoff/mdac15/ while it runs. Its results are in build/signoff/mdac15/spec/table.md (every row with its figure at each corner) and build/signoff/mdac15/report.json (the verdict, every check and its items). The cost of the last full run is at the end of this page.
+`make` takes a few minutes for the build and then about 20 minutes for sign-off on an 8-core machine (the spec and fault checks of the last run below took 561 s and 579 s), because sign-off simulates every bench at five corners and in 40 mismatch samples and plants each fault in a copy of the project. It prints a line before sign-off starts, and sign-off's logs grow under build/signoff/mdac15/ while it runs. Its results are in build/signoff/mdac15/spec/table.md (every row with its figure at each corner) and build/signoff/mdac15/report.json (the verdict, every check and its items). The cost of the last full run is at the end of this page.
 
 Single steps: `make size`, `make views`, `make layout`, `make benches`, `echo-deadband search` (a Latin hypercube over the design file's [search] knobs, each candidate settled on its schematic at the five corners, about 5 minutes on 6 jobs for 40 candidates; `--commit` writes the three best as records in doc/attempts), `make predict` (after a build; it writes build/reports/predictions.md, and `echo-deadband predict --commit` copies it to reports/), and `.venv/bin/echo-deadband --help`. The command can be run from any folder; its default paths are taken from the repository root.
 
