@@ -5,7 +5,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from . import circuit, noise_bench
-from .deck import OUTPUT_CM_MAX_MV, RINGING_WINDOW_NS, TEMPLATES, BenchError, number, ns, timing, volts
+from .deck import (OUTPUT_CM_MAX_MV, RINGING_WINDOW_NS, TEMPLATES, WITHHELD, BenchError, number, ns, timing,
+                   volts)
 from .files import copy_built
 
 CELL = "mdac15"
@@ -145,7 +146,7 @@ def settle_text(d, name="settle", source=None, inputs=None):
         current_from=ns(phases.ck1_rise(last)), current_to=ns(phases.ck1_rise(last + 1)),
         stop=ns(phases.ck1_rise(last + 1)), step=f"{MAX_STEP_PS:g}p", step_ps=f"{MAX_STEP_PS:g}",
         output_cm_max=f"{OUTPUT_CM_MAX_MV:g}", cm_ringing_max_mv=f"{CM_RINGING_MAX_MV:g}",
-        waveforms=WAVEFORMS)
+        waveforms=WAVEFORMS, withheld=WITHHELD)
 
 
 # gain: the open-loop amplifier at mid-scale

@@ -13,6 +13,9 @@ RINGING_WINDOW_NS = 2.0
 # taken against a drifting common mode says nothing about the stage.
 OUTPUT_CM_MAX_MV = 50.0
 
+# what settle echoes in place of its figures; the search reads it too
+WITHHELD = "no figures: the run stopped early or the output common mode is out of range"
+
 TEMPLATES = environment()
 
 

@@ -20,7 +20,6 @@ from .templating import environment
 ROWS = {"residue_error": "residue_error_mv", "ringing": "ringing_mv", "static_current": "static_current_ua"}
 COMMON_MODE = ("output_cm_mv", "cm_ringing_mv")
 GATES = {"output_cm": deck.OUTPUT_CM_MAX_MV, "cm_ringing": benches.CM_RINGING_MAX_MV}
-WITHHELD = "no figures: the run stopped early or the output common mode is out of range"
 
 BEST = 3
 NETLIST = "mdac15.spice"
@@ -157,7 +156,7 @@ class CornerResult:
 def corner_result(log, corner, measured, limits):
     """Rows of one corner from its ngspice log. A garbled or missing figure raises NgspiceError."""
     common = ngspice.figures(log, COMMON_MODE)
-    if WITHHELD not in log:
+    if deck.WITHHELD not in log:
         found = ngspice.figures(log, list(ROWS.values()))
         rows = tuple(Row(row, corner, found[figure], limits[row]) for row, figure in ROWS.items())
         return CornerResult(corner, False, common | found, rows)

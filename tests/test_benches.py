@@ -10,7 +10,7 @@ from echo_deadband import benches, cli, deck, design, ngspice, render
 DESIGN = Path("designs/mdac15.toml")
 POINT = DESIGN.read_text()
 FIGURES = ("residue_error_mv", "ringing_mv", "static_current_ua")
-WITHHELD = "no figures: the run stopped early or the output common mode is out of range"
+WITHHELD = deck.WITHHELD
 NGSPICE_TIMEOUT_S = 600
 
 # the design point with every timing value and the thresholds moved

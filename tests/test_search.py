@@ -312,7 +312,7 @@ def _log(residue=1.0, ringing=0.2, current=100.0, cm=10.0, cm_ringing=1.0, resid
     lines = [f"output_cm_mv = {cm}", f"cm_ringing_mv = {cm_ringing}"]
     lines += [f"residue_mv{index} = {value}" for index, value in residues.items()]
     if withheld:
-        lines.append(search.WITHHELD)
+        lines.append(deck.WITHHELD)
     else:
         lines += [f"residue_error_mv = {residue}", f"ringing_mv = {ringing}", f"static_current_ua = {current}"]
     return "\n".join(lines) + "\n"

@@ -35,6 +35,17 @@ def commit():
     return head
 
 
+def start(test_name):
+    """Commit, kit and the design point of a script that runs the decks of tests/TEST_NAME.py, from the root."""
+    from echo_deadband import design
+
+    head = commit()
+    pdk_root()
+    os.chdir(ROOT)
+    test = test_module(test_name)
+    return head, test, design.load(test.DESIGN)
+
+
 def test_module(name):
     """tests/NAME.py loaded as a module, for the scripts that run its decks unchanged."""
     import importlib.util

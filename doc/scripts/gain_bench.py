@@ -40,11 +40,7 @@ def schematic(d, build, home):
 
 
 def main():
-    head = common.commit()
-    common.pdk_root()
-    os.chdir(common.ROOT)
-    test = common.test_module("test_gain")
-    d = design.load(test.DESIGN)
+    head, test, d = common.start("test_gain")
 
     with tempfile.TemporaryDirectory() as scratch:
         scratch = Path(scratch)

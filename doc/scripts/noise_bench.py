@@ -9,7 +9,7 @@ import time
 from pathlib import Path
 
 import common
-from echo_deadband import budget, design, ngspice, noise_bench, noise_post
+from echo_deadband import budget, ngspice, noise_bench, noise_post
 
 FIGURES = ("sampled_uv", "amplifier_uv", "input_noise_uv")
 WITHHELD = "no noise figure"
@@ -18,11 +18,7 @@ WITHHELD = "no noise figure"
 
 
 def main():
-    head = common.commit()
-    common.pdk_root()
-    os.chdir(common.ROOT)
-    test = common.test_module("test_noise")
-    d = design.load(test.DESIGN)
+    head, test, d = common.start("test_noise")
     hand_uv = 1e6 * budget.sampled_noise(d.capacitors["cs_ff"] * 1e-15, d.capacitors["cf_ff"] * 1e-15, 27.0)
 
     with tempfile.TemporaryDirectory() as scratch:
