@@ -2,7 +2,7 @@
 
 These runs chose the first cut of each bias candidate. They were made on a copy of commit 6627df7, whose cells already had the output-stage hold (MDP, MDN) and the transmission-gate SAZ, with the sizes chosen run by run. Each run wrote flat netlists straight from the cell lists, not through xschem, and ran `signoff sim signoff/mdac15.toml settle --schematic --samples 0` at the five corners (and settle_az_short at tt, ss_cold and ff_hot where noted). The script that wrote those netlists was not kept. Two things differ from the stage as it is built now, so the figures are a record of the study and not of the signed-off stage.
 
-- Multi-finger devices were written with nf > 1, which ngspice simulates weaker than the same fingers drawn apart under the kit's ngbehavior=hsa (a 10/0.15 nfet with nf = 10 carries 26 % less than with nf = 1). The tool now writes one-finger devices in parallel.
+- Multi-finger devices were written with nf > 1, which ngspice simulates weaker than the same fingers drawn apart under the kit's ngbehavior=hsa (a 10/0.15 nfet with nf = 10 carries 329 uA against 490 uA with nf = 1 at VGS = VDS = 0.9 V, doc/scripts/fingers.md from `doc/scripts/fingers.py` at commit 22e4bbe). The tool now writes one-finger devices in parallel.
 - SAZ was closed during the whole of ck1, so while ckx held the summing node at VCM the first stage drove its output into VCM through SAZ and SX. In the study this current took the settle current at ff_hot to 770 uA. mdac15 now closes SAZ only after ckx has fallen.
 
 A corner prints its figures only when the output common mode ends within 50 mV of VCM and moves by 5 mV or less in the last 2 ns of ck2. Otherwise the worst per-period residue error is given in brackets.
