@@ -76,6 +76,19 @@ def opened(netlist):
     return re.sub(r"(?m)^\.end\s*$", "", text)
 
 
+def with_wiring(netlist, x1_ff):
+    """The opened netlist with a capacitor from each first-stage output to vss inside mdac15, standing in
+    for the wiring that extraction finds there."""
+    if x1_ff == 0:
+        return netlist
+    lines = netlist.splitlines()
+    found = [index for index, line in enumerate(lines) if line.startswith("XAMP ")]
+    if len(found) != 1:
+        raise SearchError(f"expected one XAMP line in {NETLIST}, found {len(found)}")
+    wiring = [f"Cwire{net} {net} vss {x1_ff:g}f" for net in ("x1p", "x1n")]
+    return "\n".join(lines[:found[0] + 1] + wiring + lines[found[0] + 1:]) + "\n"
+
+
 # candidates
 
 def knob_parts(name):
@@ -203,6 +216,11 @@ class Candidate:
     def score(self):
         return self.worst.margin if self.finished else None
 
+    @property
+    def withheld(self):
+        """Corners whose settle printed no spec figures."""
+        return sum(result.withheld for result in self.results.values()) if self.finished else None
+
 
 def close(candidate, corners, measured, limits):
     """Score a candidate whose runs have all returned. Any run or figure that fails fails the candidate."""
@@ -222,20 +240,27 @@ def close(candidate, corners, measured, limits):
 
 
 def rank(candidate):
-    """Sort key: finished candidates by their score, best first, then every failed one."""
+    """Sort key: finished candidates by the corners that withheld their figures, fewest first, then by
+    their score, best first; then every failed one.
+
+    The corners are counted first because a corner that withholds its figures has no row to meet, and
+    its per-period residue (hundreds of mV at ss_cold for every candidate so far) would otherwise decide
+    the order alone.
+    """
     if candidate.finished:
-        return (0, -candidate.score, candidate.index)
-    return (1, 0.0, candidate.index)
+        return (0, candidate.withheld, -candidate.score, candidate.index)
+    return (1, 0, 0.0, candidate.index)
 
 
 def progress(candidate, count, best):
     if candidate.finished:
         worst = candidate.worst
-        line = f"candidate {candidate.index} of {count}: worst {worst.name} at {worst.corner} {worst.margin:.2f}"
+        line = (f"candidate {candidate.index} of {count}: {candidate.withheld} corners withheld, "
+                f"worst {worst.name} at {worst.corner} {worst.margin:.2f}")
     else:
         line = f"candidate {candidate.index} of {count}: failed at {candidate.failure}"
     if best is not None and best.finished:
-        return line + f" (best so far {best.score:.2f}, candidate {best.index})"
+        return line + f" (best so far candidate {best.index}, {best.withheld} withheld, {best.score:.2f})"
     return line + " (no candidate has finished yet)"
 
 
@@ -319,7 +344,8 @@ def run(d, build="build", jobs=None, commit=None, source=None, inputs=None, log=
         (folder / CANDIDATES).write_text(json.dumps({
             "design": source, "commit": made_at.commit, "dirty": made_at.dirty, "seed": d.search["seed"],
             "count": count, "corners": corners, "knobs": d.search["knobs"], "limits": limits | GATES,
-            "short_settle": {"warm_up_periods": benches.WARM_UP_PERIODS, "inputs_v": list(inputs)},
+            "short_settle": {"warm_up_periods": benches.WARM_UP_PERIODS, "inputs_v": list(inputs),
+                             "x1_wiring_ff": d.budget["x1_wiring_ff"]},
             "candidates": [as_dict(candidate) for candidate in candidates]}, indent=1) + "\n")
 
     def finish(candidate):
@@ -359,7 +385,7 @@ def run(d, build="build", jobs=None, commit=None, source=None, inputs=None, log=
                 with contextlib.redirect_stdout(io.StringIO()) as printed:
                     render.build(cells_json, home / "views", source=source, kit=kit)
                 (home / "views.log").write_text(printed.getvalue())
-                netlist = opened((home / "views" / NETLIST).read_text())
+                netlist = with_wiring(opened((home / "views" / NETLIST).read_text()), d.budget["x1_wiring_ff"])
             except (render.RenderError, SearchError, OSError) as error:
                 candidate.errors["views"] = str(error)
                 finish(candidate)
@@ -382,7 +408,7 @@ def run(d, build="build", jobs=None, commit=None, source=None, inputs=None, log=
     context = {"source": source, "commit": made_at.commit + ("-dirty" if made_at.dirty else ""),
                "count": count, "seed": d.search["seed"], "knobs": d.search["knobs"], "corners": corners,
                "limits": limits | GATES, "warm_up": benches.WARM_UP_PERIODS, "warm_up_v": d.stage["input_range"],
-               "inputs": list(inputs), "finished": len(finished),
+               "inputs": list(inputs), "finished": len(finished), "x1_wiring_ff": d.budget["x1_wiring_ff"],
                "bias": d.amplifier["second_stage_bias"]}
     written = []
     for place, candidate in enumerate(finished[:BEST], 1):

@@ -25,7 +25,7 @@ FINGER_MIN = 0.84         # narrowest finger of a multi-finger device in the lay
 FINGER_MAX = 5.0
 PAIR_FINGER_MIN = 1.3     # interleaved input pair
 JUNCTION_FF_PER_UM = 0.6  # drain junction and overlap, a rough figure for the x1 and summing nodes
-WIRING_FF = 5.0           # x1 and second-stage nodes
+WIRING_FF = 5.0           # second-stage nodes
 AVT_MV_UM = 5.0           # threshold mismatch of sky130 01v8 devices, an estimate
 COX_FF_PER_UM2 = 8.5
 APPROACH_UA = (1.0, 10.0, 50.0)   # output-stage currents of the approach, where a ring amplifier rings
@@ -43,11 +43,13 @@ KINDS = {
 CANDIDATE_KINDS = {"vcm": {}, "vcm_lvt": {"MP3": "pfet_01v8_lvt"}}
 
 # Starting sizes of each bias candidate, W and L in um, from the schematic settle study recorded in
-# doc/attempts.
+# doc/attempts. vcm starts from the smaller first stage of the issue's own study (MN1 8/0.15, MP2 1.3/0.15,
+# MN2 1.3/0.5), because the wide one of run V11 leaves the full-scale step still slewing in the last 2 ns
+# of ck2 at tt.
 START = {
     "vcm": {
-        "MN1": (60.0, 0.15), "MP1": (90.0, 0.15), "MPR": (20.0, 0.15), "MT": (20.0, 0.5), "MB": (2.0, 0.5),
-        "MBR": (1.0, 0.15), "MP2": (8.0, 0.15), "MN4": (0.84, 1.0), "MN2": (0.42, 0.5), "MP3": (0.84, 0.15),
+        "MN1": (8.0, 0.15), "MP1": (12.0, 0.15), "MPR": (20.0, 0.15), "MT": (20.0, 0.5), "MB": (2.0, 0.5),
+        "MBR": (1.0, 0.15), "MP2": (1.3, 0.15), "MN4": (0.84, 1.0), "MN2": (1.3, 0.5), "MP3": (0.84, 0.15),
         "MCP": (3.2, 0.5), "MCN": (0.8, 0.5), "MDP": (0.84, 0.15), "MDN": (0.84, 0.15),
     },
     "vcm_lvt": {
@@ -575,7 +577,8 @@ def evaluate(design, sizes, corner, b, c_load, c_switch_ff, drivers_ua=0.0, saz=
 
         # loops at rest, reported only
         c_x1 = (m["MP2"].cgg(corner, corner.vdd - first.trip) + m["MN2"].cgg(corner, first.trip)
-                + JUNCTION_FF_PER_UM * 1e-15 * (sizes["MN1"]["w"] + sizes["MP1"]["w"]) + WIRING_FF * 1e-15)
+                + JUNCTION_FF_PER_UM * 1e-15 * (sizes["MN1"]["w"] + sizes["MP1"]["w"])
+                + design.budget["x1_wiring_ff"] * 1e-15)
         try:
             result.phase_margin, result.unity_mhz = phase_margin(
                 lambda f: loop_gain(m, corner, first, rest, beta, c_load, c_x1, f))

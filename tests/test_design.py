@@ -94,7 +94,9 @@ def test_unset_pdk_root_fails(monkeypatch):
 
 @pytest.mark.parametrize("candidate", ["vcm", "vcm_lvt"])
 def test_bias_candidate_is_read(candidate):
-    text = POINT.replace('second_stage_bias = "vcm"', f'second_stage_bias = "{candidate}"')
+    # the design point's own sizes are drawn for its candidate, so they go with it
+    point = POINT[: POINT.index("[sizes]")] if "[sizes]" in POINT else POINT
+    text = point.replace('second_stage_bias = "vcm"', f'second_stage_bias = "{candidate}"')
     assert design.parse(text).amplifier["second_stage_bias"] == candidate
 
 
@@ -156,3 +158,18 @@ def test_lvt_load_lengths_follow_the_candidate():
     with pytest.raises(design.DesignError, match="pfet_01v8_lvt tables lack"):
         design.parse(text + SIZES)
     assert design.parse(text + SIZES.replace("MP3 = [0.84, 0.15]", "MP3 = [0.84, 0.35]")).sizes["MP3"] == (0.84, 0.35)
+
+
+@pytest.mark.parametrize("value, fails", [("-0.1", True), ("0.0", False), ("35.0", False)])
+def test_x1_wiring_may_be_zero_but_not_negative(value, fails):
+    text = re.sub(r"(?m)^x1_wiring_ff = .*$", f"x1_wiring_ff = {value}", POINT)
+    if fails:
+        with pytest.raises(design.DesignError, match=r"\[budget\] x1_wiring_ff must be 0 or more"):
+            design.parse(text)
+    else:
+        assert design.parse(text).budget["x1_wiring_ff"] == float(value)
+
+
+def test_missing_x1_wiring_fails():
+    with pytest.raises(design.DesignError, match=r"\[budget\] lacks x1_wiring_ff"):
+        design.parse(re.sub(r"(?m)^x1_wiring_ff = .*\n", "", POINT))

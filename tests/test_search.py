@@ -300,6 +300,27 @@ def test_netlist_is_opened():
     assert not re.search(r"(?m)^\.end\s*$", text)
 
 
+NETLIST = ".subckt mdac15 inp inn vdd vss\nXAMP sump sumn x1p x1n ringamp\nXCM outp outn cmfb\n.ends\n"
+
+
+def test_x1_wiring_goes_into_mdac15_after_the_amplifier():
+    lines = search.with_wiring(NETLIST, 35.0).splitlines()
+    amplifier = lines.index("XAMP sump sumn x1p x1n ringamp")
+    assert lines[amplifier + 1:amplifier + 3] == ["Cwirex1p x1p vss 35f", "Cwirex1n x1n vss 35f"]
+    assert lines[-1] == ".ends"
+
+
+def test_no_x1_wiring_leaves_the_netlist_alone():
+    assert search.with_wiring(NETLIST, 0.0) == NETLIST
+
+
+@pytest.mark.parametrize("netlist", [NETLIST.replace("XAMP", "XAMQ"), NETLIST.replace("XCM", "XAMP")],
+                         ids=["no amplifier", "two amplifiers"])
+def test_x1_wiring_without_one_amplifier_fails(netlist):
+    with pytest.raises(search.SearchError, match="expected one XAMP line"):
+        search.with_wiring(netlist, 35.0)
+
+
 def test_netlist_without_a_commented_top_cell_fails():
     with pytest.raises(search.SearchError, match="found 0 lines"):
         search.opened(".subckt mdac15 a b\n.ends\n.end\n")
@@ -451,11 +472,34 @@ def test_failed_candidate_ranks_below_every_finished_one(order):
     assert [c.index for c in sorted(candidates, key=search.rank)] == [3, 2, 1]
 
 
+@pytest.mark.parametrize("order", ["fewer withheld first", "fewer withheld last"])
+def test_fewer_withheld_corners_rank_first_whatever_the_margin(order):
+    # one corner withheld with a small per-period residue, against two corners that print figures far
+    # past their limits
+    withheld = _log(cm=60.0, residues={index: 3.0 for index in (2, 3, 4, 5, 6)}, withheld=True)
+    one_withheld = _candidate({"tt": withheld, "ss_hot": _log(residue=1.0)}, index=1)
+    none_withheld = _candidate({"tt": _log(residue=400.0), "ss_hot": _log(residue=300.0)}, index=2)
+    assert one_withheld.score > none_withheld.score
+    assert (one_withheld.withheld, none_withheld.withheld) == (1, 0)
+    candidates = [one_withheld, none_withheld] if order == "fewer withheld first" else [none_withheld, one_withheld]
+    assert [c.index for c in sorted(candidates, key=search.rank)] == [2, 1]
+
+
+@pytest.mark.parametrize("order", ["better first", "better last"])
+def test_equal_withheld_corners_rank_by_score(order):
+    worse = _candidate({"tt": _log(cm=70.0, withheld=True), "ss_hot": _log(residue=5.0)}, index=1)
+    better = _candidate({"tt": _log(cm=70.0, withheld=True), "ss_hot": _log(residue=0.5)}, index=2)
+    assert worse.withheld == better.withheld == 1
+    candidates = [better, worse] if order == "better first" else [worse, better]
+    assert [c.index for c in sorted(candidates, key=search.rank)] == [2, 1]
+
+
 def test_progress_line():
     best = _candidate({"tt": _log(residue=1.6)}, index=1)
     current = _candidate({"tt": _log(), "ss_cold": _log(residue=2.964)}, index=3)
     assert search.progress(current, 40, best) == (
-        "candidate 3 of 40: worst residue_error at ss_cold -0.52 (best so far 0.18, candidate 1)")
+        "candidate 3 of 40: 0 corners withheld, worst residue_error at ss_cold -0.52 "
+        "(best so far candidate 1, 0 withheld, 0.18)")
     failed = _candidate({"tt": ""}, index=0)
     assert search.progress(failed, 40, failed) == (
         "candidate 0 of 40: failed at tt: no line 'output_cm_mv = number' was printed "
@@ -513,7 +557,7 @@ def test_search_runs_the_five_locked_corners(tmp_path, stand_in, capsys):
     progress = sorted(line for line in capsys.readouterr().out.splitlines() if line.startswith("candidate "))
     assert len(progress) == 3
     for index, line in enumerate(progress):
-        assert line.startswith(f"candidate {index} of 3: worst residue_error at tt "), line
+        assert line.startswith(f"candidate {index} of 3: 0 corners withheld, worst residue_error at tt "), line
 
 
 def test_search_writes_candidates_and_records(tmp_path, stand_in, capsys):
@@ -650,5 +694,5 @@ def test_two_candidates_end_to_end(tmp_path, capsys):
     zero = next(c for c in ranked if c.index == 0)
     assert zero.finished, zero.failure
     out = capsys.readouterr().out
-    assert re.search(r"(?m)^candidate 0 of 2: (worst \w+ at \w+ -?\d+\.\d\d|failed at .*) \(best so far ", out)
+    assert re.search(r"(?m)^candidate 0 of 2: (\d corners withheld, worst \w+ at \w+ -?\d+\.\d\d|failed at .*) \(best so far ", out)
     assert len(list(folder.glob("search-design-*.md"))) == len([c for c in ranked if c.finished])

@@ -442,6 +442,8 @@ def test_injection_of_a_transmission_gate_hand_value():
 @pytest.mark.parametrize("candidate, kind", [("vcm", "pfet_01v8"), ("vcm_lvt", "pfet_01v8_lvt")])
 def test_candidate_sets_the_load_flavour(candidate, kind):
     text = open("designs/mdac15.toml").read()
+    # the design point's own sizes are drawn for its candidate, so they go with it
+    text = text[: text.index("[sizes]")] if "[sizes]" in text else text
     text = re.sub(r'(?m)^second_stage_bias = "\w+"', f'second_stage_bias = "{candidate}"', text)
     d = design.parse(text)
     sizes = sizing.starting_sizes(d)

@@ -7,37 +7,37 @@ gm/ID tables at the five locked corners, starting sizes kept. Each row below is 
 
 | Corner | Tail (V) | First stage a side (uA) | Trip point (V) | A1 | Cin (fF) | x1 at rest (V) | VOS (V) | Rest current (nA) | Deadzone window at x1 (mV) | Loop gain (dB) | Output turn-on (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.487 | 48.6 | 1.118 | 9.2 | 109.1 | 1.021 | 1.114 | 0.0447 | 175.4 | 59.7 | 0.58 |
-| ss_hot | 0.470 | 48.6 | 1.093 | 12.5 | 105.4 | 1.006 | 1.232 | 0.0577 | 204.6 | 62.3 | 0.65 |
-| ss_cold | 0.110 | 46.2 | 0.822 | 16.4 | 109.9 | 0.721 | 1.327 | 1.18e-06 | 156.8 | 66.3 | 29.52 |
-| ff_cold | 0.480 | 48.4 | 1.129 | 6.1 | 114.3 | 1.052 | 0.776 | 0.24 | 150.8 | 58.3 | 0.54 |
-| ff_hot | 0.813 | 50.5 | 1.375 | 4.5 | 112.5 | 1.350 | 0.767 | 72.8 | 86.1 | 52.3 | 0.44 |
+| tt | 0.256 | 47.5 | 0.955 | 13.0 | 17.4 | 0.953 | 1.397 | 0.00306 | 242.0 | 60.4 | 0.73 |
+| ss_hot | 0.200 | 47.3 | 0.898 | 15.5 | 17.2 | 0.945 | 1.404 | 0.0152 | 252.3 | 64.1 | 1.25 |
+| ss_cold | 0.023 | 17.7 | 0.752 | 16.9 | 16.9 | 0.688 | 1.349 | 9.5e-07 | 154.2 | 67.2 | 56.77 |
+| ff_cold | 0.297 | 47.3 | 1.003 | 10.1 | 17.7 | 0.947 | 1.340 | 0.000226 | 228.1 | 58.9 | 0.56 |
+| ff_hot | 0.577 | 49.3 | 1.217 | 8.9 | 17.3 | 1.219 | 1.387 | 0.57 | 316.6 | 53.9 | 0.47 |
 
 A negative deadzone window is an overlap, where both output devices conduct at rest.
 
 ## Supply current
 
-The mean of ck1 and ck2, as settle counts it. In ck1 MDP and MDN hold the output stage off and each weak load conducts into its hold. Every period ckx takes each summing node from its trip point to VCM and SAZ draws the charge back from the supply, and the clock inverters charge their switch gates (31.1 uA).
+The mean of ck1 and ck2, as settle counts it. In ck1 MDP and MDN hold the output stage off and each weak load conducts into its hold. Every period ckx takes each summing node from its trip point to VCM and SAZ draws the charge back from the supply, and the clock inverters charge their switch gates (30.4 uA).
 
 | Corner | ck1 (uA) | Summing-node charge (uA) | Supply with charge and drivers (uA) |
 |---|---|---|---|
-| tt | 160.4 | 31.1 | 220.3 |
-| ss_hot | 143.8 | 27.3 | 201.3 |
-| ss_cold | 120.8 | 11.1 | 162.8 |
-| ff_cold | 185.8 | 32.8 | 242.1 |
-| ff_hot | 233.5 | 67.9 | 322.6 |
+| tt | 143.6 | 7.0 | 180.4 |
+| ss_hot | 133.4 | 0.3 | 163.8 |
+| ss_cold | 64.4 | 18.9 | 113.5 |
+| ff_cold | 158.6 | 13.1 | 200.5 |
+| ff_hot | 184.5 | 40.5 | 253.3 |
 
 ## Auto-zero switch
 
-SAZ is a transmission gate of 5.0/0.15 um (NMOS) and 10.0/0.15 um (PMOS), with a half-size dummy. After ckx falls it must take each summing node from VCM to its trip point within 2.5 ns, the shortest ckx-to-ckaz time of the design and the clock source. The time constant counts the switch's own resistance at the trip point.
+SAZ is a transmission gate of 3.2/0.15 um (NMOS) and 6.4/0.15 um (PMOS), with a half-size dummy. After ckx falls it must take each summing node from VCM to its trip point within 2.5 ns, the shortest ckx-to-ckaz time of the design and the clock source. The time constant counts the switch's own resistance at the trip point.
 
 | Corner | Trip point (V) | Time constant (ns) | Time constants in the window |
 |---|---|---|---|
-| tt | 1.118 | 0.956 | 2.6 |
-| ss_hot | 1.093 | 0.941 | 2.7 |
-| ss_cold | 0.822 | 0.827 | 3.0 |
-| ff_cold | 1.129 | 1.041 | 2.4 |
-| ff_hot | 1.375 | 0.473 | 5.3 |
+| tt | 0.955 | 0.855 | 2.9 |
+| ss_hot | 0.898 | 1.150 | 2.2 |
+| ss_cold | 0.752 | 0.625 | 4.0 |
+| ff_cold | 1.003 | 0.589 | 4.2 |
+| ff_hot | 1.217 | 0.761 | 3.3 |
 
 ## Stability
 
@@ -45,11 +45,11 @@ A ring amplifier rings on the approach, while the output stage still carries cur
 
 | Corner | At rest (deg) | 1 uA (deg) | 10 uA (deg) | 50 uA (deg) | Common mode, 1 uA (deg) | Common mode, 10 uA (deg) | Common mode, 50 uA (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | 90.1 | 69.8 | 14.3 | -19.8 | 75.6 | 25.9 | -11.2 |
-| ss_hot | 90.1 | 45.7 | -11.0 | 41.2 | 54.2 | -3.4 | 49.1 |
-| ss_cold | n/a | 1.3 | -27.7 | -3.3 | 5.1 | -19.9 | -1.5 |
-| ff_cold | 90.2 | 82.4 | 45.0 | 2.4 | 84.8 | 55.8 | 13.1 |
-| ff_hot | 90.0 | 87.7 | 69.2 | 28.5 | 88.5 | 74.6 | 38.3 |
+| tt | n/a | 37.7 | -3.1 | -29.8 | 44.5 | 3.4 | -25.3 |
+| ss_hot | 90.1 | n/a | n/a | n/a | n/a | n/a | n/a |
+| ss_cold | n/a | -4.4 | -34.9 | -16.4 | 3.1 | -18.5 | 1.6 |
+| ff_cold | n/a | 60.3 | 18.8 | -16.9 | 63.6 | 23.1 | -13.6 |
+| ff_hot | 90.3 | 74.4 | 38.4 | -2.6 | 75.5 | 40.9 | -0.4 |
 
 ## Deadzone condition
 
@@ -57,66 +57,71 @@ VTHN + |VTHP| + VOS must exceed VDD at rest, and MCN and MCP must each sit below
 
 | Corner | VDD (V) | VTHN (V) | abs(VTHP) (V) | VOS (V) | Sum less VDD (mV) | MCN below threshold by (mV) | MCP below threshold by (mV) | Condition |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.80 | 0.838 | 0.895 | 1.114 | 1047.3 | 585.7 | 461.6 | holds |
-| ss_hot | 1.71 | 0.825 | 0.835 | 1.232 | 1182.3 | 669.9 | 512.4 | holds |
-| ss_cold | 1.71 | 0.971 | 1.083 | 1.327 | 1670.5 | 932.1 | 738.4 | holds |
-| ff_cold | 1.89 | 0.861 | 0.969 | 0.776 | 715.2 | 387.6 | 327.6 | holds |
-| ff_hot | 1.89 | 0.717 | 0.728 | 0.767 | 321.3 | 186.9 | 134.4 | holds |
+| tt | 1.80 | 0.838 | 0.895 | 1.397 | 1330.4 | 734.3 | 596.1 | holds |
+| ss_hot | 1.71 | 0.825 | 0.835 | 1.404 | 1354.7 | 753.1 | 601.6 | holds |
+| ss_cold | 1.71 | 0.971 | 1.083 | 1.349 | 1692.8 | 935.4 | 757.4 | holds |
+| ff_cold | 1.89 | 0.861 | 0.969 | 1.340 | 1279.2 | 698.8 | 580.4 | holds |
+| ff_hot | 1.89 | 0.717 | 0.728 | 1.387 | 941.6 | 516.3 | 425.3 | holds |
 
 ## Checks that fail
 
 | Check | Corner | Value | Limit | Unit | Reason |
 |---|---|---|---|---|---|
-| approach_margin | tt | -19.77 | min 0 | deg | negative at 50 uA |
-| cm_approach_margin | tt | -11.23 | min 0 | deg | common-mode loop: negative at 50 uA |
-| gain | tt | 59.67 | min 75.66 | dB |  |
-| deadzone | tt | 47.08 | max 0.35 | mV |  |
-| offset_term | tt | 1.898 | max 0.2944 | mV |  |
-| random_terms | tt | 4.339 | max 0.95 | mV |  |
-| approach_margin | ss_hot | -11.04 | min 0 | deg | negative at 10 uA |
-| cm_approach_margin | ss_hot | -3.421 | min 0 | deg | common-mode loop: negative at 10 uA |
-| gain | ss_hot | 62.3 | min 75.66 | dB |  |
-| deadzone | ss_hot | 40.38 | max 0.35 | mV |  |
-| offset_term | ss_hot | 1.396 | max 0.2944 | mV |  |
-| random_terms | ss_hot | 3.233 | max 0.95 | mV |  |
-| turn_on | ss_cold | 29.52 | max 1.15 | ns |  |
-| approach_margin | ss_cold | -27.66 | min 0 | deg | negative at 10 uA |
-| cm_approach_margin | ss_cold | -19.9 | min 0 | deg | common-mode loop: negative at 10 uA |
-| gain | ss_cold | 66.26 | min 75.66 | dB |  |
-| deadzone | ss_cold | 23.62 | max 0.35 | mV |  |
-| offset_term | ss_cold | 1.065 | max 0.2944 | mV |  |
-| random_terms | ss_cold | 2.516 | max 0.95 | mV |  |
-| static_current | ff_cold | 242.1 | max 240 | uA |  |
-| gain | ff_cold | 58.29 | min 75.66 | dB |  |
-| deadzone | ff_cold | 61.04 | max 0.35 | mV |  |
-| offset_term | ff_cold | 2.863 | max 0.2944 | mV |  |
-| random_terms | ff_cold | 6.487 | max 0.95 | mV |  |
-| static_current | ff_hot | 322.6 | max 240 | uA |  |
-| gain | ff_hot | 52.32 | min 75.66 | dB |  |
-| deadzone | ff_hot | 47.79 | max 0.35 | mV |  |
-| offset_term | ff_hot | 3.923 | max 0.2944 | mV |  |
-| random_terms | ff_hot | 8.861 | max 0.95 | mV |  |
+| approach_margin | tt | -29.82 | min 0 | deg | negative at 50 uA |
+| cm_approach_margin | tt | -25.26 | min 0 | deg | common-mode loop: negative at 50 uA |
+| gain | tt | 60.44 | min 75.66 | dB |  |
+| deadzone | tt | 41.39 | max 0.35 | mV |  |
+| offset_term | tt | 1.209 | max 0.2944 | mV |  |
+| random_terms | tt | 2.811 | max 0.95 | mV |  |
+| turn_on | ss_hot | 1.25 | max 1.15 | ns |  |
+| approach_margin | ss_hot | n/a | min 0 | deg | ss_hot: MCN cannot carry 50 uA |
+| cm_approach_margin | ss_hot | n/a | min 0 | deg | common-mode loop: ss_hot: MCN cannot carry 50 uA |
+| gain | ss_hot | 64.12 | min 75.66 | dB |  |
+| deadzone | ss_hot | 36.2 | max 0.35 | mV |  |
+| offset_term | ss_hot | 1.015 | max 0.2944 | mV |  |
+| random_terms | ss_hot | 2.39 | max 0.95 | mV |  |
+| turn_on | ss_cold | 56.77 | max 1.15 | ns |  |
+| tail_headroom | ss_cold | 0.02299 | min 0.1059 | V |  |
+| approach_margin | ss_cold | -34.89 | min 0 | deg | negative at 10 uA |
+| cm_approach_margin | ss_cold | -18.54 | min 0 | deg | common-mode loop: negative at 10 uA |
+| gain | ss_cold | 67.19 | min 75.66 | dB |  |
+| deadzone | ss_cold | 20.2 | max 0.35 | mV |  |
+| offset_term | ss_cold | 0.9265 | max 0.2944 | mV |  |
+| random_terms | ss_cold | 2.202 | max 0.95 | mV |  |
+| approach_margin | ff_cold | -16.92 | min 0 | deg | negative at 50 uA |
+| cm_approach_margin | ff_cold | -13.59 | min 0 | deg | common-mode loop: negative at 50 uA |
+| gain | ff_cold | 58.9 | min 75.66 | dB |  |
+| deadzone | ff_cold | 49.91 | max 0.35 | mV |  |
+| offset_term | ff_cold | 1.547 | max 0.2944 | mV |  |
+| random_terms | ff_cold | 3.553 | max 0.95 | mV |  |
+| static_current | ff_hot | 253.3 | max 240 | uA |  |
+| approach_margin | ff_hot | -2.606 | min 0 | deg | negative at 50 uA |
+| cm_approach_margin | ff_hot | -0.4183 | min 0 | deg | common-mode loop: negative at 50 uA |
+| gain | ff_hot | 53.87 | min 75.66 | dB |  |
+| deadzone | ff_hot | 78.5 | max 0.35 | mV |  |
+| offset_term | ff_hot | 1.753 | max 0.2944 | mV |  |
+| random_terms | ff_hot | 4.008 | max 0.95 | mV |  |
 | sampling_tau | ss_cold | 0.9835 | max 0.6606 | ns |  |
 
 ## Whole-amplifier auto-zero
 
-Phase margin of the unity-gain loop that whole-amplifier auto-zero would close in ck1, by corner: tt 90.1 deg, ss_hot 90.0 deg, ss_cold n/a (the loop gain is 0.000498 at 1 kHz, under one, so it has no crossing), ff_cold 90.1 deg, ff_hot 89.8 deg.
+Phase margin of the unity-gain loop that whole-amplifier auto-zero would close in ck1, by corner: tt n/a (the loop gain is 0.574 at 1 kHz, under one, so it has no crossing), ss_hot 90.0 deg, ss_cold n/a (the loop gain is 0.000444 at 1 kHz, under one, so it has no crossing), ff_cold n/a (the loop gain is 0.0428 at 1 kHz, under one, so it has no crossing), ff_hot 90.1 deg.
 
 ## Amplifier sizes
 
 | Device | W (um) | L (um) | Fingers |
 |---|---|---|---|
-| MN1 | 60.0 | 0.15 | 12 |
-| MP1 | 90.0 | 0.15 | 18 |
-| MPR | 20.0 | 0.15 | 4 |
+| MN1 | 15.36 | 0.15 | 4 |
+| MP1 | 8.06 | 0.15 | 2 |
+| MPR | 30.66 | 0.15 | 7 |
 | MT | 20.0 | 0.5 | 10 |
 | MB | 2.0 | 0.5 | 1 |
 | MBR | 1.0 | 0.15 | 1 |
-| MP2 | 8.0 | 0.15 | 2 |
-| MN4 | 0.84 | 1.0 | 1 |
-| MN2 | 0.42 | 0.5 | 1 |
-| MP3 | 0.84 | 0.15 | 1 |
-| MCP | 3.2 | 0.5 | 1 |
-| MCN | 0.8 | 0.5 | 1 |
+| MP2 | 4.68 | 0.15 | 1 |
+| MN4 | 0.88 | 1.0 | 1 |
+| MN2 | 0.5 | 0.5 | 1 |
+| MP3 | 0.43 | 0.15 | 1 |
+| MCP | 4.44 | 0.5 | 1 |
+| MCN | 0.69 | 0.5 | 1 |
 | MDP | 0.84 | 0.15 | 1 |
 | MDN | 0.84 | 0.15 | 1 |

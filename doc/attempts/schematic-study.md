@@ -29,7 +29,7 @@ Figures are residue error, ringing and static current.
 | L19 | smaller first stage, 24/36 um | 21.8 mV, 1.69 mV, 241 uA | (CM ringing 9.51 mV) | (CM off) | 7.70 mV, 0.47 mV, 301 uA | 65.6 mV, 0.78 mV, 489 uA |
 | L21 | MN1 60/0.15, MP1 90/0.15, MPR 20/0.15, MB 4/0.5, MT 40/0.5, MP2 8/0.15, MN4 0.84/1, MN2 0.84/1, MP3 lvt 0.84/0.5, MCP 3.2/0.5, MCN 0.8/0.5, SAZ 0.84/3.36 | 10.6 mV, 0.60 mV, 333 uA | 138.7 mV, 120.8 mV, 264 uA | (232 mV) | 8.04 mV, 0.38 mV, 434 uA | 98.8 mV, 3.59 mV, 770 uA |
 
-L21 and V11 became the first cuts of the two candidates in echo_deadband/sizing.py. Both pass the common-mode gates at four corners and miss the residue row everywhere. The lvt load spreads less over the corners than the pfet_01v8 load (3.7 to 29 uA/um against 0.2 to 41 uA/um at VSG = VDD - 0.9 V), which lets vcm_lvt meet the ringing row at tt and ff_cold, but its N edge tracks the trip point worse, so its deadzone at ff_hot is wider (99 mV of residue against 43 mV).
+L21 and V11 became the first cuts of the two candidates in echo_deadband/sizing.py. V11 stayed the first cut of vcm until the extraction study, after which vcm starts from the issue's smaller first stage (MN1 8/0.15, MP1 12/0.15, MP2 1.3/0.15, MN2 1.3/0.5). Both pass the common-mode gates at four corners and miss the residue row everywhere. The lvt load spreads less over the corners than the pfet_01v8 load (3.7 to 29 uA/um against 0.2 to 41 uA/um at VSG = VDD - 0.9 V), which lets vcm_lvt meet the ringing row at tt and ff_cold, but its N edge tracks the trip point worse, so its deadzone at ff_hot is wider (99 mV of residue against 43 mV).
 
 ## What limits each corner
 
