@@ -40,7 +40,8 @@ DONE = "predict done"
 SIDES = ("p", "n")
 
 TEMPLATES = environment()
-TEMPLATES.filters["percent"] = lambda ratio: f"{round(ratio * 100, 1) + 0.0:+.1f} %"
+TEMPLATES.filters["percent"] = lambda ratio: "n/a" if ratio is None else f"{round(ratio * 100, 1) + 0.0:+.1f} %"
+TEMPLATES.filters["figure"] = lambda value: "n/a" if value is None else "%.4g" % value
 
 
 class PredictError(RuntimeError):
@@ -146,8 +147,10 @@ def predicted(sizing, design, b):
     if CORNER not in corners:
         raise PredictError(f"the sizing has no {CORNER} corner")
     point = corners[CORNER]
-    needed = ("first_side_ua", "branches_ua", "rest_na", "vos", "vcp", "vcn", "window_mv", "a1", "gain_db",
-              "phase_margin_deg", "unity_mhz")
+    needed = ("first_side_ua", "branches_ua", "rest_na", "vos", "vcp", "vcn", "window_mv", "a1", "gain_db")
+    # a rest loop under 0 dB at its lowest frequency has no crossing, and the sizing says so
+    if not point.get("rest_loop"):
+        needed += ("phase_margin_deg", "unity_mhz")
     missing = [key for key in needed if point.get(key) is None]
     if missing:
         raise PredictError(f"the sizing's {CORNER} point lacks {', '.join(missing)} (no rest point?)")
@@ -157,12 +160,14 @@ def predicted(sizing, design, b):
                                       point["vcp"], point["vcn"])
     p_share = p_branch / (p_branch + n_branch)
     iref = design.amplifier["iref_ua"]
-    tau = tau_from_unity(point["unity_mhz"] * 1e6)
     values = {"current_bias": iref, "deadzone": point["window_mv"] / point["a1"], "dc_gain": point["gain_db"],
-              "phase_margin": point["phase_margin_deg"], "tau": tau,
-              "settled_accuracy": settled_mv(b, tau, design.budget["full_scale_residue_v"]),
+              "phase_margin": None, "tau": None, "settled_accuracy": None,
               "current_total": (2 * point["first_side_ua"] + 2 * point["branches_ua"] + 2e-3 * point["rest_na"]
                                 + iref)}
+    if not point.get("rest_loop"):
+        values["phase_margin"] = point["phase_margin_deg"]
+        values["tau"] = tau_from_unity(point["unity_mhz"] * 1e6)
+        values["settled_accuracy"] = settled_mv(b, values["tau"], design.budget["full_scale_residue_v"])
     for side in SIDES:
         values[f"current_first_{side}"] = point["first_side_ua"]
         values[f"current_pbranch_{side}"] = point["branches_ua"] * p_share
@@ -183,6 +188,8 @@ class Row:
 
     def error(self, netlist):
         value = self.measured[netlist]
+        if value is None or self.predicted is None:
+            return None
         if self.kind.linear_db:
             return 10 ** ((value - self.predicted) / 20) - 1
         if self.predicted == 0:
@@ -208,9 +215,16 @@ def compare(predictions, measurements):
     for kind in KINDS:
         if kind.name not in predictions:
             raise PredictError(f"no prediction of {kind.name}")
+        if predictions[kind.name] is None and kind.name not in NO_CROSSING:
+            raise PredictError(f"no prediction of {kind.name}")
         measured = {}
         for netlist, figures in measurements.items():
-            value = figures.get(kind.name)
+            if kind.name not in figures:
+                raise PredictError(f"no {netlist} figure of {kind.name}")
+            value = figures[kind.name]
+            if value is None and kind.name in NO_CROSSING:
+                measured[netlist] = None
+                continue
             if value is None or not math.isfinite(value):
                 raise PredictError(f"no {netlist} figure of {kind.name}")
             measured[netlist] = value
@@ -437,6 +451,10 @@ def read_columns(path, names):
 
 # figures from a run
 
+# reported only, and left empty where the loop at rest is under 0 dB at its lowest frequency
+NO_CROSSING = ("phase_margin", "tau", "settled_accuracy")
+
+
 def unity(frequency, loop_db, loop_phase):
     """(crossing in Hz, phase margin) of the first fall of the loop gain through 0 dB."""
     if loop_db[0] <= 0:
@@ -482,10 +500,12 @@ def figures_of(op, vdd, ac=None, dc=None, vectors=None, b=None, step_v=1.0):
         if abs(ac["amplifier_db"][0] - ac["amplifier_db"][1]) > FLAT_DB:
             raise PredictError("the amplifier's gain is not flat at the lowest AC frequency")
         values["dc_gain"] = float(ac["amplifier_db"][0])
-        crossing, margin = unity(ac["frequency"], ac["loop_db"], ac["loop_phase"])
-        values["phase_margin"] = margin
-        values["tau"] = tau_from_unity(crossing)
-        values["settled_accuracy"] = settled_mv(b, values["tau"], step_v)
+        values.update(dict.fromkeys(NO_CROSSING))
+        if ac["loop_db"][0] > 0:
+            crossing, margin = unity(ac["frequency"], ac["loop_db"], ac["loop_phase"])
+            values["phase_margin"] = margin
+            values["tau"] = tau_from_unity(crossing)
+            values["settled_accuracy"] = settled_mv(b, values["tau"], step_v)
     if dc is not None:
         widths = []
         for index, side in enumerate(SIDES):

@@ -25,9 +25,8 @@ def _design(tmp_path, text):
     return design.load(path)
 
 
-WITHHELD = ("with the second-round sizes the ck1 hold's noise density stays nearly flat past 10 GHz, so the top "
-            "decade of the sweep holds 2.1 % of the power and the bench prints no noise figure at tt on the "
-            "schematic; a sweep to 1 THz left 2.7 % in its own top decade, so the source is not found yet")
+WITHHELD = ("with the search's sizes the output devices rest at 15 fA to 8.8 pA in the ck2 hold at tt on the "
+            "schematic (CI run of 1574e7a), under the bench's 0.1 nA floor, so the bench prints no noise figure")
 
 
 # the deck from the design file
@@ -285,11 +284,11 @@ def loop_reads(holds, tmp_path_factory):
 # The bounds that the deck prints are moved to just beside what the run reads, so the whole script is
 # taken through each gate on a real run.
 @pytest.mark.parametrize("setting, scale, passes", [
-    pytest.param("rest_max_ua", 1.001, True, marks=pytest.mark.xfail(strict=True, reason=WITHHELD)),
+    ("rest_max_ua", 1.001, True),
     ("rest_max_ua", 0.999, False),
-    pytest.param("rest_min_ua", 0.999, True, marks=pytest.mark.xfail(strict=True, reason=WITHHELD)),
+    ("rest_min_ua", 0.999, True),
     ("rest_min_ua", 1.001, False),
-    pytest.param("output_cm_max_mv", 1.001, True, marks=pytest.mark.xfail(strict=True, reason=WITHHELD)),
+    ("output_cm_max_mv", 1.001, True),
     ("output_cm_max_mv", 0.999, False),
 ])
 def test_printed_bounds_gate_the_figures(holds, loop_reads, tmp_path, setting, scale, passes):
@@ -298,8 +297,17 @@ def test_printed_bounds_gate_the_figures(holds, loop_reads, tmp_path, setting, s
     folder = tmp_path / "run"
     shutil.copytree(holds["loop"], folder)
     log = folder / noise_post.LOG
-    text, count = re.subn(rf"(?m)^{setting} = .*$", f"{setting} = {scale * read:.6e}", log.read_text())
-    assert count == 1
+    # the other current bounds are put just outside what the run reads, so that only the one under test
+    # decides (the output devices of the signed-off sizes rest under the deck's 0.1 nA floor at tt)
+    bounds = {"rest_min_ua": 0.5 * min(currents), "rest_max_ua": 2.0 * max(currents)}
+    bounds[setting] = scale * read
+    text = log.read_text()
+    for name, value in bounds.items():
+        text, count = re.subn(rf"(?m)^{name} = .*$", f"{name} = {value:.6e}", text)
+        assert count == 1
+    if setting == "output_cm_max_mv":
+        text, count = re.subn(rf"(?m)^{setting} = .*$", f"{setting} = {scale * read:.6e}", text)
+        assert count == 1
     log.write_text(text)
 
     code, out, err = _post(None, folder)

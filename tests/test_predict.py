@@ -94,6 +94,25 @@ def test_a_missing_figure_fails():
         predict.compare(predictions(), figures)
 
 
+@pytest.mark.parametrize("netlist", ["predicted", "schematic"])
+def test_a_loop_with_no_crossing_is_reported_empty(netlist):
+    empty = dict.fromkeys(predict.NO_CROSSING)
+    guess = {**predictions(), **empty} if netlist == "predicted" else predictions()
+    figures = measurements(**empty) if netlist == "schematic" else measurements()
+    rows = predict.compare(guess, figures)
+    tau = next(row for row in rows if row.kind.name == "tau")
+    assert tau.error("schematic") is None and tau.status == "reported"
+    assert predict.verdict(rows, {}) == []
+
+
+@pytest.mark.parametrize("name", ["vos_p", "current_first_n", "dc_gain"])
+def test_an_empty_figure_of_another_quantity_fails(name):
+    with pytest.raises(predict.PredictError, match=f"no schematic figure of {name}"):
+        predict.compare(predictions(), measurements(**{name: None}))
+    with pytest.raises(predict.PredictError, match=f"no prediction of {name}"):
+        predict.compare({**predictions(), name: None}, measurements())
+
+
 def test_a_nan_figure_fails():
     with pytest.raises(predict.PredictError):
         predict.compare(predictions(), measurements(vos_p=math.nan))
