@@ -32,9 +32,9 @@ GMIN = 1e-12
 LOOP_GAIN = 1e3
 HELD_MV = 1.0
 FLAT_DB = 0.05
-AC = {"points": 20, "start": 10, "stop": 1e10}
+AC = {"points": 20, "start": 1e-3, "stop": 1e10}   # from 1 mHz, because an output stage resting at fA puts the rest pole under 1 Hz
 # 50 uV a side between points: the edges are interpolated, and finer steps cost minutes a run
-SWEEP = {"start": -0.02, "stop": 0.02, "step": 1e-4}
+SWEEP = {"start": -0.1, "stop": 0.1, "step": 5e-4}   # the deadzone of the search's sizes is wider than +-20 mV at the input
 TIMEOUT_S = 900
 DONE = "predict done"
 SIDES = ("p", "n")
