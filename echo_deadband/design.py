@@ -15,7 +15,7 @@ REQUIRED = {
                   "bias_ua", "gmin_floor_na"),
     "budget": ("temp_c", "systematic_mv", "random_mv", "worst_of_sigma", "gain_error_mv",
                "settling_error_mv", "deadzone_error_mv", "sampling_error_mv", "full_scale_residue_v",
-               "cap_mismatch_coeff", "summing_parasitic_ff", "x1_wiring_ff", "second_stage_offset_mv",
+               "cap_mismatch_coeff", "summing_parasitic_ff", "x1_wiring_ff", "vc_wiring_ff", "second_stage_offset_mv",
                "saz_injection_mv", "noise_row_uv"),
 }
 
@@ -125,8 +125,9 @@ def parse(text, path="<design>"):
     for section, key in positive:
         if sections[section][key] <= 0:
             raise DesignError(f"{path}: [{section}] {key} must be positive")
-    if sections["budget"]["x1_wiring_ff"] < 0:
-        raise DesignError(f"{path}: [budget] x1_wiring_ff must be 0 or more")
+    for key in ("x1_wiring_ff", "vc_wiring_ff"):
+        if sections["budget"][key] < 0:
+            raise DesignError(f"{path}: [budget] {key} must be 0 or more")
     stage = sections["stage"]
     if stage["bits"] != int(stage["bits"]):
         raise DesignError(f"{path}: [stage] bits must be a whole number")

@@ -76,17 +76,20 @@ def opened(netlist):
     return re.sub(r"(?m)^\.end\s*$", "", text)
 
 
-def with_wiring(netlist, x1_ff):
-    """The opened netlist with a capacitor from each first-stage output to vss inside mdac15, standing in
-    for the wiring that extraction finds there."""
-    if x1_ff == 0:
-        return netlist
+def with_wiring(netlist, x1_ff, vc_ff=0.0):
+    """The opened netlist with capacitors to vss standing in for the wiring that extraction finds: on each
+    first-stage output inside mdac15, and on each second-stage output inside ringamp."""
     lines = netlist.splitlines()
-    found = [index for index, line in enumerate(lines) if line.startswith("XAMP ")]
-    if len(found) != 1:
-        raise SearchError(f"expected one XAMP line in {NETLIST}, found {len(found)}")
-    wiring = [f"Cwire{net} {net} vss {x1_ff:g}f" for net in ("x1p", "x1n")]
-    return "\n".join(lines[:found[0] + 1] + wiring + lines[found[0] + 1:]) + "\n"
+    for anchor, nets, value in ((".subckt ringamp ", ("vcpp", "vcpn", "vcnp", "vcnn"), vc_ff),
+                                ("XAMP ", ("x1p", "x1n"), x1_ff)):
+        if value == 0:
+            continue
+        found = [index for index, line in enumerate(lines) if line.startswith(anchor)]
+        if len(found) != 1:
+            raise SearchError(f"expected one {anchor.strip()} line in {NETLIST}, found {len(found)}")
+        wiring = [f"Cwire{net} {net} vss {value:g}f" for net in nets]
+        lines = lines[:found[0] + 1] + wiring + lines[found[0] + 1:]
+    return "\n".join(lines) + "\n"
 
 
 # candidates
@@ -345,7 +348,7 @@ def run(d, build="build", jobs=None, commit=None, source=None, inputs=None, log=
             "design": source, "commit": made_at.commit, "dirty": made_at.dirty, "seed": d.search["seed"],
             "count": count, "corners": corners, "knobs": d.search["knobs"], "limits": limits | GATES,
             "short_settle": {"warm_up_periods": benches.WARM_UP_PERIODS, "inputs_v": list(inputs),
-                             "x1_wiring_ff": d.budget["x1_wiring_ff"]},
+                             "x1_wiring_ff": d.budget["x1_wiring_ff"], "vc_wiring_ff": d.budget["vc_wiring_ff"]},
             "candidates": [as_dict(candidate) for candidate in candidates]}, indent=1) + "\n")
 
     def finish(candidate):
@@ -385,7 +388,8 @@ def run(d, build="build", jobs=None, commit=None, source=None, inputs=None, log=
                 with contextlib.redirect_stdout(io.StringIO()) as printed:
                     render.build(cells_json, home / "views", source=source, kit=kit)
                 (home / "views.log").write_text(printed.getvalue())
-                netlist = with_wiring(opened((home / "views" / NETLIST).read_text()), d.budget["x1_wiring_ff"])
+                netlist = with_wiring(opened((home / "views" / NETLIST).read_text()), d.budget["x1_wiring_ff"],
+                                      d.budget["vc_wiring_ff"])
             except (render.RenderError, SearchError, OSError) as error:
                 candidate.errors["views"] = str(error)
                 finish(candidate)
@@ -408,7 +412,7 @@ def run(d, build="build", jobs=None, commit=None, source=None, inputs=None, log=
     context = {"source": source, "commit": made_at.commit + ("-dirty" if made_at.dirty else ""),
                "count": count, "seed": d.search["seed"], "knobs": d.search["knobs"], "corners": corners,
                "limits": limits | GATES, "warm_up": benches.WARM_UP_PERIODS, "warm_up_v": d.stage["input_range"],
-               "inputs": list(inputs), "finished": len(finished), "x1_wiring_ff": d.budget["x1_wiring_ff"],
+               "inputs": list(inputs), "finished": len(finished), "x1_wiring_ff": d.budget["x1_wiring_ff"], "vc_wiring_ff": d.budget["vc_wiring_ff"],
                "bias": d.amplifier["second_stage_bias"]}
     written = []
     for place, candidate in enumerate(finished[:BEST], 1):

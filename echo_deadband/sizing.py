@@ -651,8 +651,10 @@ def switches(switch_w, saz=SAZ, saz_dummy=SAZ_DUMMY):
         "SO": {"n": drawn(2.0, 0.15), "p": drawn(4.0, 0.15)},
         "SAZ": {side: drawn(saz[side]["w"], saz[side]["l"]) for side in ("n", "p")},
         "SAD": {side: drawn(saz_dummy[side]["w"], saz_dummy[side]["l"]) for side in ("n", "p")},
-        "INV": {"n": drawn(1.0, 0.15), "p": drawn(2.0, 0.15)},
-        "NOR": {"n": drawn(1.0, 0.15), "p": drawn(4.0, 0.15)},
+        # The complements drive 100 to 250 fF of extracted wiring as well as their gates, and a 1 um
+        # inverter left azb a nanosecond behind az, so SAZ opened after ck1 had fallen.
+        "INV": {"n": drawn(4.0, 0.15), "p": drawn(8.0, 0.15)},
+        "NOR": {"n": drawn(4.0, 0.15), "p": drawn(16.0, 0.15)},
         "INV_CK1": {"n": drawn(switch["w"] / 4, 0.15), "p": drawn(switch_p["w"] / 4, 0.15)},
     }
 

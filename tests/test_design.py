@@ -160,16 +160,18 @@ def test_lvt_load_lengths_follow_the_candidate():
     assert design.parse(text + SIZES.replace("MP3 = [0.84, 0.15]", "MP3 = [0.84, 0.35]")).sizes["MP3"] == (0.84, 0.35)
 
 
+@pytest.mark.parametrize("key", ["x1_wiring_ff", "vc_wiring_ff"])
 @pytest.mark.parametrize("value, fails", [("-0.1", True), ("0.0", False), ("35.0", False)])
-def test_x1_wiring_may_be_zero_but_not_negative(value, fails):
-    text = re.sub(r"(?m)^x1_wiring_ff = .*$", f"x1_wiring_ff = {value}", POINT)
+def test_wiring_may_be_zero_but_not_negative(key, value, fails):
+    text = re.sub(rf"(?m)^{key} = .*$", f"{key} = {value}", POINT)
     if fails:
-        with pytest.raises(design.DesignError, match=r"\[budget\] x1_wiring_ff must be 0 or more"):
+        with pytest.raises(design.DesignError, match=rf"\[budget\] {key} must be 0 or more"):
             design.parse(text)
     else:
-        assert design.parse(text).budget["x1_wiring_ff"] == float(value)
+        assert design.parse(text).budget[key] == float(value)
 
 
-def test_missing_x1_wiring_fails():
-    with pytest.raises(design.DesignError, match=r"\[budget\] lacks x1_wiring_ff"):
-        design.parse(re.sub(r"(?m)^x1_wiring_ff = .*\n", "", POINT))
+@pytest.mark.parametrize("key", ["x1_wiring_ff", "vc_wiring_ff"])
+def test_missing_wiring_fails(key):
+    with pytest.raises(design.DesignError, match=rf"\[budget\] lacks {key}"):
+        design.parse(re.sub(rf"(?m)^{key} = .*\n", "", POINT))

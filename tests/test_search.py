@@ -301,6 +301,8 @@ def test_netlist_is_opened():
 
 
 NETLIST = ".subckt mdac15 inp inn vdd vss\nXAMP sump sumn x1p x1n ringamp\nXCM outp outn cmfb\n.ends\n"
+AMPLIFIER = (".subckt ringamp inp inn outp outn x1p x1n vfb vb rst rstb iref vbn vdd vss\n"
+             "XMP2p vcpp x1p vdd vdd pfet\n.ends\n")
 
 
 def test_x1_wiring_goes_into_mdac15_after_the_amplifier():
@@ -310,8 +312,16 @@ def test_x1_wiring_goes_into_mdac15_after_the_amplifier():
     assert lines[-1] == ".ends"
 
 
-def test_no_x1_wiring_leaves_the_netlist_alone():
+def test_second_stage_wiring_goes_into_the_amplifier():
+    lines = search.with_wiring(AMPLIFIER + NETLIST, 35.0, 9.0).splitlines()
+    top = lines.index(".subckt ringamp inp inn outp outn x1p x1n vfb vb rst rstb iref vbn vdd vss")
+    assert lines[top + 1:top + 5] == [f"Cwire{net} {net} vss 9f" for net in ("vcpp", "vcpn", "vcnp", "vcnn")]
+    assert "Cwirex1p x1p vss 35f" in lines
+
+
+def test_no_wiring_leaves_the_netlist_alone():
     assert search.with_wiring(NETLIST, 0.0) == NETLIST
+    assert search.with_wiring(AMPLIFIER + NETLIST, 0.0, 0.0) == AMPLIFIER + NETLIST
 
 
 @pytest.mark.parametrize("netlist", [NETLIST.replace("XAMP", "XAMQ"), NETLIST.replace("XCM", "XAMP")],
@@ -319,6 +329,12 @@ def test_no_x1_wiring_leaves_the_netlist_alone():
 def test_x1_wiring_without_one_amplifier_fails(netlist):
     with pytest.raises(search.SearchError, match="expected one XAMP line"):
         search.with_wiring(netlist, 35.0)
+
+
+@pytest.mark.parametrize("netlist", [NETLIST, AMPLIFIER + AMPLIFIER + NETLIST], ids=["none", "two"])
+def test_second_stage_wiring_without_one_amplifier_cell_fails(netlist):
+    with pytest.raises(search.SearchError, match="expected one .subckt ringamp line"):
+        search.with_wiring(netlist, 0.0, 9.0)
 
 
 def test_netlist_without_a_commented_top_cell_fails():
