@@ -34,12 +34,21 @@ class Variant:
     x1_ff: float
     vfb_pf: float
     corners: tuple
+    vc_ff: float = 0.0
+    ringamp: str = "schematic"      # or "extracted", or "devices" for the extracted one without its wiring
 
     def lines(self):
         added = [f"Cstudy{net} {net} vss {self.x1_ff:g}f" for net in ("x1p", "x1n") if self.x1_ff]
         if self.vfb_pf:
             added.append(f"Cstudyvfb vfb vss {self.vfb_pf:g}p")
         return added
+
+    def amplifier_lines(self):
+        return [f"Cstudy{net} {net} vss {self.vc_ff:g}f" for net in SECOND_STAGE if self.vc_ff]
+
+
+SECOND_STAGE = ("vcpp", "vcpn", "vcnp", "vcnn")
+AMPLIFIERS = {"schematic": "schematic", "extracted": "extracted", "devices": "extracted, no wiring"}
 
 
 # The first variant adds nothing. It reruns signoff's tt deck through ngspice.run, so the added
@@ -50,6 +59,10 @@ VARIANTS = (
     Variant("x1_35f_vfb_0.5p", 35, 0.5, ("tt",)),
     Variant("x1_35f_vfb_2p", 35, 2, ("tt", "ff_cold", "ff_hot")),
     Variant("x1_35f_vfb_5p", 35, 5, ("tt", "ff_cold", "ff_hot")),
+    Variant("vc_9f", 0, 0, ("tt", "ff_cold"), vc_ff=9),
+    Variant("x1_35f_vc_9f", 35, 0, ("tt", "ff_cold"), vc_ff=9),
+    Variant("extracted_ringamp", 0, 0, ("tt", "ff_cold"), ringamp="extracted"),
+    Variant("extracted_ringamp_devices", 0, 0, ("tt", "ff_cold"), ringamp="devices"),
 )
 
 
@@ -143,14 +156,47 @@ def with_capacitors(cells, added):
     return "\n".join(lines[:found[0] + 1] + added + lines[found[0] + 1:]) + "\n"
 
 
+def subcircuit(text, name, where):
+    """(start, end) line indices of .subckt name ... .ends in text's lines."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name]]
+    if len(starts) != 1:
+        raise SystemExit(f"{where} defines {name} {len(starts)} times, expected once")
+    ends = [index for index in range(starts[0], len(lines)) if lines[index].startswith(".ends")]
+    if not ends:
+        raise SystemExit(f"{where} does not close {name}")
+    return lines, starts[0], ends[0]
+
+
+def with_amplifier(cells, variant, extracted):
+    """cells.spice with the ring amplifier as the variant asks: the schematic one with capacitors added on
+    the second-stage outputs, or the extracted one with or without its wiring capacitors."""
+    lines, start, end = subcircuit(cells, "ringamp", "cells.spice")
+    if variant.ringamp == "schematic":
+        block = lines[start:start + 1] + variant.amplifier_lines() + lines[start + 1:end + 1]
+    else:
+        other, first, last = subcircuit(extracted, "ringamp", "the extracted ringamp netlist")
+        if other[first].split() != lines[start].split():
+            raise SystemExit("the extracted ringamp has other ports than the schematic one")
+        block = other[first:last + 1]
+        if variant.ringamp == "devices":
+            block = [line for line in block if not line.startswith("C")]
+    return "\n".join(lines[:start] + block + lines[end + 1:]) + "\n"
+
+
 def variants(folder):
     source = folder / STUDY / "schematic" / "spec" / "settle"
+    extracted_path = folder / "build" / "signoff" / "mdac15" / "netlists" / "ringamp.spice"
+    if not extracted_path.is_file():
+        raise SystemExit(f"{extracted_path} is missing")
+    extracted = extracted_path.read_text()
     jobs = [(variant, corner) for variant in VARIANTS for corner in variant.corners]
 
     def one(job):
         variant, corner = job
         deck_text = (source / corner / "run.sp").read_text()
-        cells = with_capacitors((source / corner / "cells.spice").read_text(), variant.lines())
+        cells = with_amplifier((source / corner / "cells.spice").read_text(), variant, extracted)
+        cells = with_capacitors(cells, variant.lines())
         target = folder / STUDY / "variants" / variant.name / corner
         try:
             result = ngspice.run(target, deck_text, files={"cells.spice": cells}, names=COMMON_MODE)
@@ -235,12 +281,16 @@ def record(head, folder, schematic, extracted, studied, partners, seconds):
         lines.append(row([corner, "extracted"], extracted[corner]))
 
     lines += ["", "## Capacitors added to the schematic", "",
-              "Each variant copies the schematic run's deck and cells.spice and adds capacitors to vss inside "
-              "mdac15, one on each first-stage output (x1p and x1n) and one on the CMFB output (vfb), and is run "
-              "by ngspice in a folder of its own. The first row adds nothing and repeats the schematic run at tt.", "",
-              "| Variant | Corner | x1p, x1n (fF each) | vfb (pF) " + header, "|---|---|---|---" + rule]
+              "Each variant copies the schematic run's deck and cells.spice and adds capacitors to vss, one on each "
+              "first-stage output (x1p and x1n) and one on the CMFB output (vfb) inside mdac15, and one on each "
+              "second-stage output (vcpp, vcpn, vcnp, vcnn) inside ringamp, or puts the extracted ring amplifier, "
+              "with or without its wiring capacitors, in place of the schematic one. Each is run by ngspice in a "
+              "folder of its own. The first row adds nothing and repeats the schematic run at tt.", "",
+              "| Variant | Corner | Ring amplifier | x1p, x1n (fF each) | vcp, vcn (fF each) | vfb (pF) " + header,
+              "|---|---|---|---|---|---" + rule]
     for (variant, corner), found in studied.items():
-        lines.append(row([variant.name, corner, f"{variant.x1_ff:g}", f"{variant.vfb_pf:g}"], found))
+        lines.append(row([variant.name, corner, AMPLIFIERS[variant.ringamp], f"{variant.x1_ff:g}",
+                          f"{variant.vc_ff:g}", f"{variant.vfb_pf:g}"], found))
 
     lines += ["", "## Extracted wiring", "",
               "Capacitance on each net in the extracted netlist at tt, in all and to its three largest partners. "
@@ -258,6 +308,8 @@ def record(head, folder, schematic, extracted, studied, partners, seconds):
     fast = [(variant, corner, found) for (variant, corner), found in studied.items()
             if variant.vfb_pf and corner != "tt"]
     clocks = partners["ck1"].get("ck1b", 0.0)
+    swapped = [(variant, corner, found) for (variant, corner), found in studied.items()
+               if variant.ringamp != "schematic" or variant.vc_ff]
     lines += ["", "## What the tables show", "",
               f"On the schematic the spec figures are printed {printed_at(schematic)}, and on the extracted "
               f"netlist {printed_at(extracted)}. At tt the output common mode ends "
@@ -275,6 +327,11 @@ def record(head, folder, schematic, extracted, studied, partners, seconds):
               f"tt is {listed(number(found['cm_ringing_mv']) for _, found in damped)} mV, and the spec figures are "
               f"{printed_for((variant, 'tt', found) for variant, found in damped)}. At "
               f"{listed(dict.fromkeys(corner for _, corner, _ in fast))} they are {printed_for(fast)}.",
+              "",
+              "With the extracted ring amplifier, or with capacitors on its second-stage outputs, the worst period "
+              "residue is " + listed(f"{number(found['worst_residue_mv'])} mV ({variant.name} at {corner})"
+                                     for variant, corner, found in swapped)
+              + f", against {number(base['worst_residue_mv'])} mV at tt with nothing added.",
               "",
               f"The extraction puts {sum(partners['x1p'].values()):.1f} fF on x1p, "
               f"{sum(partners['vfb'].values()):.1f} fF on vfb and {clocks:.1f} fF between ck1 and ck1b.",
