@@ -598,7 +598,7 @@ def test_layout_command_reports_the_error(cells_json, tmp_path, fake_kit, monkey
 def test_high_impedance_and_bias_nets_route_alone(cells_json):
     cells = {cell["name"]: cell for cell in json.loads(cells_json.read_text())}
     quiet = {name: floorplan.Plan(None, cell, {}).quiet_nets() for name, cell in cells.items()}
-    assert {"x1p", "x1n", "vfb", "vbn", "iref", "inp", "inn"} <= quiet["ringamp"]
+    assert {"x1p", "x1n", "vcpp", "vcpn", "vcnp", "vcnn", "vfb", "vbn", "iref", "inp", "inn"} <= quiet["ringamp"]
     assert {"x1p", "x1n", "vfb", "vbn", "iref", "sump", "sumn"} <= quiet["mdac15"]
     assert {"vfb", "vbn"} <= quiet["cmfb"]
     # a net a cell does not hold is no track of it

@@ -14,7 +14,7 @@ TWO_STRAP_FINGER = 0.84         # narrowest finger that holds separate source an
 THREE_STRAP_FINGER = 1.30       # and the two drains of an interleaved pair as well
 PAIR_GROUP = "input_pair"
 ARRAY_PREFIX = "array_"
-SENSITIVE = {"x1p", "x1n", "vfb", "vbn", "iref"}
+SENSITIVE = {"x1p", "x1n", "vcpp", "vcpn", "vcnp", "vcnn", "vfb", "vbn", "iref"}
 
 
 def fingers_of(device, pair=False):
@@ -246,8 +246,8 @@ class Plan:
 
     def quiet_nets(self):
         """The summing nodes (gates of the input pair and top plates of the arrays), and the nodes that
-        extraction showed to be hurt by a neighbouring track: the first-stage outputs and the bias and
-        tail-gate nets."""
+        extraction showed to be hurt by a neighbouring track: the first- and second-stage outputs and the
+        bias and tail-gate nets."""
         found = {device["nets"]["g"] for device in self.devices if device["group"] == PAIR_GROUP}
         found |= {device["nets"]["c0"] for device in self.devices if device["group"].startswith(ARRAY_PREFIX)}
         return found | (SENSITIVE & self.cell_nets())
