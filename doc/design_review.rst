@@ -24,7 +24,7 @@ The architecture was read against its requirements for ordinary operation, for l
      - high
      - The amplifier input is the summing node itself, self-biased in ck1, so the offset is stored on Cs and Cf. Cc becomes the output compensation load of Cc + CLA > 2 C1.
      - Noise bench ``sampled_uv`` against the kT/C hand value at tt, and ``input_noise`` at ss_hot and ff_hot.
-     - Circuit built as fixed (Cc is ``CCp``, ``CCn`` in ringamp, from output to ground). The noise bench holds ck1 before SAZ opens. With the first build's sizes its sampled term at tt on the schematic was 103 uV against the 107 uV hand value (doc/scripts/noise_bench.py run on a clean copy of commit aa4f7a4). With the second-round sizes the bench prints no noise figure at tt, because the top decade of its sweep holds 2.1 % of the power, so the test of the sampled term stands as a listed miss and ``input_noise`` is listed.
+     - Circuit built as fixed (Cc is ``CCp``, ``CCn`` in ringamp, from output to ground). The noise bench holds ck1 before SAZ opens. With the first build's sizes its sampled term at tt on the schematic was 103 uV against the 107 uV hand value (doc/scripts/noise_bench.py run on a clean copy of commit aa4f7a4). With the second-round sizes of commit 8cc8fd9 the bench printed no noise figure at tt, because the top decade of its sweep held 2.1 % of the power. With the search's sizes it prints none at tt because the output devices rest at 15 fA to 8.8 pA, under the bench's 0.1 nA floor (CI run of 1574e7a), so the test of the sampled term stands as a listed miss and ``input_noise`` is listed.
    * - 3
      - The second-stage loads see VDD/2 on their gates, so a load of 27.6 uA at tt carries 2.2 uA at ss_cold and 69.5 uA at ff_hot. At ss_cold and 1.71 V the first-stage stack leaves the tail 18 to 26 mV of drain voltage.
      - high
@@ -168,7 +168,7 @@ The first build oscillated in ck2 at every corner after extraction. The findings
      - medium
      - The budget takes the sampled term from the sized node capacitance and gives the amplifier the rest of the 250 uV row in power.
      - ``test_wide_first_stage_raises_the_sampled_noise`` in tests/test_budget.py, and the noise bench at ss_hot and ff_hot.
-     - Budget built and tested. With the second-round sizes the noise bench prints no noise figure at tt on the schematic, because the top decade of its sweep holds 2.1 % of the power (tests/test_noise.py, listed misses), so ``input_noise`` stays listed.
+     - Budget built and tested. With the search's sizes the noise bench prints no noise figure at tt on the schematic, because the output devices rest under the bench's 0.1 nA floor (tests/test_noise.py, a listed miss), so ``input_noise`` stays listed.
 
 Cases from a second review
 --------------------------
@@ -203,3 +203,37 @@ A second reading of the architecture and the specification raised five cases. Ea
      - The next stage freezes its sample up to 1 ns before ck2 falls, but residue error and the tau budget used the full ck2 time.
      - Settle reports the larger error of two instants, 1.0 ns before ck2 falls and at its end. The budget's settling target is derived from 10.5 ns (``freeze_lead_ns`` in the design file), while the 1.508 ns bound of the architecture stays as its hand value.
      - Fixed (``test_settling_target_is_met_when_the_next_stage_samples``).
+
+Findings of the extraction study
+--------------------------------
+
+The stage of the second round settles at two corners on its schematic and at none after extraction. The extraction study (doc/attempts/extraction-study.md, written by doc/scripts/extraction_study.py at commit a8cde9c) and the runs behind this session's changes found these causes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 16
+
+   * - No.
+     - Case
+     - Handling
+     - Status
+   * - E1
+     - The first-stage outputs carry 36 fF of wiring each after extraction, against the 5 fF that the sizing assumed. With 15 to 45 fF added to the schematic at tt, the worst per-period ringing grows from 39 mV to 68 to 170 mV.
+     - x1p, x1n, vfb, vbn and iref are routed as quiet nets, with a free lane beside each track. The design file's ``x1_wiring_ff`` (35 fF) is counted in the sizing's first-stage pole and added to every netlist of ``echo-deadband search``.
+     - Open. The stage still rings after extraction.
+   * - E2
+     - The second-stage outputs (vcpp, vcpn, vcnp, vcnn) carry 8 to 10 fF of wiring each, several times the gate they drive, and their weak loads carry a few uA. 9 fF added to each of them on the schematic takes the worst per-period residue at tt from 20 mV to 228 mV. The extracted ring amplifier without its wiring capacitors gives 20.5 mV, and with them 268 mV.
+     - The four nets are routed as quiet nets too (commit 0dc3b9c). The search can add them (``vc_wiring_ff``), but with 9 fF in every netlist its best set printed settle figures at no corner after extraction, in a run on an uncommitted working copy that is not kept. The design point therefore leaves ``vc_wiring_ff`` at zero.
+     - Open. The loads must carry enough current to swamp this wiring (the replica candidate of the architecture), and the floorplan must keep these nets short.
+   * - E3
+     - After extraction the clock complements lag. With 1 um inverters azb rose up to 1 ns after az fell at ff_cold, so SAZ's PMOS half opened after ck1 had fallen, and ck2b fell 1 ns after ck2 rose. The clock lines couple 70 to 100 fF to their complements.
+     - The complement inverters are 4/8 um and the NOR that makes az is 4/16 um. At ff_cold the worst per-period residue after extraction went from 135 mV (``signoff run`` on a checkout of 7e45bd4) to 59 mV (the extraction study at a8cde9c).
+     - Edges fixed. The coupling remains and adds to the supply current after extraction.
+   * - E4
+     - The search's worst normalised margin was decided by the per-period residue at ss_cold, hundreds of mV for every candidate, so it ranked sets by ss_cold alone.
+     - Candidates are ranked first by the number of corners that withhold their settle figures, then by the margin (``test_fewer_withheld_corners_rank_first_whatever_the_margin`` and ``test_equal_withheld_corners_rank_by_score`` in tests/test_search.py).
+     - Fixed.
+   * - E5
+     - With the search's sizes `echo-deadband predict` stopped. The rest loop has no crossing, the gain is not flat at 10 Hz, and the deadzone is wider than the +-20 mV sweep.
+     - The phase margin, time constant and settled accuracy read n/a where the loop at rest stays under 0 dB (``test_a_loop_with_no_crossing_is_reported_empty``). The AC sweep starts at 1 mHz and the deadzone sweep spans +-0.1 V.
+     - Fixed. reports/predictions.md is made at commit f4dcde3.

@@ -2,7 +2,7 @@
 
 echo-deadband sizes a fully differential ring amplifier for one 1.5-bit MDAC stage of a 10-bit, 40 MS/s column ADC on SKY130 at 1.8 V. From a short design file (designs/mdac15.toml) it derives the error, noise and timing budgets, sizes the three cells (ringamp, cmfb and mdac15), writes their xschem schematics and the SPICE netlists that xschem makes of them, and draws their layouts with Magic's sky130 device generators placed and wired in klayout.db. The stage is then signed off with `signoff`, which runs DRC, LVS and extraction and simulates the benches in ngspice on the extracted netlists.
 
-The design itself is described in doc/ (the review table is doc/design_review.rst). Figures that are not met yet, and parts that are not built yet, stand in signoff/pending. The stage does not meet its specification yet. Its residue error is set by a deadzone window at the first-stage output that does not track the corners, and on the extracted layout it still rings in common mode at every corner, so settle withholds its figures there (signoff/pending gives the figures of the last sign-off run).
+The design itself is described in doc/ (the review table is doc/design_review.rst). Figures that are not met yet, and parts that are not built yet, stand in signoff/pending. The stage does not meet its specification yet. Its residue error is set by a deadzone window at the first-stage output that does not track the corners, and after extraction the loop still rings on its approach at every corner, so settle withholds its figures there (signoff/pending gives the figures of the last sign-off run). The extraction study (doc/attempts/extraction-study.md) traces the ringing to the wiring on the first- and second-stage outputs, and doc/design_review.rst lists what was changed for it and what is still open.
 
 ## Second-stage bias
 
@@ -14,7 +14,15 @@ The weak loads of the second stage take their gate bias from the design file's `
 | vcm_lvt | VB = VCM, MP3 a pfet_01v8_lvt, one device flavour changed from the circuit as written | built and recorded, not signed off |
 | replica | load gates from a scaled replica of each branch | not built |
 
-The vcm candidate is signed off. Neither candidate meets the residue row at any corner, and on the tool's own schematic both settle at the same two corners (ff_cold and ff_hot). vcm leaves less residue error there (8.2 against 17.6 mV at ff_cold, 44.7 against 97.6 mV at ff_hot) and keeps every device of the circuit as written, so vcm_lvt, which changes MP3's flavour, brings nothing that pays for the change. Both records are in doc/attempts/candidate-vcm.md and candidate-vcm_lvt.md (`python doc/scripts/candidates.py` at commit c0ac987). The replica candidate, which sets the deadzone window by design, is the next step.
+The vcm candidate is signed off. Neither candidate meets the residue row at any corner, and on the tool's own schematic both settle at the same two corners (ff_cold and ff_hot). vcm leaves less residue error there (8.2 against 17.6 mV at ff_cold, 44.7 against 97.6 mV at ff_hot) and keeps every device of the circuit as written, so vcm_lvt, which changes MP3's flavour, brings nothing that pays for the change. Both records are in doc/attempts/candidate-vcm.md and candidate-vcm_lvt.md (`python doc/scripts/candidates.py` at commit c0ac987). The replica candidate, which sets the deadzone window by design, is the next step. It is also what the extraction study points to: the weak loads of the vcm candidate carry a few uA into second-stage nodes that extraction loads with 8 to 10 fF of wiring, and that alone turns a settling stage into a ringing one at tt.
+
+## Sizes and the search
+
+The amplifier's sizes are the design file's `[sizes]` table, and they are the best set of `echo-deadband search` over the design file's `[search]` table (doc/attempts/search-mdac15-1.md, at commit f4dcde3). The vcm candidate's first cut has the small first stage of the issue's own study (MN1 8/0.15); the committed set was drawn by an earlier search around it, run on an uncommitted working copy whose records were replaced (MN1 15.36/0.15, MP1 8.06/0.15, MP2 4.68/0.15, MN2 0.5/0.5, MP3 0.43/0.15, MCP 4.44/0.5, MCN 0.69/0.5) and is candidate 0 of the recorded one.
+
+The search settles each candidate on its schematic at the five corners. It ranks candidates first by the number of corners whose settle run withholds its figures, fewest first, and then by the worst normalised margin of residue error, ringing and current. The count comes first because every candidate so far leaves hundreds of mV of per-period residue at ss_cold, which would otherwise decide the order alone. Every search netlist carries 35 fF from each first-stage output to vss (`x1_wiring_ff` in the design file's budget), the wiring that extraction finds there. The second-stage outputs carry 8 to 10 fF after extraction, but a search with 9 fF on each ranked first a set that settled worse after extraction, so `vc_wiring_ff` is zero in the design point and the search on the schematic does not foresee that part of the extracted behaviour.
+
+The recorded search ran 40 candidates at 5 corners, 200 ngspice runs, in 9 min 43 s of wall time on 4 jobs and 37.1 CPU minutes (`time echo-deadband search --jobs 4 --commit` at f4dcde3, beside the four runs of the extraction study).
 
 ## Tools
 
@@ -41,9 +49,9 @@ PDK_ROOT must name the folder that holds sky130A (`export PDK_ROOT=/opt/pdk` on 
 
 The first `make` creates a virtual environment in .venv and installs the package and its test dependency from PyPI. Every package the tool imports is served there, so no substitute was needed. xschem is run with its own HOME under build/, so an empty HOME works.
 
-`make` takes a few minutes for the build and then about 20 minutes for sign-off on an 8-core machine (the spec and fault checks of the last run below took 561 s and 579 s), because sign-off simulates every bench at five corners and in 40 mismatch samples and plants each fault in a copy of the project. It prints a line before sign-off starts, and sign-off's logs grow under build/signoff/mdac15/ while it runs. Its results are in build/signoff/mdac15/spec/table.md (every row with its figure at each corner) and build/signoff/mdac15/report.json (the verdict, every check and its items). The cost of the last full run is at the end of this page.
+`make` takes a few minutes for the build and then about 12 minutes for sign-off on an 8-core machine (the spec and fault checks of the last run below took 427 s and 294 s), because sign-off simulates every bench at five corners and in 40 mismatch samples and plants each fault in a copy of the project. It prints a line before sign-off starts, and sign-off's logs grow under build/signoff/mdac15/ while it runs. Its results are in build/signoff/mdac15/spec/table.md (every row with its figure at each corner) and build/signoff/mdac15/report.json (the verdict, every check and its items). The cost of the last full run is at the end of this page.
 
-Single steps: `make size`, `make views`, `make layout`, `make benches`, `echo-deadband search` (a Latin hypercube over the design file's [search] knobs, each candidate settled on its schematic at the five corners, about 5 minutes on 6 jobs for 40 candidates; `--commit` writes the three best as records in doc/attempts), `make predict` (after a build; it writes build/reports/predictions.md, and `echo-deadband predict --commit` copies it to reports/), and `.venv/bin/echo-deadband --help`. The command can be run from any folder; its default paths are taken from the repository root.
+Single steps: `make size`, `make views`, `make layout`, `make benches`, `echo-deadband search` (a Latin hypercube over the design file's [search] knobs, each candidate settled on its schematic at the five corners, about 5 minutes on 8 jobs for 40 candidates; `--commit` writes the three best as records in doc/attempts), `make predict` (after a build; it writes build/reports/predictions.md, and `echo-deadband predict --commit` copies it to reports/), and `.venv/bin/echo-deadband --help`. The command can be run from any folder; its default paths are taken from the repository root.
 
 ## Layout of the repository
 
@@ -66,16 +74,17 @@ These tests fail on the current design and stay in as expected failures (pytest 
 | Test | Why it fails |
 |---|---|
 | tests/test_gain.py, the closed-loop cross-check of the gain in a long ck2 hold of mdac15 | in the hold the ring amplifier comes to rest anywhere in its deadzone, so the ratio of output step to summing-node step reads 30 dB at tt on the schematic against the bench's 66 dB; the same hold with an ideal amplifier in place of ringamp reads the expected gain |
-| tests/test_noise.py, the sampled term against kT/C and the three cases of the bench's gates that need a printed figure | the ck1 hold's noise density stays nearly flat past 10 GHz, so the top decade of the 1 Hz to 100 GHz sweep holds 2.1 % of the power and the bench prints no noise figure at tt on the schematic |
+| tests/test_noise.py, the sampled term against kT/C | with the search's sizes the output devices rest at 15 fA to 8.8 pA in the ck2 hold at tt on the schematic, under the bench's 0.1 nA floor, so the bench prints no noise figure (the cases of the bench's gates now hold the other bounds outside the reads and pass) |
+| tests/test_gain.py, the gain at gmin 1e-15 S against 1e-12 S | with the search's sizes the gain reads 64.7 dB at 1e-15 S and 62.6 dB at 1e-12 S on the schematic at tt (CI run of 1574e7a), 2.1 dB apart against the 1 dB the architecture allows, so part of the gain is set by gmin at the output stage's rest point |
 | tests/test_sizing.py, the table model's switch resistance against ngspice | the gm/ID tables are swept with source and body joined, so a switch at VCM reads several times too low (1.82 against 14 kohm for a 10/20 um gate at ss_cold), and the sampling_tau and saz_settling checks are optimistic |
 
 ## Last full sign-off run
 
-Taken from `time bash .ci/run` on a clean clone of commit 8cc8fd9 with an empty HOME, on a machine with 8 cores. Wall time is the whole CI run, pip install and unit tests included. The check seconds are the sum of the checks' `seconds` in report.json (wall time of each check). The CPU minutes are the user time of the whole CI run, the thread-minute figure that the CI budget of the architecture counts; report.json gives no per-run CPU time. That run ended in SIGNOFF FAIL for mdac15 because the gain rows, newly unmet with the second-round sizes, were not listed yet; signoff/pending lists them with that run's figures, and every other failing item was already listed.
+Taken from `time bash .ci/run` on a clean clone of commit 0dc3b9c with ../shared beside it and an empty HOME, on a machine with 8 cores. Wall time is the whole CI run, pip install and unit tests included. The check seconds are the sum of the checks' `seconds` in report.json (wall time of each check). The CPU minutes are the user time of the whole CI run, the thread-minute figure that the CI budget of the architecture counts; report.json gives no per-run CPU time. signoff/pending gives that run's figures for every row still unmet.
 
 | Configuration | Commit | Wall time of CI | Check seconds (report.json) | CPU minutes (whole CI run) | Verdict |
 |---|---|---|---|---|---|
-| mdac15 | 8cc8fd9 | 23 min 28 s | 1161 (spec 561, faults 579, drc 13, lvs 4, pex 4) | 99.4 | SIGNOFF FAIL (gain rows unlisted) |
-| clockgen | 8cc8fd9 | (same run) | 0 | (same run) | SIGNOFF OPEN |
+| mdac15 | 0dc3b9c | 16 min 32 s | 735 (spec 427, faults 294, drc 8, lvs 3, pex 2) | 70.5 | SIGNOFF OPEN |
+| clockgen | 0dc3b9c | (same run) | 0 | (same run) | SIGNOFF OPEN |
 
-Spread over 2 cores the same CPU time would come to about 50 minutes, inside the 60 minutes of the specification but above the architecture's 90 thread-minutes; this is an estimate, since CI was not run on a 2-core machine. Most of the fault time was the clean run of the ln2 fault's `make predict`, whose deadzone sweep took about 4 minutes a netlist; commit 31ec182 cuts that sweep to a fifth of its points (the schematic run at tt went from 241 s to 47 s, timed with `ngspice -b` on its deck). One settle run on the extracted stage at ss_cold took 33 s on one thread at commit c29ab73 (`signoff sim signoff/mdac15.toml settle --corner ss_cold`), before the second-round sizes.
+Spread over 2 cores the same CPU time would come to about 35 minutes, inside the 60 minutes of the specification and the architecture's 90 thread-minutes; this is an estimate, since CI was not run on a 2-core machine. One settle run on the extracted stage at ss_cold took 81 s on one thread at commit 31ec182 (`signoff sim signoff/mdac15.toml settle --corner ss_cold --samples 0 -j 1`), with the wide first stage of the second round.
