@@ -50,7 +50,7 @@ check-budget: $(SETUP)
 	$(PYTHON) -m pytest -q tests/test_budget.py
 
 # Needs the views and layout of `make build`; the budget is held to its hand values before anything is read.
-# The report goes to build/reports/predictions.md; `echo-deadband predict --commit` copies it to reports/.
+# The report goes to build/reports/DESIGN/predictions.md; `echo-deadband predict --commit` copies it to reports/DESIGN/.
 predict: $(SETUP)
 	$(TOOL) --design $(DESIGN) predict
 

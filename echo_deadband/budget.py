@@ -183,7 +183,7 @@ def build(design, cin_ff=None, first_gain=None):
     # the first stage's gate and the wiring hold noise charge on the summing node too
     node = (cs + cf + cin + cp) * 1e-15
     node_sampled = {t: node_sampled_noise(cs * 1e-15, cf * 1e-15, node, t) * 1e6 for t in temps}
-    allowed = {t: amplifier_noise_allowed(share["noise_row_uv"], node_sampled[t]) for t in temps}
+    allowed = {t: amplifier_noise_allowed(design.spec["input_noise_uv"], node_sampled[t]) for t in temps}
 
     residue = share["full_scale_residue_v"]
     gain = gain_for_error(residue, share["gain_error_mv"] * 1e-3, beta)

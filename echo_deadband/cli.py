@@ -83,12 +83,12 @@ def cmd_size(args):
         print(line)
     path = sizing_module.write(sizing, _build_dir(args, d) / "sizing.json")
     print(f"wrote {path}")
-    report = Path(args.build) / "reports" / "sizing.md"
+    report = Path(args.build) / "reports" / d.name / "sizing.md"
     report.parent.mkdir(parents=True, exist_ok=True)
     report.write_text(sizing_module.report(sizing))
     print(f"wrote {report}")
     if args.commit:
-        committed = Path(args.commit) / "sizing.md"
+        committed = Path(args.commit) / d.name / "sizing.md"
         committed.parent.mkdir(parents=True, exist_ok=True)
         committed.write_text(report.read_text())
         print(f"copied {committed}")
@@ -154,10 +154,10 @@ def cmd_gmid(args):
 def cmd_predict(args):
     from . import predict
     d = _design(args)
-    report = Path(args.report) if args.report else Path(args.build) / "reports" / "predictions.md"
+    report = Path(args.report) if args.report else Path(args.build) / "reports" / d.name / "predictions.md"
     problems = predict.run(d, build=args.build, report_path=report, pending=args.pending, jobs=args.jobs)
     if args.commit:
-        committed = Path(args.commit) / report.name
+        committed = Path(args.commit) / d.name / report.name
         committed.parent.mkdir(parents=True, exist_ok=True)
         committed.write_text(report.read_text())
         print(f"copied {committed}")
@@ -193,7 +193,7 @@ def parser():
     size.add_argument("--rounds", type=int, default=0,
                       help="rounds of coordinate search on the table model, 0 keeps the starting sizes (default: %(default)s)")
     size.add_argument("--commit", nargs="?", const="reports", metavar="DIR",
-                      help="then copy the sizing report into DIR (reports/ when DIR is left out)")
+                      help="then copy the sizing report into DIR/DESIGN (reports/ when DIR is left out)")
     command("cells", "write the device lists of every cell, cells.json (needs size)")
     views = command("views", "xschem schematics and symbols, netlisted by xschem (needs cells)")
     views.add_argument("--commit", nargs="?", const="views", metavar="DIR",
@@ -208,9 +208,9 @@ def parser():
     prediction = command("predict",
                          "hold the budget to its hand values, then set the sizing's predictions against ngspice")
     prediction.add_argument("--report", default=None, metavar="FILE",
-                            help="report to write (default: BUILD/reports/predictions.md)")
+                            help="report to write (default: BUILD/reports/DESIGN/predictions.md)")
     prediction.add_argument("--commit", nargs="?", const="reports", metavar="DIR",
-                            help="then copy the report into DIR (reports/ when DIR is left out)")
+                            help="then copy the report into DIR/DESIGN (reports/ when DIR is left out)")
     prediction.add_argument("--pending", default="signoff/pending", metavar="FILE",
                             help="pending list whose predict: rows excuse a miss (default: %(default)s under the repository root)")
     prediction.add_argument("--jobs", type=int, default=None,

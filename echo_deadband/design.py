@@ -16,8 +16,15 @@ REQUIRED = {
     "budget": ("temp_c", "systematic_mv", "random_mv", "worst_of_sigma", "gain_error_mv",
                "settling_error_mv", "deadzone_error_mv", "sampling_error_mv", "full_scale_residue_v",
                "cap_mismatch_coeff", "summing_parasitic_ff", "x1_wiring_ff", "vc_wiring_ff", "second_stage_offset_mv",
-               "saz_injection_mv", "noise_row_uv"),
+               "saz_injection_mv"),
+    # the design's own specification; its residue row bounds the budget's two shares
+    "spec": ("residue_error_mv", "ringing_mv", "dc_gain_db", "static_current_ua", "input_noise_uv"),
 }
+
+# each row of [spec] against the locked specification's row and bound of the same meaning
+LOCKED_ROWS = {"residue_error_mv": ("residue_error", "max"), "ringing_mv": ("ringing", "max"),
+               "dc_gain_db": ("dc_gain", "min"), "static_current_ua": ("static_current", "max"),
+               "input_noise_uv": ("input_noise", "max")}
 
 # Second-stage load bias candidates, in the order the architecture tries them. replica is not built.
 BIAS_CANDIDATES = ("vcm", "vcm_lvt")
@@ -47,8 +54,11 @@ class Design:
     amplifier: dict
     budget: dict
     clock: dict
+    spec: dict | None = None
+    hand: dict | None = None
     search: dict | None = None
     sizes: dict | None = None
+    locked: str | None = None
 
     @property
     def name(self):
@@ -75,7 +85,7 @@ def parse(text, path="<design>"):
     if kit not in KITS:
         raise DesignError(f"{path}: unknown kit {kit!r}; this tool knows {', '.join(KITS)}")
 
-    known = set(REQUIRED) | set(OPTIONAL) | {"kit", "search", "sizes"}
+    known = set(REQUIRED) | set(OPTIONAL) | {"kit", "search", "sizes", "hand"}
     extra = sorted(set(raw) - known)
     if extra:
         raise DesignError(f"{path}: unknown section {extra[0]!r}")
@@ -87,7 +97,7 @@ def parse(text, path="<design>"):
             raise DesignError(f"{path}: section [{section}] is missing")
         if not isinstance(table, dict):
             raise DesignError(f"{path}: [{section}] must be a table")
-        unknown = sorted(set(table) - set(keys))
+        unknown = sorted(set(table) - set(keys) - ({"locked"} if section == "spec" else set()))
         if unknown:
             raise DesignError(f"{path}: [{section}] has unknown key {unknown[0]!r}")
         values = {}
@@ -122,12 +132,20 @@ def parse(text, path="<design>"):
     positive = [("stage", k) for k in ("fs_hz", "bits", "vdd", "vref", "input_range")]
     positive += [("capacitors", k) for k in REQUIRED["capacitors"]]
     positive += [("amplifier", k) for k in REQUIRED["amplifier"] if ("amplifier", k) not in CHOICES]
+    positive += [("spec", k) for k in REQUIRED["spec"]]
     for section, key in positive:
         if sections[section][key] <= 0:
             raise DesignError(f"{path}: [{section}] {key} must be positive")
     for key in ("x1_wiring_ff", "vc_wiring_ff"):
         if sections["budget"][key] < 0:
             raise DesignError(f"{path}: [budget] {key} must be 0 or more")
+    shares = sections["budget"]["systematic_mv"] + sections["budget"]["random_mv"]
+    if shares > sections["spec"]["residue_error_mv"] * (1 + 1e-9):
+        raise DesignError(f"{path}: [budget] systematic_mv and random_mv add up to {shares:g} mV, more than the "
+                          f"{sections['spec']['residue_error_mv']:g} mV of [spec] residue_error_mv")
+    locked = raw["spec"].get("locked")
+    if locked is not None and not isinstance(locked, str):
+        raise DesignError(f"{path}: [spec] locked must name a limits file")
     stage = sections["stage"]
     if stage["bits"] != int(stage["bits"]):
         raise DesignError(f"{path}: [stage] bits must be a whole number")
@@ -138,7 +156,31 @@ def parse(text, path="<design>"):
 
     search = _search(path, raw["search"], sections["amplifier"]) if "search" in raw else None
     sizes = _sizes(path, raw["sizes"], sections["amplifier"]) if "sizes" in raw else None
-    return Design(path=str(path), kit=kit, search=search, sizes=sizes, **sections)
+    hand = _hand(path, raw["hand"]) if "hand" in raw else None
+    return Design(path=str(path), kit=kit, search=search, sizes=sizes, locked=locked, hand=hand, **sections)
+
+
+HAND_KEYS = ("tau_ns", "gain_floor", "gain_floor_db", "sampled_27c_uv", "sampled_85c_uv", "cc_plus_cla_ff",
+             "two_c1_ff", "stability_holds", "tau_bound_error_uv")
+
+
+def _hand(path, table):
+    """The [hand] table: budget figures worked out by hand, each [value, tolerance]."""
+    if not isinstance(table, dict):
+        raise DesignError(f"{path}: [hand] must be a table")
+    unknown = sorted(set(table) - set(HAND_KEYS))
+    if unknown:
+        raise DesignError(f"{path}: [hand] has unknown key {unknown[0]!r}")
+    found = {}
+    for key in HAND_KEYS:
+        pair = table.get(key)
+        if not isinstance(pair, list) or len(pair) != 2:
+            raise DesignError(f"{path}: [hand] {key} must be [value, tolerance], got {pair!r}")
+        value, tolerance = (_number(path, "hand", key, item) for item in pair)
+        if tolerance < 0:
+            raise DesignError(f"{path}: [hand] {key} has a negative tolerance")
+        found[key] = (value, tolerance)
+    return found
 
 
 def _sizes(path, table, amplifier):
@@ -251,7 +293,26 @@ def load(path):
         text = path.read_text()
     except OSError as error:
         raise DesignError(f"{path}: cannot read design file: {error.strerror}") from None
-    return parse(text, path)
+    design = parse(text, path)
+    if design.locked is not None:
+        check_locked(design)
+    return design
+
+
+def check_locked(design, limits=None):
+    """Every row of the design's [spec] must equal the locked specification's bound of the same row."""
+    limits = Path(limits or design.locked)
+    try:
+        rows = tomllib.loads(limits.read_text())["spec"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise DesignError(f"{design.path}: cannot read the locked specification {limits}: {error}") from None
+    for key, (name, bound) in LOCKED_ROWS.items():
+        found = [row[bound] for row in rows if row.get("name") == name and bound in row]
+        if len(found) != 1:
+            raise DesignError(f"{design.path}: {limits} has no single {bound} of row {name}")
+        if not math.isclose(float(found[0]), design.spec[key], rel_tol=1e-9):
+            raise DesignError(f"{design.path}: [spec] {key} = {design.spec[key]:g}, but the locked row {name} "
+                              f"has {bound} = {found[0]:g}")
 
 
 def kit_root(design):

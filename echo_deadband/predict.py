@@ -63,25 +63,33 @@ class Hand:
         return found, not (math.isfinite(found) and abs(found - self.value) <= self.tolerance)
 
 
-# Each tolerance is half a unit of the hand value's last digit.
+# The quantities that the design file's [hand] table gives by hand, in its order. Each value there is
+# [value, tolerance], the tolerance half a unit of the value's last digit.
 HAND = (
-    Hand("settling time constant", "ns", 1.508, 5e-4, lambda b: b.tau_ns),
-    Hand("gain floor", "", 2048, 0.5, lambda b: b.gain_floor),
-    Hand("gain floor", "dB", 66.2, 0.05, lambda b: b.gain_floor_db),
-    Hand("sampled kT/C at 27 C", "uV", 107, 0.5, lambda b: b.sampled_uv.get(27.0, math.nan)),
-    Hand("sampled kT/C at 85 C", "uV", 117, 0.5, lambda b: b.sampled_uv.get(85.0, math.nan)),
-    Hand("Cc + CLA", "fF", 920, 0.5, lambda b: b.stability_left_ff),
-    Hand("2 C1", "fF", 720, 0.5, lambda b: b.stability_right_ff),
-    Hand("Cc + CLA > 2 C1 holds", "", 1, 0, lambda b: float(b.stability_holds)),
-    Hand("error left of a 1 V step at the tau bound (2^-11)", "uV", 488, 0.5,
-         lambda b: budget_module.settling_error(b.t_amplify_ns, b.tau_ns) * 1e6),
+    ("tau_ns", "settling time constant", "ns", lambda b: b.tau_ns),
+    ("gain_floor", "gain floor", "", lambda b: b.gain_floor),
+    ("gain_floor_db", "gain floor", "dB", lambda b: b.gain_floor_db),
+    ("sampled_27c_uv", "sampled kT/C at 27 C", "uV", lambda b: b.sampled_uv.get(27.0, math.nan)),
+    ("sampled_85c_uv", "sampled kT/C at 85 C", "uV", lambda b: b.sampled_uv.get(85.0, math.nan)),
+    ("cc_plus_cla_ff", "Cc + CLA", "fF", lambda b: b.stability_left_ff),
+    ("two_c1_ff", "2 C1", "fF", lambda b: b.stability_right_ff),
+    ("stability_holds", "Cc + CLA > 2 C1 holds", "", lambda b: float(b.stability_holds)),
+    ("tau_bound_error_uv", "error left of a 1 V step at the tau bound", "uV",
+     lambda b: budget_module.settling_error(b.t_amplify_ns, b.tau_ns) * 1e6),
 )
 
 
-def hold(b):
+def hands_of(design):
+    """The design's hand values as Hand rows; a design without them cannot be held."""
+    if design.hand is None:
+        raise PredictError(f"{design.path} has no [hand] table, so its budget cannot be held to hand values")
+    return [Hand(label, unit, *design.hand[key], read) for key, label, unit, read in HAND]
+
+
+def hold(b, hands):
     """Rows of (hand, value) when every hand value holds; raises otherwise."""
     rows, off = [], []
-    for hand in HAND:
+    for hand in hands:
         found, wrong = hand.off(b)
         rows.append((hand, found))
         if wrong:
@@ -92,7 +100,7 @@ def hold(b):
 
 
 def hold_budget(design):
-    return hold(budget_module.build(design))
+    return hold(budget_module.build(design), hands_of(design))
 
 
 # predicted quantities
@@ -576,6 +584,10 @@ class Run:
     vectors: list
 
 
+# the stage's sign-off configuration, which extracts the three cells that any design file draws
+STAGE_CONFIG = "signoff/mdac15.toml"
+
+
 def extract(config, build):
     """Extracted ringamp from signoff, written to build/extracted."""
     target = Path(build) / "extracted"
@@ -625,7 +637,7 @@ def report(rows, hands, conditions_found, net, made_at):
         conditions=conditions_found, net=net, band=BAND, netlists=NETLISTS, gmin=GMIN, sweep=SWEEP)
 
 
-def run(design, build="build", report_path="reports/predictions.md", pending="signoff/pending", config=None,
+def run(design, build="build", report_path="reports/mdac15/predictions.md", pending="signoff/pending", config=None,
         jobs=None, log=print):
     hands = hold_budget(design)
     made_at = revision()
@@ -639,7 +651,7 @@ def run(design, build="build", report_path="reports/predictions.md", pending="si
     cell = circuit.ringamp(sizing["cells"]["ringamp"])
 
     sources = {"schematic": Path(build) / "views" / f"{CELL}.spice",
-               "extracted": extract(config or f"signoff/{design.name}.toml", build)}
+               "extracted": extract(config or STAGE_CONFIG, build)}
     texts = {netlist: subcircuit(path, netlist) for netlist, path in sources.items()}
     matched = {netlist: roles(cell, text, netlist) for netlist, text in texts.items()}
     net = network(design)

@@ -22,6 +22,16 @@ COMMON_MODE = ("output_cm_mv", "cm_ringing_mv")
 GATES = {"output_cm": deck.OUTPUT_CM_MAX_MV, "cm_ringing": benches.CM_RINGING_MAX_MV}
 
 BEST = 3
+
+# what a record says about the architecture's next second-stage bias candidate when rows stay unmet
+NEXT_CANDIDATE = {
+    "vcm": ("The architecture's next second-stage bias candidate is vcm_lvt, which its own record shows no better "
+            "(doc/attempts/candidate-vcm_lvt.md), and then replica. replica comes next because the loads of "
+            "VB = VCM carry a few uA into second-stage nodes that extraction loads with 8 to 10 fF of wiring, and a "
+            "replica sets both the load current and the deadzone window by design."),
+    "vcm_lvt": ("The architecture's next second-stage bias candidate is replica, which sets the load current and "
+                "the deadzone window by design instead of leaving them to VCM and the corner."),
+}
 NETLIST = "mdac15.spice"
 TIMEOUT_S = ngspice.TIMEOUT_S
 CANDIDATES = "candidates.json"
@@ -29,6 +39,11 @@ CANDIDATES = "candidates.json"
 
 class SearchError(RuntimeError):
     pass
+
+
+def limits_of(d):
+    """Bounds of the scored rows, from the design's own specification."""
+    return {row: d.spec[figure] for row, figure in ROWS.items()}
 
 
 # short settle deck
@@ -327,7 +342,7 @@ def run(d, build="build", jobs=None, commit=None, source=None, inputs=None, log=
                           f"{', '.join(d.search['corners'])}")
     corners = list(table)
     headers = {name: predict.model_header(table[name]) for name in corners}
-    limits = {row: sizing.spec_limit(row, "max") for row in ROWS}
+    limits = limits_of(d)
     made_at = predict.revision()
 
     first_cut = sizing.solve(d)
@@ -413,7 +428,8 @@ def run(d, build="build", jobs=None, commit=None, source=None, inputs=None, log=
                "count": count, "seed": d.search["seed"], "knobs": d.search["knobs"], "corners": corners,
                "limits": limits | GATES, "warm_up": benches.WARM_UP_PERIODS, "warm_up_v": d.stage["input_range"],
                "inputs": list(inputs), "finished": len(finished), "x1_wiring_ff": d.budget["x1_wiring_ff"], "vc_wiring_ff": d.budget["vc_wiring_ff"],
-               "bias": d.amplifier["second_stage_bias"]}
+               "bias": d.amplifier["second_stage_bias"],
+               "next_candidate": NEXT_CANDIDATE[d.amplifier["second_stage_bias"]]}
     written = []
     for place, candidate in enumerate(finished[:BEST], 1):
         path = folder / f"search-{d.name}-{place}.md"

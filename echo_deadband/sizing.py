@@ -6,7 +6,7 @@ first-stage stack, output rest current, phase margin at rest of the differential
 common-mode loops, deadzone width, deadzone condition, gain, the offset term and the
 sampling time constant. The amplifier starts from START; a coordinate search on the table
 model can move it. Checks that fail, and bias points that cannot be solved, are written
-into sizing.json and reports/sizing.md as failed checks with their reasons.
+into sizing.json and the design's sizing report as failed checks with their reasons.
 """
 
 import json
@@ -137,7 +137,7 @@ def saz_window_ns(design, clock_limits="signoff/clockgen.limits.toml"):
 def limits(design, b):
     """Every sizing check: (limit, sense, unit)."""
     return {
-        "static_current": (spec_limit("static_current", "max"), "max", "uA"),
+        "static_current": (design.spec["static_current_ua"], "max", "uA"),
         "turn_on": (TURN_ON_SHARE * b.t_amplify_ns, "max", "ns"),
         "approach_margin": (APPROACH_MARGIN_MIN, "min", "deg"),
         "cm_approach_margin": (APPROACH_MARGIN_MIN, "min", "deg"),

@@ -18,7 +18,7 @@ def sized(tmp_path_factory):
 
 def test_options_after_the_command(sized):
     assert (sized / "mdac15" / "sizing.json").is_file()
-    assert (sized / "reports" / "sizing.md").is_file()
+    assert (sized / "reports" / "mdac15" / "sizing.md").is_file()
 
 
 def test_size_prints_the_budget_and_the_failing_checks(tmp_path, capsys):
@@ -97,4 +97,4 @@ def test_every_option_has_help_with_its_default(capsys, command, options):
     if command == ["gmid"]:
         assert "(default: data/gmid" in out
     if command == ["predict"]:
-        assert "(default: signoff/pending" in out and "(default: BUILD/reports/predictions.md)" in out
+        assert "(default: signoff/pending" in out and "(default: BUILD/reports/DESIGN/predictions.md)" in out

@@ -1,3 +1,4 @@
+import math
 import re
 from pathlib import Path
 
@@ -175,3 +176,77 @@ def test_wiring_may_be_zero_but_not_negative(key, value, fails):
 def test_missing_wiring_fails(key):
     with pytest.raises(design.DesignError, match=rf"\[budget\] lacks {key}"):
         design.parse(re.sub(rf"(?m)^{key} = .*\n", "", POINT))
+
+
+# the design's own specification
+
+def test_spec_is_read_and_held_to_the_lock():
+    d = design.load("designs/mdac15.toml")
+    assert d.spec["residue_error_mv"] == 1.95 and d.spec["input_noise_uv"] == 250.0
+    assert d.locked == "signoff/mdac15.limits.toml"
+
+
+@pytest.mark.parametrize("key, value", [("ringing_mv", "0.976"), ("ringing_mv", "0.978"),
+                                        ("dc_gain_db", "65.9"), ("dc_gain_db", "66.1")])
+def test_spec_off_the_lock_fails(tmp_path, key, value):
+    path = tmp_path / "design.toml"
+    path.write_text(re.sub(rf"(?m)^{key} = .*$", f"{key} = {value}", POINT))
+    with pytest.raises(design.DesignError, match=rf"\[spec\] {key} = {value}, but the locked row"):
+        design.load(path)
+
+
+@pytest.mark.parametrize("limits, message", [("nosuch.limits.toml", "cannot read the locked specification"),
+                                             ("garbled", "cannot read the locked specification"),
+                                             ("no_row", "has no single max of row ringing")])
+def test_unreadable_lock_fails(tmp_path, limits, message):
+    if limits == "garbled":
+        (tmp_path / "garbled").write_text("[[spec\n")
+    if limits == "no_row":
+        text = open("signoff/mdac15.limits.toml").read().replace('name = "ringing"\n', 'name = "ringing_renamed"\n', 1)
+        (tmp_path / "no_row").write_text(text)
+    lock = limits if limits == "nosuch.limits.toml" else str(tmp_path / limits)
+    path = tmp_path / "design.toml"
+    path.write_text(POINT.replace('locked = "signoff/mdac15.limits.toml"', f'locked = "{lock}"'))
+    with pytest.raises(design.DesignError, match=message):
+        design.load(path)
+
+
+@pytest.mark.parametrize("random, fails", [("0.951", True), ("0.95", False)])
+def test_budget_shares_stay_within_the_residue_row(random, fails):
+    text = POINT.replace("random_mv = 0.95", f"random_mv = {random}")
+    if fails:
+        with pytest.raises(design.DesignError, match="add up to 1.951 mV, more than the 1.95 mV"):
+            design.parse(text)
+    else:
+        design.parse(text)
+
+
+def test_missing_spec_row_fails():
+    with pytest.raises(design.DesignError, match=r"\[spec\] lacks ringing_mv"):
+        design.parse(re.sub(r"(?m)^ringing_mv = .*\n", "", POINT))
+
+
+def test_noise_allowance_follows_the_spec():
+    from echo_deadband import budget
+    tight = budget.build(design.parse(POINT.replace("input_noise_uv = 250.0", "input_noise_uv = 200.0")))
+    loose = budget.build(design.parse(POINT))
+    assert tight.amplifier_uv_allowed[27.0] < loose.amplifier_uv_allowed[27.0]
+    assert tight.amplifier_uv_allowed[27.0] == pytest.approx(math.sqrt(200.0 ** 2 - tight.node_sampled_uv[27.0] ** 2))
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("tau_ns = [1.508, 5e-4]", "tau_ns = 1.508", r"\[hand\] tau_ns must be \[value, tolerance\]"),
+    ("tau_ns = [1.508, 5e-4]", "tau_ns = [1.508, -5e-4]", r"\[hand\] tau_ns has a negative tolerance"),
+    ("tau_ns = [1.508, 5e-4]", 'tau_ns = ["fast", 5e-4]', r"\[hand\] tau_ns must be a number"),
+    ("tau_ns = [1.508, 5e-4]\n", "", r"\[hand\] tau_ns must be \[value, tolerance\], got None"),
+    ("tau_ns = [1.508, 5e-4]", "tau_ns = [1.508, 5e-4]\ntau_us = [1, 0]", r"\[hand\] has unknown key 'tau_us'"),
+])
+def test_garbled_hand_values_fail(old, new, message):
+    assert old in POINT
+    with pytest.raises(design.DesignError, match=message):
+        design.parse(POINT.replace(old, new))
+
+
+def test_hand_values_are_read():
+    hand = design.parse(POINT).hand
+    assert hand["tau_ns"] == (1.508, 5e-4) and hand["stability_holds"] == (1.0, 0.0)

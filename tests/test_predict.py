@@ -275,6 +275,21 @@ def test_the_budget_holds_its_hand_values(point):
     assert len(predict.hold_budget(point)) == len(predict.HAND)
 
 
+def test_the_second_design_point_holds_its_own_hand_values():
+    second = design.load("tests/cases/fast_stage.toml")
+    assert [hand.value for hand, _ in predict.hold_budget(second)][:3] == [0.842, 512, 54.2]
+    with pytest.raises(predict.PredictError, match="off its hand values"):
+        predict.hold(budget.build(second), predict.hands_of(design.load("designs/mdac15.toml")))
+
+
+def test_a_design_without_hand_values_cannot_be_held(tmp_path):
+    text = open("tests/cases/fast_stage.toml").read()
+    path = tmp_path / "bare.toml"
+    path.write_text(text[: text.index("# budget figures worked out by hand")] + text[text.index("[clock]"):])
+    with pytest.raises(predict.PredictError, match="has no \\[hand\\] table"):
+        predict.hold_budget(design.load(path))
+
+
 @pytest.mark.parametrize("changes", [
     {"tau_ns": 1.0455}, {"gain_floor_db": 60.2}, {"sampled_uv": {27.0: 110.0, 85.0: 117.2}},
     {"stability_left_ff": 900.0}, {"stability_holds": False},
@@ -282,7 +297,7 @@ def test_the_budget_holds_its_hand_values(point):
 def test_a_doctored_budget_fails(point, changes):
     doctored = dataclasses.replace(budget.build(point), **changes)
     with pytest.raises(predict.PredictError, match="off its hand values"):
-        predict.hold(doctored)
+        predict.hold(doctored, predict.hands_of(point))
 
 
 def test_the_budget_is_held_before_anything_is_read(point, monkeypatch, tmp_path):

@@ -612,9 +612,23 @@ def test_search_writes_candidates_and_records(tmp_path, stand_in, capsys):
         assert re.search(r"(?m)^\| MN1 \| nfet_01v8 \| .* \| W, L \|$", text)
         assert len(re.findall(r"(?m)^\| (tt|ss_hot|ss_cold|ff_cold|ff_hot) \| ", text)) == 5
 
+        # every stand-in candidate meets its rows, so no record names a next candidate
+        assert "## What comes next" not in text
+
     out = capsys.readouterr().out
     assert "candidate 1 of 5: failed at ss_cold: ringing_mv is not a number" in out
     assert not (tmp_path / "doc").exists()
+
+
+def test_record_of_a_set_with_unmet_rows_names_the_next_candidate(tmp_path, stand_in):
+    _, faults = stand_in
+    for index in range(2):
+        faults[f"candidate_{index}/tt"] = _log(residue=2.5, residues={i: 0.1 for i in (2, 3, 4, 5, 6)})
+    d = _design(tmp_path, _count(2))
+    search.run(d, build=tmp_path / "build", jobs=2)
+    text = (tmp_path / "build" / "search" / "design" / "search-design-1.md").read_text()
+    assert "## What comes next" in text
+    assert "next second-stage bias candidate is vcm_lvt" in text and "then replica" in text
 
 
 def test_search_with_no_finished_candidate_fails(tmp_path, stand_in):

@@ -94,7 +94,7 @@ def record(candidate, head, folder, settle, short):
     predicted = sizing["corners"]["ff_hot"]["supply_ua"]
     measured = settle["ff_hot"].get("static_current_ua")
     lines += ["", f"The sizing predicts {number(predicted, '%.1f')} uA of supply current at ff_hot "
-              f"(reports/sizing.md of this build); settle at ff_hot measures "
+              f"(the sizing report of this build); settle at ff_hot measures "
               f"{number(measured, '%.1f') + ' uA' if measured is not None else 'no figure, as the common mode is out of its bound'}."]
     path = common.ROOT / "doc" / "attempts" / f"candidate-{candidate}.md"
     path.write_text("\n".join(lines) + "\n")
