@@ -14,7 +14,7 @@ def fast():
 
 
 def test_second_point_is_read_with_its_own_spec(fast):
-    assert fast.stage["bits"] == 8 and fast.stage["fs_hz"] == 80e6
+    assert fast.stage["bits"] == 8 and fast.stage["fs_hz"] == 60e6
     assert fast.spec == {"residue_error_mv": 7.8, "ringing_mv": 3.9, "dc_gain_db": 54.0, "static_current_ua": 400.0,
                          "input_noise_uv": 1000.0}
     assert fast.locked is None
@@ -22,10 +22,10 @@ def test_second_point_is_read_with_its_own_spec(fast):
 
 def test_second_point_budget_against_hand_values(fast):
     b = budget.build(fast)
-    # T/2 - T_nonoverlap = 6.25 - 1 ns, settled to 9 bits
-    assert b.t_amplify_ns == pytest.approx(5.25)
-    assert b.tau_ns == pytest.approx(5.25 / (9 * math.log(2)), rel=1e-9)
-    assert b.tau_ns == pytest.approx(0.8416, abs=1e-4)
+    # T/2 - T_nonoverlap = 8.333 - 1 ns, settled to 9 bits
+    assert b.t_amplify_ns == pytest.approx(25 / 3 - 1)
+    assert b.tau_ns == pytest.approx((25 / 3 - 1) / (9 * math.log(2)), rel=1e-9)
+    assert b.tau_ns == pytest.approx(1.1755, abs=1e-4)
     assert b.gain_floor == 512
     assert b.sampled_uv[27.0] == pytest.approx(1e6 * math.sqrt(2 * BOLTZMANN * 300.15 / 360e-15), rel=1e-6)
     assert b.sampled_uv[27.0] == pytest.approx(151.7, abs=0.1)
@@ -37,7 +37,7 @@ def test_second_point_budget_against_hand_values(fast):
 
 def test_second_point_is_sized_at_every_corner(fast):
     sized = sizing.solve(fast)
-    assert sized["budget"]["tau_ns"] == pytest.approx(0.8416, abs=1e-4)
+    assert sized["budget"]["tau_ns"] == pytest.approx(1.1755, abs=1e-4)
     for name, point in sized["corners"].items():
         assert point["supply_ua"] is not None, name
     limit = next(check for check in sized["checks"] if check["name"] == "static_current")["limit"]

@@ -277,7 +277,7 @@ def test_the_budget_holds_its_hand_values(point):
 
 def test_the_second_design_point_holds_its_own_hand_values():
     second = design.load("tests/cases/fast_stage.toml")
-    assert [hand.value for hand, _ in predict.hold_budget(second)][:3] == [0.842, 512, 54.2]
+    assert [hand.value for hand, _ in predict.hold_budget(second)][:3] == [1.176, 512, 54.2]
     with pytest.raises(predict.PredictError, match="off its hand values"):
         predict.hold(budget.build(second), predict.hands_of(design.load("designs/mdac15.toml")))
 

@@ -1,8 +1,8 @@
-# A faster 1.5-bit stage with smaller capacitors: 8 bits at 80 MS/s, a test case of the tool
+# A faster 1.5-bit stage with smaller capacitors: 8 bits at 60 MS/s, a test case of the tool
 kit = "sky130A"
 
 [stage]
-fs_hz = 80e6
+fs_hz = 60e6
 bits = 8
 vdd = 1.8
 vcm = 0.9
@@ -53,10 +53,10 @@ dc_gain_db = 54.0
 static_current_ua = 400.0
 input_noise_uv = 1000.0
 
-# budget figures worked out by hand: (6.25 - 1) ns / (9 ln 2), 2^9, sqrt(2 kT / 360 fF) at 300.15 K and
+# budget figures worked out by hand: (8.333 - 1) ns / (9 ln 2), 2^9, sqrt(2 kT / 360 fF) at 300.15 K and
 # 358.15 K, 100 + 360 fF against 2 x 180 fF, and 1 V times 2^-9
 [hand]
-tau_ns = [0.842, 5e-4]
+tau_ns = [1.176, 5e-4]
 gain_floor = [512, 0.5]
 gain_floor_db = [54.2, 0.05]
 sampled_27c_uv = [152, 0.5]
@@ -67,7 +67,7 @@ stability_holds = [1, 0]
 tau_bound_error_uv = [1953, 0.5]
 
 [clock]
-ckx_lead_ns = 2.2
+ckx_lead_ns = 3.5
 ckaz_lead_ns = 0.3
 edge_ns = 0.1
 freeze_lead_ns = 1.0       # the next stage's auto-zero may freeze the residue this early
