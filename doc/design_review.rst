@@ -236,4 +236,4 @@ The stage of the second round settles at two corners on its schematic and at non
    * - E5
      - With the search's sizes `echo-deadband predict` stopped. The rest loop has no crossing, the gain is not flat at 10 Hz, and the deadzone is wider than the +-20 mV sweep.
      - The phase margin, time constant and settled accuracy read n/a where the loop at rest stays under 0 dB (``test_a_loop_with_no_crossing_is_reported_empty``). The AC sweep starts at 1 mHz and the deadzone sweep spans +-0.1 V.
-     - Fixed. reports/predictions.md is made at commit f4dcde3.
+     - Fixed. reports/mdac15/predictions.md is made at commit 6f69a27.

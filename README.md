@@ -16,13 +16,19 @@ The weak loads of the second stage take their gate bias from the design file's `
 
 The vcm candidate is signed off. Neither candidate meets the residue row at any corner, and on the tool's own schematic both settle at the same two corners (ff_cold and ff_hot). vcm leaves less residue error there (8.2 against 17.6 mV at ff_cold, 44.7 against 97.6 mV at ff_hot) and keeps every device of the circuit as written, so vcm_lvt, which changes MP3's flavour, brings nothing that pays for the change. Both records are in doc/attempts/candidate-vcm.md and candidate-vcm_lvt.md (`python doc/scripts/candidates.py` at commit c0ac987). The replica candidate, which sets the deadzone window by design, is the next step. It is also what the extraction study points to: the weak loads of the vcm candidate carry a few uA into second-stage nodes that extraction loads with 8 to 10 fF of wiring, and that alone turns a settling stage into a ringing one at tt.
 
+## The design file
+
+A design file is a whole design point. Besides the stage, its capacitors, the amplifier's bias and the budget's shares, it holds its own specification (`[spec]`: residue error, ringing, DC gain, current and noise) and the budget figures worked out by hand (`[hand]`, each a value and a tolerance). The budget's systematic and random shares must fit within the residue row, the amplifier gets what the noise row leaves after the sampled kT/C, the sizing's current check and the search's score use the same rows, and `echo-deadband predict` first holds the budget to the hand values. designs/mdac15.toml names the locked limits in `[spec] locked`, and it fails to load if one of its rows differs from the locked row. Reports go to a folder per design, reports/NAME/ and build/reports/NAME/.
+
+A second design point, tests/cases/fast_stage.toml (8 bits at 60 MS/s with 180 fF capacitors and 360 fF of load), is sized in the tests and its budget is held to hand values there. In a clone of commit 6f69a27, `make build DESIGN=tests/cases/fast_stage.toml` and `echo-deadband --design tests/cases/fast_stage.toml predict --pending FILE` with an empty list ran end to end in 1 min 9 s, and predict stopped, as it should, on its two unlisted misses (the output stage's rest current, 0.0082 nA predicted against 0.0167 nA on the schematic).
+
 ## Sizes and the search
 
-The amplifier's sizes are the design file's `[sizes]` table, and they are the best set of `echo-deadband search` over the design file's `[search]` table (doc/attempts/search-mdac15-1.md, at commit f4dcde3). The vcm candidate's first cut has the small first stage of the issue's own study (MN1 8/0.15); the committed set was drawn by an earlier search around it, run on an uncommitted working copy whose records were replaced (MN1 15.36/0.15, MP1 8.06/0.15, MP2 4.68/0.15, MN2 0.5/0.5, MP3 0.43/0.15, MCP 4.44/0.5, MCN 0.69/0.5) and is candidate 0 of the recorded one.
+The amplifier's sizes are the design file's `[sizes]` table, and they are the best set of `echo-deadband search` over the design file's `[search]` table (doc/attempts/search-mdac15-1.md, at commit 6f69a27). The vcm candidate's first cut has the small first stage of the issue's own study (MN1 8/0.15); the committed set was drawn by an earlier search around it, run on an uncommitted working copy whose records were replaced (MN1 15.36/0.15, MP1 8.06/0.15, MP2 4.68/0.15, MN2 0.5/0.5, MP3 0.43/0.15, MCP 4.44/0.5, MCN 0.69/0.5) and is candidate 0 of the recorded one.
 
 The search settles each candidate on its schematic at the five corners. It ranks candidates first by the number of corners whose settle run withholds its figures, fewest first, and then by the worst normalised margin of residue error, ringing and current. The count comes first because every candidate so far leaves hundreds of mV of per-period residue at ss_cold, which would otherwise decide the order alone. Every search netlist carries 35 fF from each first-stage output to vss (`x1_wiring_ff` in the design file's budget), the wiring that extraction finds there. The second-stage outputs carry 8 to 10 fF after extraction, but a search with 9 fF on each ranked first a set that settled worse after extraction, so `vc_wiring_ff` is zero in the design point and the search on the schematic does not foresee that part of the extracted behaviour.
 
-The recorded search ran 40 candidates at 5 corners, 200 ngspice runs, in 9 min 43 s of wall time on 4 jobs and 37.1 CPU minutes (`time echo-deadband search --jobs 4 --commit` at f4dcde3, beside the four runs of the extraction study).
+The recorded search ran 40 candidates at 5 corners, 200 ngspice runs, in 5 min 25 s of wall time on 8 jobs and 40.6 CPU minutes (`time echo-deadband search --jobs 8 --commit` at 6f69a27, with nothing else running).
 
 ## Tools
 
