@@ -24,11 +24,11 @@ A second design point, tests/cases/fast_stage.toml (8 bits at 60 MS/s with 180 f
 
 ## Sizes and the search
 
-The amplifier's sizes are the design file's `[sizes]` table, and they are the best set of `echo-deadband search` over the design file's `[search]` table (doc/attempts/search-mdac15-1.md, at commit 6f69a27). The vcm candidate's first cut has the small first stage of the issue's own study (MN1 8/0.15); the committed set was drawn by an earlier search around it, run on an uncommitted working copy whose records were replaced (MN1 15.36/0.15, MP1 8.06/0.15, MP2 4.68/0.15, MN2 0.5/0.5, MP3 0.43/0.15, MCP 4.44/0.5, MCN 0.69/0.5) and is candidate 0 of the recorded one.
+The amplifier's sizes are the design file's `[sizes]` table, and they are the best set of `echo-deadband search` over the design file's `[search]` table (doc/attempts/search-mdac15-1.md, at commit d00f3e8). The vcm candidate's first cut has the small first stage of the issue's own study (MN1 8/0.15); the committed set was drawn by an earlier search around it, run on an uncommitted working copy whose records were replaced (MN1 15.36/0.15, MP1 8.06/0.15, MP2 4.68/0.15, MN2 0.5/0.5, MP3 0.43/0.15, MCP 4.44/0.5, MCN 0.69/0.5) and is candidate 0 of the recorded one.
 
 The search settles each candidate on its schematic at the five corners. It ranks candidates first by the number of corners whose settle run withholds its figures, fewest first, and then by the worst normalised margin of residue error, ringing and current. The count comes first because every candidate so far leaves hundreds of mV of per-period residue at ss_cold, which would otherwise decide the order alone. Every search netlist carries 35 fF from each first-stage output to vss (`x1_wiring_ff` in the design file's budget), the wiring that extraction finds there. The second-stage outputs carry 8 to 10 fF after extraction, but a search with 9 fF on each ranked first a set that settled worse after extraction, so `vc_wiring_ff` is zero in the design point and the search on the schematic does not foresee that part of the extracted behaviour.
 
-The recorded search ran 40 candidates at 5 corners, 200 ngspice runs, in 5 min 25 s of wall time on 8 jobs and 40.6 CPU minutes (`time echo-deadband search --jobs 8 --commit` at 6f69a27, with nothing else running).
+The recorded search ran 40 candidates at 5 corners, 200 ngspice runs, in 5 min 6 s of wall time on 8 jobs and 38.6 CPU minutes (`time echo-deadband search --jobs 8 --commit` at d00f3e8, with nothing else running).
 
 ## Tools
 
