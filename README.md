@@ -14,7 +14,7 @@ The weak loads of the second stage take their gate bias from the design file's `
 | vcm_lvt | VB = VCM, MP3 a pfet_01v8_lvt, one device flavour changed from the circuit as written | built and recorded, not signed off |
 | replica | load gates from a scaled replica of each branch | not built |
 
-The vcm candidate is signed off. Neither candidate meets the residue row at any corner, and on the tool's own schematic both settle at the same two corners (ff_cold and ff_hot). vcm leaves less residue error there (8.2 against 17.6 mV at ff_cold, 44.7 against 97.6 mV at ff_hot) and keeps every device of the circuit as written, so vcm_lvt, which changes MP3's flavour, brings nothing that pays for the change. Both records are in doc/attempts/candidate-vcm.md and candidate-vcm_lvt.md (`python doc/scripts/candidates.py` at commit c0ac987). The replica candidate, which sets the deadzone window by design, is the next step. It is also what the extraction study points to: the weak loads of the vcm candidate carry a few uA into second-stage nodes that extraction loads with 8 to 10 fF of wiring, and that alone turns a settling stage into a ringing one at tt.
+The vcm candidate is signed off. Neither candidate meets the residue row at any corner, and on the tool's own schematic both settle at the same two corners (ff_cold and ff_hot). vcm with the signed-off sizes leaves 23.9 mV of residue error at ff_cold and 71.2 mV at ff_hot, and vcm_lvt from its own first cut 18.2 and 97.4 mV. vcm keeps every device of the circuit as written, so vcm_lvt, which changes MP3's flavour and is no better at the worse of the two corners, brings nothing that pays for the change. Both records are in doc/attempts/candidate-vcm.md and candidate-vcm_lvt.md (`python doc/scripts/candidates.py` at commit 9b69fec). At commit c0ac987, with the wide first stage of the second round for both, the same comparison gave 8.2 against 17.6 mV at ff_cold and 44.7 against 97.6 mV at ff_hot. The replica candidate, which sets the deadzone window by design, is the next step. It is also what the extraction study points to: the weak loads of the vcm candidate carry a few uA into second-stage nodes that extraction loads with 8 to 10 fF of wiring, and that alone turns a settling stage into a ringing one at tt.
 
 ## The design file
 
