@@ -237,3 +237,7 @@ The stage of the second round settles at two corners on its schematic and at non
      - With the search's sizes `echo-deadband predict` stopped. The rest loop has no crossing, the gain is not flat at 10 Hz, and the deadzone is wider than the +-20 mV sweep.
      - The phase margin, time constant and settled accuracy read n/a where the loop at rest stays under 0 dB (``test_a_loop_with_no_crossing_is_reported_empty``). The AC sweep starts at 1 mHz and the deadzone sweep spans +-0.1 V.
      - Fixed. reports/mdac15/predictions.md is made at commit 6f69a27.
+   * - E6
+     - On its schematic the stage's full-scale step is slow, or never arrives. At tt it comes within 20 mV of its target 10.4 ns into the 11.5 ns of ck2. At ss_cold MCNp's gate never passes 0.9 V in ck2, because MP3 (a pfet_01v8 at VSG = 0.81 V) carries too little to charge it. Where the stage does settle (ff_cold, ff_hot) it stops 23.9 and 70.1 mV short, the width of its deadzone.
+     - doc/attempts/approach-study.md (doc/scripts/approach_study.py at commit cd86be1) tries five changes on the schematic at the five corners. Twice the output stage brings the step in 5.64 ns at tt but rings in common mode (84 mV peak to peak); with an ideal 2 pF from vfb to vss as well, a study element only, tt prints 29.6 mV of residue error and 4.99 mV of ringing. A pfet_01v8_lvt MP3 and a replica bias of the loads each turn MCNp on at ss_cold (0.499 and 1.4 ns), and neither prints figures at ss_hot or ss_cold; the replica, with MN2 and MP3 four times as wide, draws 431 and 621 uA at ff_cold and ff_hot. Two further searches of 60 candidates at commit cd86be1 (doc/attempts/search-mdac15-vcm-wide-1.md, with the output stage's ranges doubled, and doc/attempts/search-mdac15-vcm_lvt-1.md, the vcm_lvt candidate) found no set that withholds its figures at fewer than three corners, and each ranks its candidate 0 first.
+     - Open. No variant and no searched set prints settle figures at more than two corners, and none comes near the 1.95 mV residue row. The replica candidate, with an output stage sized for the slew and a common-mode loop that stays stable with it, is the next step and is not built.

@@ -30,6 +30,8 @@ The search settles each candidate on its schematic at the five corners. It ranks
 
 The recorded search ran 40 candidates at 5 corners, 200 ngspice runs, in 5 min 6 s of wall time on 8 jobs and 38.6 CPU minutes (`time echo-deadband search --jobs 8 --commit` at d00f3e8, with nothing else running).
 
+Two more searches were run at commit cd86be1 from the design files in designs/searches/, 60 candidates each: the vcm candidate with the output stage's ranges doubled (MCP up to 12 um, MCN up to 3.2 um), and the vcm_lvt candidate from its own first cut. Neither found a set that withholds its settle figures at fewer than three corners, and each ranks its candidate 0 first (doc/attempts/search-mdac15-vcm-wide-1.md to -3 and search-mdac15-vcm_lvt-1.md to -3). doc/attempts/approach-study.md traces why on the schematic: at tt the full-scale step is still slewing late in ck2, at ss_cold the pfet_01v8 load MP3 never turns the output NMOS on within ck2, and where the stage settles its deadzone leaves 24 to 70 mV. A wider output stage fixes the slew at tt but rings in common mode (design review, row E6).
+
 ## Tools
 
 | Tool | Used for | Where it comes from |
