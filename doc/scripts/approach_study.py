@@ -2,8 +2,6 @@
 five corners, and what a wider output stage, a pfet_01v8_lvt load and a replica-biased second stage change."""
 
 import re
-import shutil
-import sys
 import time
 from dataclasses import dataclass
 
@@ -159,16 +157,6 @@ def approach(folder):
             "mcp_on_ns": first(lambda row: row[4] <= half)}
 
 
-def build(head):
-    if WORK.exists():
-        shutil.rmtree(WORK)
-    study.run(["git", "clone", "--quiet", "--shared", str(common.ROOT), str(WORK)], common.ROOT)
-    study.run(["git", "checkout", "--quiet", head], WORK)
-    env = dict(study.os.environ, PYTHON=sys.executable, PYTHONPATH=str(WORK))
-    study.run(["make", "build"], WORK, env=env)
-    return WORK
-
-
 def schematic_decks(folder):
     command = ["signoff", "sim", "signoff/mdac15.toml", "settle", "--schematic", "--corner", ",".join(CORNERS),
                "--samples", "0", "-j", str(common.RUNS_AT_ONCE), "--out", OUT]
@@ -253,19 +241,15 @@ def record(head, results, seconds):
               "Settle prints its spec figures "
               + "; ".join(f"for {name} at {study.listed(found)}" if found else f"for {name} at no corner"
                           for name, found in printed.items()) + ".",
-              "",
-              f"The script ran for {seconds:.0f} s on this machine, with at most {common.RUNS_AT_ONCE} ngspice runs "
-              f"at a time. It was written by `.venv/bin/python {SCRIPT}` from the root of a clean checkout."]
-    text = "\n".join(lines) + "\n"
-    RECORD.write_text(text)
-    print(text, end="")
+              *common.closing(SCRIPT, seconds)]
+    common.save(RECORD, lines)
 
 
 def main():
     started = time.monotonic()
     common.pdk_root()
     head = common.commit()
-    folder = build(head)
+    folder = study.build(head, WORK)
     source = schematic_decks(folder)
     results = simulate(folder, source)
     record(head, results, time.monotonic() - started)

@@ -73,3 +73,16 @@ def write(name, head, lines):
             + "\n".join(lines) + "\n")
     (ROOT / "doc" / "scripts" / f"{name}.md").write_text(text)
     print(text, end="")
+
+
+def closing(script, seconds):
+    """The last lines of a study record: how long it ran and how it was made."""
+    return ["", f"The script ran for {seconds:.0f} s on this machine, with at most {RUNS_AT_ONCE} ngspice runs at a "
+                f"time. It was written by `.venv/bin/python {script}` from the root of a clean checkout."]
+
+
+def save(record, lines):
+    """Writes a study record from its lines and prints it."""
+    text = "\n".join(lines) + "\n"
+    record.write_text(text)
+    print(text, end="")

@@ -73,14 +73,14 @@ def run(command, folder, codes=(0,), env=None):
     return done.stdout
 
 
-def build(head):
-    """A clean copy of HEAD, built as `make build` does, layout included."""
-    if WORK.exists():
-        shutil.rmtree(WORK)
-    run(["git", "clone", "--quiet", "--shared", str(common.ROOT), str(WORK)], common.ROOT)
-    run(["git", "checkout", "--quiet", head], WORK)
-    run(["make", "build"], WORK, env=dict(os.environ, PYTHON=sys.executable, PYTHONPATH=str(WORK)))
-    return WORK
+def build(head, work=WORK):
+    """A clean copy of HEAD in work, built as `make build` does, layout included."""
+    if work.exists():
+        shutil.rmtree(work)
+    run(["git", "clone", "--quiet", "--shared", str(common.ROOT), str(work)], common.ROOT)
+    run(["git", "checkout", "--quiet", head], work)
+    run(["make", "build"], work, env=dict(os.environ, PYTHON=sys.executable, PYTHONPATH=str(work)))
+    return work
 
 
 def physical_checks(folder):
@@ -335,12 +335,8 @@ def record(head, folder, schematic, extracted, studied, partners, seconds):
               "",
               f"The extraction puts {sum(partners['x1p'].values()):.1f} fF on x1p, "
               f"{sum(partners['vfb'].values()):.1f} fF on vfb and {clocks:.1f} fF between ck1 and ck1b.",
-              "",
-              f"The script ran for {seconds:.0f} s on this machine, with at most {common.RUNS_AT_ONCE} ngspice runs "
-              f"at a time. It was written by `.venv/bin/python {SCRIPT}` from the root of a clean checkout."]
-    text = "\n".join(lines) + "\n"
-    RECORD.write_text(text)
-    print(text, end="")
+              *common.closing(SCRIPT, seconds)]
+    common.save(RECORD, lines)
 
 
 def main():
