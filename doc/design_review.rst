@@ -144,7 +144,7 @@ The first build oscillated in ck2 at every corner after extraction. The findings
      - high
      - SAZ is a transmission gate with a half-size transmission-gate dummy, sized so that the switch alone gives five time constants in the shortest ckx-to-ckaz window (2.5 ns, from the clock source's limits) at every corner. The first stage's gate capacitance is counted in the feedback factor and in the sampled noise.
      - ``saz_settling`` and ``tail_headroom`` in the sizing, settle_az_short at tt, ss_cold and ff_hot.
-     - Built. With the search's sizes the first stage is MN1 15.36/0.15 and MP1 8.06/0.15 um (Cin 17 to 18 fF a side in the table model), and its tail sits at 23 mV at ss_cold, out of saturation, so ``tail_headroom`` fails there (reports/mdac15/sizing.md). The wide first stage of 60/0.15 and 90/0.15 um that fitted ss_cold left the full-scale step still slewing at the end of ck2 at tt. SAZ is sized by ``saz_settling`` at two time constants of the switch alone, and the table model's switch resistance leaves out the body effect, which is kept as a listed test miss (``test_switch_resistance_matches_ngspice``). settle_az_short is listed as unmet.
+     - Built. With the search's sizes the first stage is MN1 15.36/0.15 and MP1 8.06/0.15 um (Cin 17 to 18 fF a side in the table model), and its tail sits at 23 mV at ss_cold, out of saturation, so ``tail_headroom`` fails there (reports/mdac15/sizing.md). The wide first stage of 60/0.15 and 90/0.15 um (run V11 of doc/attempts/schematic-study.md) is no longer the first cut. SAZ is sized by ``saz_settling`` at two time constants of the switch alone, and the table model's switch resistance leaves out the body effect, which is kept as a listed test miss (``test_switch_resistance_matches_ngspice``). settle_az_short is listed as unmet.
    * - 20
      - Whole-amplifier auto-zero under the ck1 hold stores VCM and none of the offset.
      - high

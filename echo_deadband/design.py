@@ -165,7 +165,7 @@ HAND_KEYS = ("tau_ns", "gain_floor", "gain_floor_db", "sampled_27c_uv", "sampled
 
 
 def _hand(path, table):
-    """The [hand] table: budget figures worked out by hand, each [value, tolerance]."""
+    """The [hand] table: budget figures from hand calculations, each [value, tolerance]."""
     if not isinstance(table, dict):
         raise DesignError(f"{path}: [hand] must be a table")
     unknown = sorted(set(table) - set(HAND_KEYS))
@@ -299,18 +299,26 @@ def load(path):
     return design
 
 
+def locked_bounds(limits, name, bound):
+    """Every `bound` (min or max) that the [[spec]] rows named `name` of a locked limits file give."""
+    try:
+        rows = tomllib.loads(Path(limits).read_text())["spec"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise DesignError(f"cannot read the locked specification {limits}: {error}") from None
+    return [float(row[bound]) for row in rows if row.get("name") == name and bound in row]
+
+
 def check_locked(design, limits=None):
     """Every row of the design's [spec] must equal the locked specification's bound of the same row."""
     limits = Path(limits or design.locked)
-    try:
-        rows = tomllib.loads(limits.read_text())["spec"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
-        raise DesignError(f"{design.path}: cannot read the locked specification {limits}: {error}") from None
     for key, (name, bound) in LOCKED_ROWS.items():
-        found = [row[bound] for row in rows if row.get("name") == name and bound in row]
+        try:
+            found = locked_bounds(limits, name, bound)
+        except DesignError as error:
+            raise DesignError(f"{design.path}: {error}") from None
         if len(found) != 1:
             raise DesignError(f"{design.path}: {limits} has no single {bound} of row {name}")
-        if not math.isclose(float(found[0]), design.spec[key], rel_tol=1e-9):
+        if not math.isclose(found[0], design.spec[key], rel_tol=1e-9):
             raise DesignError(f"{design.path}: [spec] {key} = {design.spec[key]:g}, but the locked row {name} "
                               f"has {bound} = {found[0]:g}")
 

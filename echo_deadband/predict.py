@@ -63,7 +63,7 @@ class Hand:
         return found, not (math.isfinite(found) and abs(found - self.value) <= self.tolerance)
 
 
-# The quantities that the design file's [hand] table gives by hand, in its order. Each value there is
+# The quantities whose hand calculations the design file's [hand] table holds, in its order. Each value there is
 # [value, tolerance], the tolerance half a unit of the value's last digit.
 HAND = (
     ("tau_ns", "settling time constant", "ns", lambda b: b.tau_ns),

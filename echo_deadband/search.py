@@ -427,7 +427,8 @@ def run(d, build="build", jobs=None, commit=None, source=None, inputs=None, log=
     context = {"source": source, "commit": made_at.commit + ("-dirty" if made_at.dirty else ""),
                "count": count, "seed": d.search["seed"], "knobs": d.search["knobs"], "corners": corners,
                "limits": limits | GATES, "warm_up": benches.WARM_UP_PERIODS, "warm_up_v": d.stage["input_range"],
-               "inputs": list(inputs), "finished": len(finished), "x1_wiring_ff": d.budget["x1_wiring_ff"], "vc_wiring_ff": d.budget["vc_wiring_ff"],
+               "inputs": list(inputs), "finished": len(finished), "x1_wiring_ff": d.budget["x1_wiring_ff"],
+               "vc_wiring_ff": d.budget["vc_wiring_ff"],
                "bias": d.amplifier["second_stage_bias"],
                "next_candidate": NEXT_CANDIDATE[d.amplifier["second_stage_bias"]]}
     written = []

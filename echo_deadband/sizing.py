@@ -17,6 +17,7 @@ from pathlib import Path
 import numpy as np
 
 from . import budget as budget_module
+from . import design as design_module
 from .circuit import cap_ff, cap_side
 from .devices import Mos, bisect, corners as locked_corners
 
@@ -117,13 +118,10 @@ class Check:
 
 def spec_limit(row, bound, limits="signoff/mdac15.limits.toml"):
     """A bound of a row of the locked specification."""
-    import tomllib
-    with open(limits, "rb") as handle:
-        rows = tomllib.load(handle)["spec"]
-    for spec in rows:
-        if spec["name"] == row and bound in spec:
-            return float(spec[bound])
-    raise SizingError(f"the specification has no {bound} for {row}")
+    found = design_module.locked_bounds(limits, row, bound)
+    if not found:
+        raise SizingError(f"the specification has no {bound} for {row}")
+    return found[0]
 
 
 def saz_window_ns(design, clock_limits="signoff/clockgen.limits.toml"):

@@ -285,7 +285,7 @@ def test_the_second_design_point_holds_its_own_hand_values():
 def test_a_design_without_hand_values_cannot_be_held(tmp_path):
     text = open("tests/cases/fast_stage.toml").read()
     path = tmp_path / "bare.toml"
-    path.write_text(text[: text.index("# budget figures worked out by hand")] + text[text.index("[clock]"):])
+    path.write_text(text[: text.index("# budget figures from hand calculations")] + text[text.index("[clock]"):])
     with pytest.raises(predict.PredictError, match="has no \\[hand\\] table"):
         predict.hold_budget(design.load(path))
 

@@ -53,7 +53,7 @@ dc_gain_db = 54.0
 static_current_ua = 400.0
 input_noise_uv = 1000.0
 
-# budget figures worked out by hand: (8.333 - 1) ns / (9 ln 2), 2^9, sqrt(2 kT / 360 fF) at 300.15 K and
+# budget figures from hand calculations: (8.333 - 1) ns / (9 ln 2), 2^9, sqrt(2 kT / 360 fF) at 300.15 K and
 # 358.15 K, 100 + 360 fF against 2 x 180 fF, and 1 V times 2^-9
 [hand]
 tau_ns = [1.176, 5e-4]

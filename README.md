@@ -18,7 +18,7 @@ The vcm candidate is signed off. Neither candidate meets the residue row at any 
 
 ## The design file
 
-A design file is a whole design point. Besides the stage, its capacitors, the amplifier's bias and the budget's shares, it holds its own specification (`[spec]`: residue error, ringing, DC gain, current and noise) and the budget figures worked out by hand (`[hand]`, each a value and a tolerance). The budget's systematic and random shares must fit within the residue row, the amplifier gets what the noise row leaves after the sampled kT/C, the sizing's current check and the search's score use the same rows, and `echo-deadband predict` first holds the budget to the hand values. designs/mdac15.toml names the locked limits in `[spec] locked`, and it fails to load if one of its rows differs from the locked row. Reports go to a folder per design, reports/NAME/ and build/reports/NAME/.
+A design file is a whole design point. Besides the stage, its capacitors, the amplifier's bias and the budget's shares, it holds its own specification (`[spec]`: residue error, ringing, DC gain, current and noise) and the budget figures from hand calculations (`[hand]`, each a value and a tolerance). The budget's systematic and random shares must fit within the residue row, the amplifier gets what the noise row leaves after the sampled kT/C, the sizing's current check and the search's score use the same rows, and `echo-deadband predict` first holds the budget to the hand values. designs/mdac15.toml names the locked limits in `[spec] locked`, and it fails to load if one of its rows differs from the locked row. Reports go to a folder per design, reports/NAME/ and build/reports/NAME/.
 
 A second design point, tests/cases/fast_stage.toml (8 bits at 60 MS/s with 180 fF capacitors and 360 fF of load), is sized in the tests and its budget is held to hand values there. In a clone of commit 6f69a27, `make build DESIGN=tests/cases/fast_stage.toml` and `echo-deadband --design tests/cases/fast_stage.toml predict --pending FILE` with an empty list ran end to end in 1 min 9 s, and predict stopped, as it should, on its two unlisted misses (the output stage's rest current, 0.0082 nA predicted against 0.0167 nA on the schematic).
 
