@@ -138,7 +138,7 @@ The first build oscillated in ck2 at every corner after extraction. The findings
      - high
      - The design file names the second-stage bias (``second_stage_bias``), vcm or vcm_lvt, tried in that order and recorded at the five corners in doc/attempts. The gm/ID tables include pfet_01v8_lvt for the sizing of vcm_lvt.
      - The attempt records of each candidate, and settle at ss_cold and ff_hot.
-     - Both candidates are built and recorded (doc/attempts/candidate-vcm.md and candidate-vcm_lvt.md, from doc/scripts/candidates.py at commit c0ac987). Neither meets the residue row at any corner. vcm is signed off, because vcm_lvt settles no more corners and leaves more residue error (17.6 against 8.2 mV at ff_cold, 97.6 against 44.7 mV at ff_hot). The replica candidate, which sets the deadzone window by design, is the next one and is not built.
+     - Both candidates are built and recorded (doc/attempts/candidate-vcm.md and candidate-vcm_lvt.md, from doc/scripts/candidates.py at commit c0ac987). Neither meets the residue row at any corner. vcm_lvt is signed off since row E7: no vcm sizing printed settle figures at any corner after extraction, and the vcm_lvt sizing of doc/attempts/candidate-lvt-hold.md prints them at tt, ff_cold and ff_hot. The replica candidate, which sets the deadzone window by design, is the next one and is not built.
    * - 19
      - At ss_cold the first-stage tail sat at 15 mV against a 146 mV saturation voltage, and a single nfet SAZ is hundreds of kilohms at the ff_hot trip point.
      - high
@@ -240,4 +240,8 @@ The stage of the second round settles at two corners on its schematic and at non
    * - E6
      - On its schematic the stage's full-scale step is slow, or never arrives. At tt it comes within 20 mV of its target 10.4 ns into the 11.5 ns of ck2. At ss_cold MCNp's gate never passes 0.9 V in ck2, because MP3 (a pfet_01v8 at VSG = 0.81 V) carries too little to charge it. Where the stage does settle (ff_cold, ff_hot) it stops 23.9 and 70.1 mV short, the width of its deadzone.
      - doc/attempts/approach-study.md (doc/scripts/approach_study.py at commit cd86be1) tries five changes on the schematic at the five corners. Twice the output stage brings the step in 5.64 ns at tt but rings in common mode (84 mV peak to peak); with an ideal 2 pF from vfb to vss as well, a study element only, tt prints 29.6 mV of residue error and 4.99 mV of ringing. A pfet_01v8_lvt MP3 and a replica bias of the loads each turn MCNp on at ss_cold (0.499 and 1.4 ns), and neither prints figures at ss_hot or ss_cold; the replica, with MN2 and MP3 four times as wide, draws 431 and 621 uA at ff_cold and ff_hot. Two further searches of 60 candidates at commit cd86be1 (doc/attempts/search-mdac15-vcm-wide-1.md, with the output stage's ranges doubled, and doc/attempts/search-mdac15-vcm_lvt-1.md, the vcm_lvt candidate) found no set that withholds its figures at fewer than three corners, and each ranks its candidate 0 first.
-     - Open. No variant and no searched set prints settle figures at more than two corners, and none comes near the 1.95 mV residue row. The replica candidate, with an output stage sized for the slew and a common-mode loop that stays stable with it, is the next step and is not built.
+     - Partly fixed by row E7. None of these variants and searched sets prints settle figures at more than two corners, and none comes near the 1.95 mV residue row.
+   * - E7
+     - After extraction no sizing of the vcm candidate printed settle figures at any corner. On the schematic with the extracted wiring added (37 fF on each x1, 9 fF on each second-stage output), three causes showed at tt: x1 needs about 1.5 ns to come back from near the rail to the window, so a full-scale step overshoots the deadzone before the output stage turns off; the output common mode swings 50 to 90 mV on the slew because MCP carries twice MCN's current, and the CMFB passes that swing to the tail gate and stops the leading side short; and the pfet_01v8 load MP3 cannot turn MCN on at the ss corners.
+     - The vcm_lvt candidate with a first-stage tail of 33 times MB (``first_stage_ua = 330``), a MIM capacitor of 864 fF from vfb to VSS in cmfb (``vfb_ff``, device CV), stronger second-stage branches and MCN closer to MCP in drive. The sizes come from two scratch searches, on the schematic with the wiring added and on the extracted netlist with widths scaled (doc/attempts/candidate-lvt-hold.md). ``test_hold_capacitor_follows_the_design_file`` and ``test_hold_capacitor_may_be_zero_but_not_negative`` cover the new capacitor's path from the design file.
+     - Partly fixed. On a working copy of commit 4cb0de5 with these sizes, extracted settle prints its figures at tt (47.7 mV residue error, 8.03 mV ringing, 486 uA), ff_cold (44.2 mV, 3.05 mV, 530 uA) and ff_hot (92.0 mV, 0.032 mV, 598 uA). ss_hot rings (196 mV worst per-period residue) and ss_cold ends 191 mV off VCM. The current is two to two and a half times its row.

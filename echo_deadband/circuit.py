@@ -187,6 +187,8 @@ def cmfb(sizes):
             "refresh pair onto the output")
         _tg(devices, f"SB2{s}", b, "vfb", "ck2", "ck2b", sizes["SW"], s, "refresh", "refresh pair onto vfb")
     _tg(devices, "SR", "vfb", "vbn", "ck1", "ck1b", sizes["SW"], group="reset", role="vfb reset to VBN")
+    if "CV" in sizes:
+        devices.append(_cap("CV", "vfb", "vss", sizes["CV"], group="hold", role="vfb to VSS, divides the sense"))
     return Cell("cmfb", CMFB_PORTS, devices, about="switched-capacitor common-mode feedback")
 
 

@@ -10,7 +10,7 @@ KITS = ("sky130A",)
 
 REQUIRED = {
     "stage": ("fs_hz", "bits", "vdd", "vcm", "vref", "input_range", "thresholds", "t_nonoverlap_ns"),
-    "capacitors": ("cs_ff", "cf_ff", "cc_ff", "load_ff", "cmfb_ff"),
+    "capacitors": ("cs_ff", "cf_ff", "cc_ff", "load_ff", "cmfb_ff", "vfb_ff"),
     "amplifier": ("second_stage_bias", "iref_ua", "first_stage_ua", "second_branch_ua", "output_rest_ua",
                   "bias_ua", "gmin_floor_na"),
     "budget": ("temp_c", "systematic_mv", "random_mv", "worst_of_sigma", "gain_error_mv",
@@ -130,12 +130,15 @@ def parse(text, path="<design>"):
         sections[section] = {k: _number(path, section, k, table.get(k, v)) for k, v in defaults.items()}
 
     positive = [("stage", k) for k in ("fs_hz", "bits", "vdd", "vref", "input_range")]
-    positive += [("capacitors", k) for k in REQUIRED["capacitors"]]
+    # vfb_ff may be 0: the CMFB then has no hold capacitor
+    positive += [("capacitors", k) for k in REQUIRED["capacitors"] if k != "vfb_ff"]
     positive += [("amplifier", k) for k in REQUIRED["amplifier"] if ("amplifier", k) not in CHOICES]
     positive += [("spec", k) for k in REQUIRED["spec"]]
     for section, key in positive:
         if sections[section][key] <= 0:
             raise DesignError(f"{path}: [{section}] {key} must be positive")
+    if sections["capacitors"]["vfb_ff"] < 0:
+        raise DesignError(f"{path}: [capacitors] vfb_ff must be 0 or more")
     for key in ("x1_wiring_ff", "vc_wiring_ff"):
         if sections["budget"][key] < 0:
             raise DesignError(f"{path}: [budget] {key} must be 0 or more")

@@ -457,7 +457,7 @@ def cm_loop_ratio(m, corner, first, beta, design):
     the input pair, and the CMFB capacitors feed the output common mode back to vfb."""
     gm_tail = m["MT"].gm(corner, first.vbn, first.tail)
     c_sense = 2 * 2 * design.capacitors["cmfb_ff"] * 1e-15
-    c_vfb = m["MT"].cgg(corner, first.vbn)
+    c_vfb = m["MT"].cgg(corner, first.vbn) + design.capacitors["vfb_ff"] * 1e-15
     beta_cm = c_sense / (c_sense + c_vfb)
     return (gm_tail / 2) / first.gm * beta_cm / beta
 
@@ -783,7 +783,8 @@ def solve(design, rounds=0):
     small = {"n": drawn(0.84, 0.15), "p": drawn(0.84, 0.15)}
     cells = {
         "ringamp": amp,
-        "cmfb": {"CM": {"w": cap_side(caps["cmfb_ff"]), "l": cap_side(caps["cmfb_ff"]), "mult": 1}, "SW": small},
+        "cmfb": {"CM": {"w": cap_side(caps["cmfb_ff"]), "l": cap_side(caps["cmfb_ff"]), "mult": 1}, "SW": small}
+        | ({"CV": {"w": cap_side(caps["vfb_ff"]), "l": cap_side(caps["vfb_ff"]), "mult": 1}} if caps["vfb_ff"] else {}),
         "mdac15": {
             "CS": {"w": unit_cs, "l": unit_cs, "mult": 2},
             "CF": {"w": unit_cf, "l": unit_cf, "mult": 2},

@@ -172,6 +172,21 @@ def test_wiring_may_be_zero_but_not_negative(key, value, fails):
         assert design.parse(text).budget[key] == float(value)
 
 
+@pytest.mark.parametrize("value, fails", [("-0.1", True), ("0.0", False), ("1040.0", False)])
+def test_hold_capacitor_may_be_zero_but_not_negative(value, fails):
+    text = re.sub(r"(?m)^vfb_ff = .*$", f"vfb_ff = {value}", POINT)
+    if fails:
+        with pytest.raises(design.DesignError, match=r"\[capacitors\] vfb_ff must be 0 or more"):
+            design.parse(text)
+    else:
+        assert design.parse(text).capacitors["vfb_ff"] == float(value)
+
+
+def test_missing_hold_capacitor_fails():
+    with pytest.raises(design.DesignError, match=r"\[capacitors\] lacks vfb_ff"):
+        design.parse(re.sub(r"(?m)^vfb_ff = .*\n", "", POINT))
+
+
 @pytest.mark.parametrize("key", ["x1_wiring_ff", "vc_wiring_ff"])
 def test_missing_wiring_fails(key):
     with pytest.raises(design.DesignError, match=rf"\[budget\] lacks {key}"):

@@ -271,6 +271,19 @@ def test_capacitors_match_the_design_file(result, point):
     assert result["drawn"]["cc_ff"] == pytest.approx(caps["cc_ff"], rel=0.01)
 
 
+def test_hold_capacitor_follows_the_design_file(result, point):
+    cmfb = next(cell for cell in circuit.build(result) if cell.name == "cmfb")
+    held = [device for device in cmfb.devices if device.name == "CV"]
+    assert len(held) == 1
+    assert held[0].nets == {"c0": "vfb", "c1": "vss"}
+    assert circuit.cap_ff(held[0].w, held[0].l) == pytest.approx(point.capacitors["vfb_ff"], rel=0.01)
+
+
+def test_no_hold_capacitor_at_zero(result):
+    sizes = {key: value for key, value in result["cells"]["cmfb"].items() if key != "CV"}
+    assert "CV" not in {device.name for device in circuit.cmfb(sizes).devices}
+
+
 def test_every_finger_is_drawable(result):
     for cell in circuit.build(result):
         for device in cell.devices:
@@ -282,9 +295,9 @@ def test_every_finger_is_drawable(result):
                     assert device.l >= 0.5, device.name
 
 
-def test_tail_mirrors_the_reference(result):
+def test_tail_mirrors_the_reference(result, point):
     amp = result["cells"]["ringamp"]
-    ratio = round(100.0 / 10.0)
+    ratio = round(point.amplifier["first_stage_ua"] / point.amplifier["iref_ua"])
     assert amp["MT"]["w"] / amp["MB"]["w"] == pytest.approx(ratio, rel=0.02)
     assert amp["MT"]["l"] == amp["MB"]["l"]
 
@@ -510,8 +523,9 @@ def test_switch_resistance_matches_ngspice(tmp_path):
 
 
 def test_design_sizes_take_the_place_of_the_starting_sizes(point):
-    chosen = {key: (round(w * 1.5, 2), l) for key, (w, l) in sizing.START["vcm"].items()}
+    start = sizing.START[point.amplifier["second_stage_bias"]]
+    chosen = {key: (round(w * 1.5, 2), l) for key, (w, l) in start.items()}
     d = dataclasses.replace(point, sizes=chosen)
     sizes = sizing.starting_sizes(d)
     assert {key: (value["w"], value["l"]) for key, value in sizes.items()} == chosen
-    assert sizing.starting_sizes(dataclasses.replace(point, sizes=None))["MN1"]["w"] == sizing.START["vcm"]["MN1"][0]
+    assert sizing.starting_sizes(dataclasses.replace(point, sizes=None))["MN1"]["w"] == start["MN1"][0]

@@ -17,6 +17,7 @@ cf_ff = 180.0
 cc_ff = 100.0
 load_ff = 360.0            # next stage's Cs plus Cf, per side, closed in ck2
 cmfb_ff = 25.0             # each of the four CMFB capacitors
+vfb_ff = 0.0               # CMFB hold capacitor from vfb to VSS; 0 draws none
 
 [amplifier]
 second_stage_bias = "vcm"  # load gates of the second stage: vcm or vcm_lvt

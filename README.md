@@ -2,7 +2,7 @@
 
 echo-deadband sizes a fully differential ring amplifier for one 1.5-bit MDAC stage of a 10-bit, 40 MS/s column ADC on SKY130 at 1.8 V. From a short design file (designs/mdac15.toml) it derives the error, noise and timing budgets, sizes the three cells (ringamp, cmfb and mdac15), writes their xschem schematics and the SPICE netlists that xschem makes of them, and draws their layouts with Magic's sky130 device generators placed and wired in klayout.db. The stage is then signed off with `signoff`, which runs DRC, LVS and extraction and simulates the benches in ngspice on the extracted netlists.
 
-The design itself is described in doc/ (the review table is doc/design_review.rst). Figures that are not met yet, and parts that are not built yet, stand in signoff/pending. The stage does not meet its specification yet. Its residue error is set by a deadzone window at the first-stage output that does not track the corners, and after extraction the loop still rings on its approach at every corner, so settle withholds its figures there (signoff/pending gives the figures of the last sign-off run). The extraction study (doc/attempts/extraction-study.md) traces the ringing to the wiring on the first- and second-stage outputs, and doc/design_review.rst lists what was changed for it and what is still open.
+The design itself is described in doc/ (the review table is doc/design_review.rst). Figures that are not met yet, and parts that are not built yet, stand in signoff/pending. The stage does not meet its specification yet. After extraction settle prints its figures at tt, ff_cold and ff_hot, with 44 to 92 mV of residue error against the 1.95 mV row and 486 to 598 uA against the 240 uA row, and it withholds them at ss_hot, where the loop still rings on its approach, and at ss_cold, where the output common mode ends far off VCM (signoff/pending gives the figures of the last sign-off run). The residue error is the deadzone window at the first-stage output, which does not track the corners.
 
 ## Second-stage bias
 
@@ -10,11 +10,13 @@ The weak loads of the second stage take their gate bias from the design file's `
 
 | Candidate | Loads | Status |
 |---|---|---|
-| vcm | VB = VCM, every load a 01v8 device, the circuit as written | signed off |
-| vcm_lvt | VB = VCM, MP3 a pfet_01v8_lvt, one device flavour changed from the circuit as written | built and recorded, not signed off |
+| vcm | VB = VCM, every load a 01v8 device, the circuit as written | built and recorded, not signed off |
+| vcm_lvt | VB = VCM, MP3 a pfet_01v8_lvt, one device flavour changed from the circuit as written | signed off |
 | replica | load gates from a scaled replica of each branch | not built |
 
-The vcm candidate is signed off. Neither candidate meets the residue row at any corner, and on the tool's own schematic both settle at the same two corners (ff_cold and ff_hot). vcm with the signed-off sizes leaves 23.9 mV of residue error at ff_cold and 71.2 mV at ff_hot, and vcm_lvt from its own first cut 18.2 and 97.4 mV. vcm keeps every device of the circuit as written, so vcm_lvt, which changes MP3's flavour and is no better at the worse of the two corners, brings nothing that pays for the change. Both records are in doc/attempts/candidate-vcm.md and candidate-vcm_lvt.md (`python doc/scripts/candidates.py` at commit 9b69fec). At commit c0ac987, with the wide first stage of the second round for both, the same comparison gave 8.2 against 17.6 mV at ff_cold and 44.7 against 97.6 mV at ff_hot. The replica candidate, which sets the deadzone window by design, is the next step. It is also what the extraction study points to: the weak loads of the vcm candidate carry a few uA into second-stage nodes that extraction loads with 8 to 10 fF of wiring, and that alone turns a settling stage into a ringing one at tt.
+The vcm_lvt candidate is signed off, and with it the circuit differs from the one the architecture writes down in one device flavour: MP3, the weak PMOS load of each N branch, is a pfet_01v8_lvt instead of a pfet_01v8. The reason is measured. No sizing of the vcm candidate printed settle figures at any corner after extraction, in any sign-off run of the project so far. At -40 C and ss its pfet_01v8 load, at VSG = 0.81 V, carries too little current to turn the output NMOS on within ck2 (doc/attempts/approach-study.md), and where it settles on its schematic (ff_cold and ff_hot) it leaves 23.9 and 70.1 mV of residue error. The vcm_lvt sizing of doc/attempts/candidate-lvt-hold.md prints settle figures after extraction at tt, ff_cold and ff_hot. Neither candidate meets the residue row at any corner.
+
+That sizing makes two more changes to the stage, both plain in the design file. The first stage's tail is 33 times MB (`first_stage_ua = 330`) instead of 10 times, so x1 slews about three times faster into its wiring, at the cost of a supply current near twice the row. cmfb has a MIM capacitor of 864 fF from vfb to VSS (`vfb_ff`, device CV), which divides the CMFB's sense so that the output common-mode step of a full-scale slew moves the tail less. The earlier records of both candidates, with the sizes of that time, are doc/attempts/candidate-vcm.md and candidate-vcm_lvt.md (`python doc/scripts/candidates.py` at commit 9b69fec). The replica candidate, which sets the deadzone window by design, is the next step.
 
 ## The design file
 
@@ -24,7 +26,7 @@ A second design point, tests/cases/fast_stage.toml (8 bits at 60 MS/s with 180 f
 
 ## Sizes and the search
 
-The amplifier's sizes are the design file's `[sizes]` table, and they are the best set of `echo-deadband search` over the design file's `[search]` table (doc/attempts/search-mdac15-1.md, at commit d00f3e8). The vcm candidate's first cut has the small first stage of the issue's own study (MN1 8/0.15); the committed set was drawn by an earlier search around it, run on an uncommitted working copy whose records were replaced (MN1 15.36/0.15, MP1 8.06/0.15, MP2 4.68/0.15, MN2 0.5/0.5, MP3 0.43/0.15, MCP 4.44/0.5, MCN 0.69/0.5) and is candidate 0 of the recorded one.
+The amplifier's sizes are the design file's `[sizes]` table. They come from two scratch searches, one on the schematic with the extracted wiring added as capacitors and one on the extracted netlist with device widths scaled, whose method, sizes and figures are recorded in doc/attempts/candidate-lvt-hold.md; the scripts ran outside the repository and are not kept. The sets of `echo-deadband search` recorded in doc/attempts/search-mdac15-1.md to -3 (at commit d00f3e8) belong to the vcm candidate that was signed off before it. The design file's `[search]` table spans roughly half to twice each signed-off width, so the command searches around the signed-off sizing.
 
 The search settles each candidate on its schematic at the five corners. It ranks candidates first by the number of corners whose settle run withholds its figures, fewest first, and then by the worst normalised margin of residue error, ringing and current. The count comes first because every candidate so far leaves hundreds of mV of per-period residue at ss_cold, which would otherwise decide the order alone. Every search netlist carries 35 fF from each first-stage output to vss (`x1_wiring_ff` in the design file's budget), the wiring that extraction finds there. The second-stage outputs carry 8 to 10 fF after extraction, but a search with 9 fF on each ranked first a set that settled worse after extraction, so `vc_wiring_ff` is zero in the design point and the search on the schematic does not foresee that part of the extracted behaviour.
 

@@ -7,37 +7,37 @@ gm/ID tables at the five locked corners, starting sizes kept. Each row below is 
 
 | Corner | Tail (V) | First stage a side (uA) | Trip point (V) | A1 | Cin (fF) | x1 at rest (V) | VOS (V) | Rest current (nA) | Deadzone window at x1 (mV) | Loop gain (dB) | Output turn-on (ns) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 0.256 | 47.5 | 0.955 | 13.0 | 17.4 | 0.953 | 1.397 | 0.00306 | 242.0 | 60.4 | 0.73 |
-| ss_hot | 0.200 | 47.3 | 0.898 | 15.5 | 17.2 | 0.945 | 1.404 | 0.0152 | 252.3 | 64.1 | 1.25 |
-| ss_cold | 0.023 | 17.7 | 0.752 | 16.9 | 16.9 | 0.688 | 1.349 | 9.5e-07 | 154.2 | 67.2 | 56.77 |
-| ff_cold | 0.297 | 47.3 | 1.003 | 10.1 | 17.7 | 0.947 | 1.340 | 0.000226 | 228.1 | 58.9 | 0.56 |
-| ff_hot | 0.577 | 49.3 | 1.217 | 8.9 | 17.3 | 1.219 | 1.387 | 0.57 | 316.6 | 53.9 | 0.47 |
+| tt | 0.181 | 155.3 | 0.916 | 13.1 | 35.7 | 0.920 | 1.480 | 0.00166 | 255.0 | 60.6 | 0.60 |
+| ss_hot | 0.124 | 148.0 | 0.860 | 15.8 | 35.3 | 0.910 | 1.444 | 0.0133 | 256.9 | 64.6 | 0.67 |
+| ss_cold | 0.015 | 39.6 | 0.754 | 16.8 | 33.8 | 0.738 | 0.154 | 3.17 | 26.6 | 87.7 | 2.02 |
+| ff_cold | 0.234 | 155.1 | 0.970 | 10.8 | 36.3 | 0.912 | 1.503 | 3.56e-05 | 245.2 | 57.3 | 0.58 |
+| ff_hot | 0.494 | 161.4 | 1.175 | 9.4 | 35.4 | 1.151 | 1.620 | 0.105 | 478.8 | 49.1 | 0.44 |
 
 A negative deadzone window is an overlap, where both output devices conduct at rest.
 
 ## Supply current
 
-The mean of ck1 and ck2, as settle counts it. In ck1 MDP and MDN hold the output stage off and each weak load conducts into its hold. Every period ckx takes each summing node from its trip point to VCM and SAZ draws the charge back from the supply, and the clock inverters charge their switch gates (30.4 uA).
+The mean of ck1 and ck2, as settle counts it. In ck1 MDP and MDN hold the output stage off and each weak load conducts into its hold. Every period ckx takes each summing node from its trip point to VCM and SAZ draws the charge back from the supply, and the clock inverters charge their switch gates (30.2 uA).
 
 | Corner | ck1 (uA) | Summing-node charge (uA) | Supply with charge and drivers (uA) |
 |---|---|---|---|
-| tt | 143.6 | 7.0 | 180.4 |
-| ss_hot | 133.4 | 0.3 | 163.8 |
-| ss_cold | 64.4 | 18.9 | 113.5 |
-| ff_cold | 158.6 | 13.1 | 200.5 |
-| ff_hot | 184.5 | 40.5 | 253.3 |
+| tt | 368.6 | 2.1 | 400.6 |
+| ss_hot | 341.4 | 5.2 | 376.6 |
+| ss_cold | 112.5 | 19.0 | 160.5 |
+| ff_cold | 386.8 | 9.1 | 425.6 |
+| ff_hot | 410.8 | 36.0 | 476.5 |
 
 ## Auto-zero switch
 
-SAZ is a transmission gate of 3.2/0.15 um (NMOS) and 6.4/0.15 um (PMOS), with a half-size dummy. After ckx falls it must take each summing node from VCM to its trip point within 2.5 ns, the shortest ckx-to-ckaz time of the design and the clock source. The time constant counts the switch's own resistance at the trip point.
+SAZ is a transmission gate of 2.56/0.15 um (NMOS) and 5.12/0.15 um (PMOS), with a half-size dummy. After ckx falls it must take each summing node from VCM to its trip point within 2.5 ns, the shortest ckx-to-ckaz time of the design and the clock source. The time constant counts the switch's own resistance at the trip point.
 
 | Corner | Trip point (V) | Time constant (ns) | Time constants in the window |
 |---|---|---|---|
-| tt | 0.955 | 0.855 | 2.9 |
-| ss_hot | 0.898 | 1.150 | 2.2 |
-| ss_cold | 0.752 | 0.625 | 4.0 |
-| ff_cold | 1.003 | 0.589 | 4.2 |
-| ff_hot | 1.217 | 0.761 | 3.3 |
+| tt | 0.916 | 0.918 | 2.7 |
+| ss_hot | 0.860 | 1.227 | 2.0 |
+| ss_cold | 0.754 | 0.813 | 3.1 |
+| ff_cold | 0.970 | 0.597 | 4.2 |
+| ff_hot | 1.175 | 0.944 | 2.6 |
 
 ## Stability
 
@@ -45,11 +45,11 @@ A ring amplifier rings on the approach, while the output stage still carries cur
 
 | Corner | At rest (deg) | 1 uA (deg) | 10 uA (deg) | 50 uA (deg) | Common mode, 1 uA (deg) | Common mode, 10 uA (deg) | Common mode, 50 uA (deg) |
 |---|---|---|---|---|---|---|---|
-| tt | n/a | 37.7 | -3.1 | -29.8 | 44.5 | 3.4 | -25.3 |
-| ss_hot | 90.1 | n/a | n/a | n/a | n/a | n/a | n/a |
-| ss_cold | n/a | -4.4 | -34.9 | -16.4 | 3.1 | -18.5 | 1.6 |
-| ff_cold | n/a | 60.3 | 18.8 | -16.9 | 63.6 | 23.1 | -13.6 |
-| ff_hot | 90.3 | 74.4 | 38.4 | -2.6 | 75.5 | 40.9 | -0.4 |
+| tt | n/a | 7.6 | -20.1 | -14.4 | 44.6 | 10.1 | 26.4 |
+| ss_hot | 90.1 | 0.5 | -24.6 | -20.9 | 36.9 | 5.8 | 22.5 |
+| ss_cold | 83.4 | -23.7 | -44.6 | -49.8 | 22.8 | -5.6 | -13.2 |
+| ff_cold | n/a | 16.5 | -15.4 | -22.9 | 55.1 | 16.3 | 7.0 |
+| ff_hot | 90.5 | 39.7 | 0.8 | 12.2 | 74.0 | 38.8 | 55.7 |
 
 ## Deadzone condition
 
@@ -57,71 +57,68 @@ VTHN + |VTHP| + VOS must exceed VDD at rest, and MCN and MCP must each sit below
 
 | Corner | VDD (V) | VTHN (V) | abs(VTHP) (V) | VOS (V) | Sum less VDD (mV) | MCN below threshold by (mV) | MCP below threshold by (mV) | Condition |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.80 | 0.838 | 0.895 | 1.397 | 1330.4 | 734.3 | 596.1 | holds |
-| ss_hot | 1.71 | 0.825 | 0.835 | 1.404 | 1354.7 | 753.1 | 601.6 | holds |
-| ss_cold | 1.71 | 0.971 | 1.083 | 1.349 | 1692.8 | 935.4 | 757.4 | holds |
-| ff_cold | 1.89 | 0.861 | 0.969 | 1.340 | 1279.2 | 698.8 | 580.4 | holds |
-| ff_hot | 1.89 | 0.717 | 0.728 | 1.387 | 941.6 | 516.3 | 425.3 | holds |
+| tt | 1.80 | 0.838 | 0.895 | 1.480 | 1413.4 | 793.1 | 620.3 | holds |
+| ss_hot | 1.71 | 0.825 | 0.835 | 1.444 | 1394.6 | 789.6 | 605.1 | holds |
+| ss_cold | 1.71 | 0.971 | 1.083 | 0.154 | 497.7 | 269.3 | 228.4 | holds |
+| ff_cold | 1.89 | 0.861 | 0.969 | 1.503 | 1442.4 | 800.7 | 641.7 | holds |
+| ff_hot | 1.89 | 0.717 | 0.728 | 1.620 | 1174.9 | 662.5 | 512.4 | holds |
 
 ## Checks that fail
 
 | Check | Corner | Value | Limit | Unit | Reason |
 |---|---|---|---|---|---|
-| approach_margin | tt | -29.82 | min 0 | deg | negative at 50 uA |
-| cm_approach_margin | tt | -25.26 | min 0 | deg | common-mode loop: negative at 50 uA |
-| gain | tt | 60.44 | min 75.66 | dB |  |
-| deadzone | tt | 41.39 | max 0.35 | mV |  |
-| offset_term | tt | 1.209 | max 0.2944 | mV |  |
-| random_terms | tt | 2.811 | max 0.95 | mV |  |
-| turn_on | ss_hot | 1.25 | max 1.15 | ns |  |
-| approach_margin | ss_hot | n/a | min 0 | deg | ss_hot: MCN cannot carry 50 uA |
-| cm_approach_margin | ss_hot | n/a | min 0 | deg | common-mode loop: ss_hot: MCN cannot carry 50 uA |
-| gain | ss_hot | 64.12 | min 75.66 | dB |  |
-| deadzone | ss_hot | 36.2 | max 0.35 | mV |  |
-| offset_term | ss_hot | 1.015 | max 0.2944 | mV |  |
-| random_terms | ss_hot | 2.39 | max 0.95 | mV |  |
-| turn_on | ss_cold | 56.77 | max 1.15 | ns |  |
-| tail_headroom | ss_cold | 0.02299 | min 0.1059 | V |  |
-| approach_margin | ss_cold | -34.89 | min 0 | deg | negative at 10 uA |
-| cm_approach_margin | ss_cold | -18.54 | min 0 | deg | common-mode loop: negative at 10 uA |
-| gain | ss_cold | 67.19 | min 75.66 | dB |  |
-| deadzone | ss_cold | 20.2 | max 0.35 | mV |  |
-| offset_term | ss_cold | 0.9265 | max 0.2944 | mV |  |
-| random_terms | ss_cold | 2.202 | max 0.95 | mV |  |
-| approach_margin | ff_cold | -16.92 | min 0 | deg | negative at 50 uA |
-| cm_approach_margin | ff_cold | -13.59 | min 0 | deg | common-mode loop: negative at 50 uA |
-| gain | ff_cold | 58.9 | min 75.66 | dB |  |
-| deadzone | ff_cold | 49.91 | max 0.35 | mV |  |
-| offset_term | ff_cold | 1.547 | max 0.2944 | mV |  |
-| random_terms | ff_cold | 3.553 | max 0.95 | mV |  |
-| static_current | ff_hot | 253.3 | max 240 | uA |  |
-| approach_margin | ff_hot | -2.606 | min 0 | deg | negative at 50 uA |
-| cm_approach_margin | ff_hot | -0.4183 | min 0 | deg | common-mode loop: negative at 50 uA |
-| gain | ff_hot | 53.87 | min 75.66 | dB |  |
-| deadzone | ff_hot | 78.5 | max 0.35 | mV |  |
-| offset_term | ff_hot | 1.753 | max 0.2944 | mV |  |
-| random_terms | ff_hot | 4.008 | max 0.95 | mV |  |
+| static_current | tt | 400.6 | max 240 | uA |  |
+| approach_margin | tt | -20.13 | min 0 | deg | negative at 10 uA |
+| gain | tt | 60.58 | min 75.66 | dB |  |
+| deadzone | tt | 44.19 | max 0.35 | mV |  |
+| offset_term | tt | 1.225 | max 0.2944 | mV |  |
+| random_terms | tt | 2.841 | max 0.95 | mV |  |
+| static_current | ss_hot | 376.6 | max 240 | uA |  |
+| tail_headroom | ss_hot | 0.1237 | min 0.1569 | V |  |
+| approach_margin | ss_hot | -24.56 | min 0 | deg | negative at 10 uA |
+| gain | ss_hot | 64.64 | min 75.66 | dB |  |
+| deadzone | ss_hot | 36.92 | max 0.35 | mV |  |
+| offset_term | ss_hot | 1.016 | max 0.2944 | mV |  |
+| random_terms | ss_hot | 2.387 | max 0.95 | mV |  |
+| turn_on | ss_cold | 2.025 | max 1.15 | ns |  |
+| tail_headroom | ss_cold | 0.01495 | min 0.1059 | V |  |
+| approach_margin | ss_cold | -49.81 | min 0 | deg | negative at 50 uA |
+| cm_approach_margin | ss_cold | -13.22 | min 0 | deg | common-mode loop: negative at 50 uA |
+| deadzone | ss_cold | 3.578 | max 0.35 | mV |  |
+| offset_term | ss_cold | 0.9525 | max 0.2944 | mV |  |
+| random_terms | ss_cold | 2.25 | max 0.95 | mV |  |
+| static_current | ff_cold | 425.6 | max 240 | uA |  |
+| approach_margin | ff_cold | -22.94 | min 0 | deg | negative at 50 uA |
+| gain | ff_cold | 57.25 | min 75.66 | dB |  |
+| deadzone | ff_cold | 51.6 | max 0.35 | mV |  |
+| offset_term | ff_cold | 1.488 | max 0.2944 | mV |  |
+| random_terms | ff_cold | 3.418 | max 0.95 | mV |  |
+| static_current | ff_hot | 476.5 | max 240 | uA |  |
+| gain | ff_hot | 49.07 | min 75.66 | dB |  |
+| deadzone | ff_hot | 115.4 | max 0.35 | mV |  |
+| offset_term | ff_hot | 1.704 | max 0.2944 | mV |  |
+| random_terms | ff_hot | 3.894 | max 0.95 | mV |  |
 | sampling_tau | ss_cold | 0.9835 | max 0.6606 | ns |  |
 
 ## Whole-amplifier auto-zero
 
-Phase margin of the unity-gain loop that whole-amplifier auto-zero would close in ck1, by corner: tt n/a (the loop gain is 0.574 at 1 kHz, under one, so it has no crossing), ss_hot 90.0 deg, ss_cold n/a (the loop gain is 0.000444 at 1 kHz, under one, so it has no crossing), ff_cold n/a (the loop gain is 0.0428 at 1 kHz, under one, so it has no crossing), ff_hot 90.1 deg.
+Phase margin of the unity-gain loop that whole-amplifier auto-zero would close in ck1, by corner: tt n/a (the loop gain is 0.316 at 1 kHz, under one, so it has no crossing), ss_hot 90.0 deg, ss_cold 77.8 deg, ff_cold n/a (the loop gain is 0.00549 at 1 kHz, under one, so it has no crossing), ff_hot 90.2 deg.
 
 ## Amplifier sizes
 
 | Device | W (um) | L (um) | Fingers |
 |---|---|---|---|
-| MN1 | 15.36 | 0.15 | 4 |
-| MP1 | 8.06 | 0.15 | 2 |
-| MPR | 30.66 | 0.15 | 7 |
-| MT | 20.0 | 0.5 | 10 |
+| MN1 | 26.82 | 0.15 | 6 |
+| MP1 | 18.68 | 0.15 | 4 |
+| MPR | 74.25 | 0.15 | 15 |
+| MT | 66.0 | 0.5 | 33 |
 | MB | 2.0 | 0.5 | 1 |
 | MBR | 1.0 | 0.15 | 1 |
-| MP2 | 4.68 | 0.15 | 1 |
-| MN4 | 0.88 | 1.0 | 1 |
-| MN2 | 0.5 | 0.5 | 1 |
-| MP3 | 0.43 | 0.15 | 1 |
-| MCP | 4.44 | 0.5 | 1 |
-| MCN | 0.69 | 0.5 | 1 |
+| MP2 | 3.24 | 0.15 | 1 |
+| MN4 | 0.58 | 0.5 | 1 |
+| MN2 | 1.86 | 0.5 | 1 |
+| MP3 | 0.72 | 0.5 | 1 |
+| MCP | 4.15 | 0.5 | 1 |
+| MCN | 1.02 | 0.5 | 1 |
 | MDP | 0.84 | 0.15 | 1 |
 | MDN | 0.84 | 0.15 | 1 |
