@@ -144,7 +144,7 @@ The first build oscillated in ck2 at every corner after extraction. The findings
      - high
      - SAZ is a transmission gate with a half-size transmission-gate dummy, sized so that the switch alone gives five time constants in the shortest ckx-to-ckaz window (2.5 ns, from the clock source's limits) at every corner. The first stage's gate capacitance is counted in the feedback factor and in the sampled noise.
      - ``saz_settling`` and ``tail_headroom`` in the sizing, settle_az_short at tt, ss_cold and ff_hot.
-     - Built. With the search's sizes the first stage is MN1 15.36/0.15 and MP1 8.06/0.15 um (Cin 17 to 18 fF a side in the table model), and its tail sits at 23 mV at ss_cold, out of saturation, so ``tail_headroom`` fails there (reports/mdac15/sizing.md). The wide first stage of 60/0.15 and 90/0.15 um (run V11 of doc/attempts/schematic-study.md) is no longer the first cut. SAZ is sized by ``saz_settling`` at two time constants of the switch alone, and the table model's switch resistance leaves out the body effect, which is kept as a listed test miss (``test_switch_resistance_matches_ngspice``). settle_az_short is listed as unmet.
+     - Built. With the signed-off sizes of row E7 the first stage is MN1 26.8/0.15 and MP1 18.7/0.15 um on a 66/0.5 um tail (Cin 34 to 36 fF a side in the table model), and its tail sits at 15 mV at ss_cold and 124 mV at ss_hot, out of saturation, so ``tail_headroom`` fails at both (reports/mdac15/sizing.md). The wide first stage of 60/0.15 and 90/0.15 um (run V11 of doc/attempts/schematic-study.md) is no longer the first cut. SAZ is sized by ``saz_settling`` at two time constants of the switch alone, and the table model's switch resistance leaves out the body effect, which is kept as a listed test miss (``test_switch_resistance_matches_ngspice``). settle_az_short is listed as unmet.
    * - 20
      - Whole-amplifier auto-zero under the ck1 hold stores VCM and none of the offset.
      - high
@@ -156,7 +156,7 @@ The first build oscillated in ck2 at every corner after extraction. The findings
      - high
      - The sizing's supply figure adds the summing-node charge (each node from its trip point to VCM and back from the supply, every period) and the clock inverters' gate charge at every corner.
      - ``test_summing_node_charge_hand_value`` and ``test_drivers_hand_value``, and one settle run at ff_hot set beside the sizing's figure.
-     - Built. At ff_hot on the schematic the sizing predicts 322.6 uA and settle measures 311.8 uA for the vcm candidate, and 292.5 uA against 282.7 uA for vcm_lvt (doc/attempts/candidate-vcm.md and candidate-vcm_lvt.md).
+     - Built. At ff_hot on the schematic the sizing predicts 322.6 uA and settle measures 311.8 uA for the vcm candidate, and 292.5 uA against 282.7 uA for vcm_lvt (doc/attempts/candidate-vcm.md and candidate-vcm_lvt.md, sizes of commit c0ac987). For the signed-off sizing of row E7 the sizing predicts 476.5 uA and settle on the schematic measures 466.8 uA (doc/attempts/candidate-lvt-hold.md).
    * - 22
      - A search tuned at three corners can miss ringing at ss_hot, which rang about twice as much as tt.
      - high
@@ -244,4 +244,4 @@ The stage of the second round settles at two corners on its schematic and at non
    * - E7
      - After extraction no sizing of the vcm candidate printed settle figures at any corner. On the schematic with the extracted wiring added (37 fF on each x1, 9 fF on each second-stage output), three causes showed at tt: x1 needs about 1.5 ns to come back from near the rail to the window, so a full-scale step overshoots the deadzone before the output stage turns off; the output common mode swings 50 to 90 mV on the slew because MCP carries twice MCN's current, and the CMFB passes that swing to the tail gate and stops the leading side short; and the pfet_01v8 load MP3 cannot turn MCN on at the ss corners.
      - The vcm_lvt candidate with a first-stage tail of 33 times MB (``first_stage_ua = 330``), a MIM capacitor of 864 fF from vfb to VSS in cmfb (``vfb_ff``, device CV), stronger second-stage branches and MCN closer to MCP in drive. The sizes come from two scratch searches, on the schematic with the wiring added and on the extracted netlist with widths scaled (doc/attempts/candidate-lvt-hold.md). ``test_hold_capacitor_follows_the_design_file`` and ``test_hold_capacitor_may_be_zero_but_not_negative`` cover the new capacitor's path from the design file.
-     - Partly fixed. On a working copy of commit 4cb0de5 with these sizes, extracted settle prints its figures at tt (47.7 mV residue error, 8.03 mV ringing, 486 uA), ff_cold (44.2 mV, 3.05 mV, 530 uA) and ff_hot (92.0 mV, 0.032 mV, 598 uA). ss_hot rings (196 mV worst per-period residue) and ss_cold ends 191 mV off VCM. The current is two to two and a half times its row.
+     - Partly fixed. On a working copy of commit 4cb0de5 with these sizes, extracted settle prints its figures at tt (47.7 mV residue error, 8.03 mV ringing, 486 uA), ff_cold (44.2 mV, 3.05 mV, 530 uA) and ff_hot (92.0 mV, 0.032 mV, 598 uA). ss_hot rings (196 mV worst per-period residue) and ss_cold ends 191 mV off VCM. The current is two to two and a half times its row. The sign-off run of commit 8f1484a gives the same figures, and 18 of its 40 mismatch samples at tt print theirs (38.8 to 52.1 mV residue error).

@@ -189,7 +189,7 @@ HOLD_FIGURES = ["out_before", "out_after", "sum_before", "sum_after", "out_pp_be
 @pytest.mark.xfail(strict=True, raises=AssertionError,
                    reason="in a ck2 hold the ring amplifier comes to rest anywhere inside its deadzone, so the ratio of "
                           "the output step to the summing-node step follows the deadzone and not the small-signal gain: "
-                          "at tt on the schematic a 0.1 V step reads 30 dB against the bench's 66 dB")
+                          "at tt on the schematic a 0.1 V step gives a 62 mV output step instead of 100 mV")
 def test_gain_matches_the_closed_loop_ratio_of_a_ck2_hold(schematic, bench_gain, tmp_path):
     d, build = schematic
     found = _run(tmp_path, _deck(d, build, _hold_deck(d)), HOLD_FIGURES)
@@ -219,8 +219,8 @@ def test_ck2_hold_reads_the_gain_of_an_ideal_amplifier(schematic, tmp_path):
 
 # the simulator's gmin
 
-@pytest.mark.xfail(strict=True, reason="with the search's sizes the gain at gmin 1e-15 S reads 64.7 dB against "
-                   "62.6 dB at 1e-12 S on the schematic at tt (CI run of 1574e7a), so part of the gain is set by "
+@pytest.mark.xfail(strict=True, reason="with the signed-off sizes the gain at gmin 1e-15 S reads 64.0 dB against "
+                   "61.0 dB at 1e-12 S on the schematic at tt (commit 8f1484a), so part of the gain is set by "
                    "gmin at the output stage's rest point")
 def test_gain_does_not_depend_on_gmin(schematic, bench_gain, tmp_path):
     d, build = schematic

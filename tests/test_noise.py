@@ -25,8 +25,8 @@ def _design(tmp_path, text):
     return design.load(path)
 
 
-WITHHELD = ("with the search's sizes the output devices rest at 15 fA to 8.8 pA in the ck2 hold at tt on the "
-            "schematic (CI run of 1574e7a), under the bench's 0.1 nA floor, so the bench prints no noise figure")
+WITHHELD = ("with the signed-off sizes the output devices rest at 9.6 fA and 9.1 pA in the ck2 hold at tt on the "
+            "schematic (commit 8f1484a), under the bench's 0.1 nA floor, so the bench prints no noise figure")
 
 
 # the deck from the design file

@@ -83,9 +83,9 @@ These tests fail on the current design and stay in as expected failures (pytest 
 
 | Test | Why it fails |
 |---|---|
-| tests/test_gain.py, the closed-loop cross-check of the gain in a long ck2 hold of mdac15 | in the hold the ring amplifier comes to rest anywhere in its deadzone, so the ratio of output step to summing-node step reads 30 dB at tt on the schematic against the bench's 66 dB; the same hold with an ideal amplifier in place of ringamp reads the expected gain |
-| tests/test_noise.py, the sampled term against kT/C | with the search's sizes the output devices rest at 15 fA to 8.8 pA in the ck2 hold at tt on the schematic, under the bench's 0.1 nA floor, so the bench prints no noise figure (the cases of the bench's gates now hold the other bounds outside the reads and pass) |
-| tests/test_gain.py, the gain at gmin 1e-15 S against 1e-12 S | with the search's sizes the gain reads 64.7 dB at 1e-15 S and 62.6 dB at 1e-12 S on the schematic at tt (CI run of 1574e7a), 2.1 dB apart against the 1 dB the architecture allows, so part of the gain is set by gmin at the output stage's rest point |
+| tests/test_gain.py, the closed-loop cross-check of the gain in a long ck2 hold of mdac15 | in the hold the ring amplifier comes to rest anywhere in its deadzone, so the ratio of output step to summing-node step reads 30 dB at tt on the schematic against the bench's 66 dB with the vcm sizing, and a 0.1 V step gives a 62 mV output step instead of 100 mV with the vcm_lvt sizing; the same hold with an ideal amplifier in place of ringamp reads the expected gain |
+| tests/test_noise.py, the sampled term against kT/C | with the signed-off sizes the output devices rest at 9.6 fA (MCP) and 9.1 pA (MCN) in the ck2 hold at tt on the schematic (`signoff sim signoff/mdac15.toml noise --schematic --corner tt` at commit 8f1484a), under the bench's 0.1 nA floor, so the bench prints no noise figure (the cases of the bench's gates now hold the other bounds outside the reads and pass) |
+| tests/test_gain.py, the gain at gmin 1e-15 S against 1e-12 S | with the signed-off sizes the gain reads 64.0 dB at 1e-15 S and 61.0 dB at 1e-12 S on the schematic at tt (`pytest --runxfail` at commit 8f1484a), 3.1 dB apart against the 1 dB the architecture allows, so part of the gain is set by gmin at the output stage's rest point |
 | tests/test_sizing.py, the table model's switch resistance against ngspice | the gm/ID tables are swept with source and body joined, so a switch at VCM reads several times too low (1.82 against 14 kohm for a 10/20 um gate at ss_cold), and the sampling_tau and saz_settling checks are optimistic |
 
 ## Last full sign-off run
