@@ -244,4 +244,4 @@ The stage of the second round settles at two corners on its schematic and at non
    * - E7
      - After extraction no sizing of the vcm candidate printed settle figures at any corner. On the schematic with the extracted wiring added (37 fF on each x1, 9 fF on each second-stage output), three causes showed at tt: x1 needs about 1.5 ns to come back from near the rail to the window, so a full-scale step overshoots the deadzone before the output stage turns off; the output common mode swings 50 to 90 mV on the slew because MCP carries twice MCN's current, and the CMFB passes that swing to the tail gate and stops the leading side short; and the pfet_01v8 load MP3 cannot turn MCN on at the ss corners.
      - The vcm_lvt candidate with a first-stage tail of 33 times MB (``first_stage_ua = 330``), a MIM capacitor of 864 fF from vfb to VSS in cmfb (``vfb_ff``, device CV), stronger second-stage branches and MCN closer to MCP in drive. The sizes come from two scratch searches, on the schematic with the wiring added and on the extracted netlist with widths scaled (doc/attempts/candidate-lvt-hold.md). ``test_hold_capacitor_follows_the_design_file`` and ``test_hold_capacitor_may_be_zero_but_not_negative`` cover the new capacitor's path from the design file.
-     - Partly fixed. On a working copy of commit 4cb0de5 with these sizes, extracted settle prints its figures at tt (47.7 mV residue error, 8.03 mV ringing, 486 uA), ff_cold (44.2 mV, 3.05 mV, 530 uA) and ff_hot (92.0 mV, 0.032 mV, 598 uA). ss_hot rings (196 mV worst per-period residue) and ss_cold ends 191 mV off VCM. The current is two to two and a half times its row. The sign-off run of commit 8f1484a gives the same figures, and 18 of its 40 mismatch samples at tt print theirs (38.8 to 52.1 mV residue error).
+     - Partly fixed. On a working copy of commit 4cb0de5 with these sizes, extracted settle prints its figures at tt (47.7 mV residue error, 8.03 mV ringing, 486 uA), ff_cold (44.2 mV, 3.05 mV, 530 uA) and ff_hot (92.0 mV, 0.032 mV, 598 uA). ss_hot rings (196 mV worst per-period residue) and ss_cold ends 191 mV off VCM. The current is two to two and a half times its row. The sign-off runs of commit 8f1484a and, in CI, of 0fbd1d2 give the same figures, and 18 of their 40 mismatch samples at tt print theirs (38.8 to 52.1 mV residue error).

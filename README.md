@@ -90,11 +90,11 @@ These tests fail on the current design and stay in as expected failures (pytest 
 
 ## Last full sign-off run
 
-Taken from `time bash .ci/run` on a clean clone of commit 0dc3b9c with ../shared beside it and an empty HOME, on a machine with 8 cores. Wall time is the whole CI run, pip install and unit tests included. The check seconds are the sum of the checks' `seconds` in report.json (wall time of each check). The CPU minutes are the user time of the whole CI run, the thread-minute figure that the CI budget of the architecture counts; report.json gives no per-run CPU time. signoff/pending gives that run's figures for every row still unmet.
+Taken from `time bash .ci/run` on a clean clone of commit 0fbd1d2 with ../shared beside it and an empty HOME, on a machine with 8 cores. Wall time is the whole CI run, pip install and unit tests included. The check seconds are the sum of the checks' `seconds` in report.json (wall time of each check). The CPU minutes are the user time of the whole CI run, the thread-minute figure that the CI budget of the architecture counts; report.json gives no per-run CPU time. signoff/pending gives that run's figures for every row still unmet.
 
 | Configuration | Commit | Wall time of CI | Check seconds (report.json) | CPU minutes (whole CI run) | Verdict |
 |---|---|---|---|---|---|
-| mdac15 | 0dc3b9c | 16 min 32 s | 735 (spec 427, faults 294, drc 8, lvs 3, pex 2) | 70.5 | SIGNOFF OPEN |
-| clockgen | 0dc3b9c | (same run) | 0 | (same run) | SIGNOFF OPEN |
+| mdac15 | 0fbd1d2 | 34 min 44 s | 1672 (spec 1144, faults 501, drc 17, lvs 5, pex 5) | 174.4 | SIGNOFF OPEN |
+| clockgen | 0fbd1d2 | (same run) | 0 | (same run) | SIGNOFF OPEN |
 
-Spread over 2 cores the same CPU time would come to about 35 minutes, inside the 60 minutes of the specification and the architecture's 90 thread-minutes; this is an estimate, since CI was not run on a 2-core machine. One settle run on the extracted stage at ss_cold took 81 s on one thread at commit 31ec182 (`signoff sim signoff/mdac15.toml settle --corner ss_cold --samples 0 -j 1`), with the wide first stage of the second round.
+Spread over 2 cores the same CPU time would come to about 87 minutes, over the 60 minutes of the specification and the architecture's 90 thread-minutes; this is an estimate, since CI was not run on a 2-core machine. The CPU time has grown from 70.5 minutes at commit 0dc3b9c and 143.5 minutes at 4cb0de5, the last CI run of the vcm sizing. One extracted settle run at ss_cold took 54 s at commit dcbeba8 and 89 s at 4cb0de5 on this machine, and the growth was not traced further run by run. One settle run on the extracted stage at ss_cold took 87 s of wall time and 86 s of CPU on one thread at commit 8f1484a, the deck of the sign-off run rerun alone with signoff's start-up file, against the 40 s the architecture budgets. doc/attempts/step-study.md shows that a longer transient step would cut it but moves the residue by more than the bench's tolerance.
