@@ -20,7 +20,7 @@ This is the sizing that the design point signs off. It is the vcm_lvt candidate 
 | MCN | 1.02 | 0.5 |
 | CV | 864 fF | |
 
-MB, MBR, MDP, MDN, the switches and the capacitors of mdac15 are those of the sets before it.
+MB, MBR, MDP, MDN and the capacitors of mdac15 are those of the sets before it. The tool sizes SAZ from the first stage's trip points, and with this first stage it draws it at 2.56/0.15 um (NMOS) and 5.12/0.15 um (PMOS) where the sets before had 3.2 and 6.4 um; the other switches are unchanged.
 
 ## Settle figures
 
