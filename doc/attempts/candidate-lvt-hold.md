@@ -52,9 +52,9 @@ The extracted stage prints its figures at tt, ff_cold and ff_hot. It is the firs
 
 The sizes come from two scratch searches. The scripts ran outside the repository and are not kept, so the sizes and figures are copied here.
 
-1. On the schematic settle decks that `signoff sim --schematic` wrote at commit 4cb0de5, with 37 fF from each x1 and 9 fF from each of vcpp, vcpn, vcnp and vcnn to VSS added as a stand-in for the extracted wiring, MP3 was made a pfet_01v8_lvt, and 14 sizes were drawn log-uniformly (MN1, MP1, MPR and MT widths, MP2, MN4, MN2 and MP3 widths and lengths, MCP, MCN and the vfb capacitor). 60 sets were screened at tt (seed 2), the best 6 were run at all five corners, and 40 sets within +-25 % of the best were screened at tt and ss_hot (seed 3). Its candidate 8 printed figures at tt, ss_hot, ff_cold and ff_hot on that stand-in, and none printed at ss_cold.
+1. On the schematic settle decks that `signoff sim --schematic` wrote at commit 4cb0de5, with 37 fF from each x1 and 9 fF from each of vcpp, vcpn, vcnp and vcnn to VSS added as a stand-in for the extracted wiring, MP3 was made a pfet_01v8_lvt, and 13 sizes were drawn log-uniformly within fixed ranges: the widths of MN1, MP1, MPR, MT, MP2, MN4, MN2, MP3, MCP and MCN, the lengths of MN4 and MP3, and the vfb capacitor, with MN2's length held at 0.5 um. 60 sets were screened at tt (seed 2), the best 6 were run at all five corners, and 40 sets around the best (its candidate 19), each size scaled by a factor between 0.78 and 1.28, were screened at tt and ss_hot (seed 3), and the best 6 of those at the other three corners. Its candidate 8 printed figures at tt, ss_hot, ff_cold and ff_hot on that stand-in, and none printed at ss_cold.
 2. That set, with the lengths rounded to those of the gm/ID tables (MN4 and MP3 at 0.5 um), was built. After extraction it printed figures at ff_cold only: tt rang in common mode (22 mV peak to peak) and ff_hot ended 50.9 mV off VCM. The extracted netlist carried more wiring than the stand-in (44 fF on each x1 and 105 fF on each summing node).
-3. On the extracted settle decks of that build, the widths of 11 device groups were scaled while the wiring capacitors were held. 36 sets within +-30 % were screened at tt (seed 11), and 24 sets within +-15 % of the best were run at tt, ss_hot, ff_cold and ff_hot with the transient step at 35 ps to save time (seed 13). Candidate 2 of seed 13 printed at tt, ff_cold and ff_hot.
+3. On the extracted settle decks of that build, the widths of 11 device groups were scaled while the wiring capacitors were held. 36 sets with each group scaled by a factor between 0.74 and 1.35 were screened at tt (seed 11), and 24 sets around the best, scaled again by 0.86 to 1.16, were run at tt, ss_hot, ff_cold and ff_hot with the transient step at 35 ps to save time (seed 13). Candidate 2 of seed 13 printed at tt, ff_cold and ff_hot.
 4. Those scaled widths are the sizes above. They were built again, and the new layout was extracted and run at 15 ps, which gave the first table.
 
 Every draw used a fixed seed, one ngspice thread a run and one folder a run.
