@@ -14,9 +14,9 @@ The weak loads of the second stage take their gate bias from the design file's `
 | vcm_lvt | VB = VCM, MP3 a pfet_01v8_lvt, one device flavour changed from the circuit as written | signed off |
 | replica | load gates from a scaled replica of each branch | not built |
 
-The vcm_lvt candidate is signed off, and with it the circuit differs from the one the architecture writes down in one device flavour: MP3, the weak PMOS load of each N branch, is a pfet_01v8_lvt instead of a pfet_01v8. The reason is measured. No sizing of the vcm candidate printed settle figures at any corner after extraction, in any sign-off run of the project so far. At -40 C and ss its pfet_01v8 load, at VSG = 0.81 V, carries too little current to turn the output NMOS on within ck2 (doc/attempts/approach-study.md), and where it settles on its schematic (ff_cold and ff_hot) it leaves 23.9 and 70.1 mV of residue error. The vcm_lvt sizing of doc/attempts/candidate-lvt-hold.md prints settle figures after extraction at tt, ff_cold and ff_hot. Neither candidate meets the residue row at any corner.
+The vcm_lvt candidate is signed off, and with it the circuit differs from the one the architecture writes down in one device flavour: MP3, the weak PMOS load of each N branch, is a pfet_01v8_lvt instead of a pfet_01v8. The reason is measured. No sizing of the vcm candidate printed settle figures at any corner after extraction, in any sign-off run of the project so far. At -40 C and ss its pfet_01v8 load, at VSG = 0.81 V, carries too little current to turn the output NMOS on within ck2 (doc/attempts/approach-study.md), and where it settles on its schematic (ff_cold and ff_hot) it leaves 23.9 and 71.2 mV of residue error. The vcm_lvt sizing of doc/attempts/candidate-lvt-hold.md prints settle figures after extraction at tt, ff_cold and ff_hot. Neither candidate meets the residue row at any corner.
 
-That sizing makes two more changes to the stage, both plain in the design file. The first stage's tail is 33 times MB (`first_stage_ua = 330`) instead of 10 times, so x1 slews about three times faster into its wiring, at the cost of a supply current near twice the row. cmfb has a MIM capacitor of 864 fF from vfb to VSS (`vfb_ff`, device CV), which divides the CMFB's sense so that the output common-mode step of a full-scale slew moves the tail less. The earlier records of both candidates, with the sizes of that time, are doc/attempts/candidate-vcm.md and candidate-vcm_lvt.md (`python doc/scripts/candidates.py` at commit 9b69fec). The replica candidate, which sets the deadzone window by design, is the next step.
+That sizing makes two more changes to the stage, both plain in the design file. The first stage's tail is 33 times MB (`first_stage_ua = 330`) instead of 10 times, so x1 slews faster into its wiring, at the cost of a supply current near twice the row. cmfb has a MIM capacitor of 864 fF from vfb to VSS (`vfb_ff`, device CV), which divides the CMFB's sense so that the output common-mode step of a full-scale slew moves the tail less. The earlier records of both candidates, with the sizes of that time, are doc/attempts/candidate-vcm.md and candidate-vcm_lvt.md (`python doc/scripts/candidates.py` at commit 9b69fec). The replica candidate, which sets the deadzone window by design, is the next step.
 
 ## The design file
 

@@ -2,7 +2,7 @@
 
 This is the sizing that the design point signs off. It is the vcm_lvt candidate (MP3 a pfet_01v8_lvt, every load gate at VCM), with three changes from the sets recorded before it.
 
-- The first stage carries about three times the current. The tail MT is 66/0.5 um against MB's 2/0.5 um (`first_stage_ua = 330` in the design file), and MPR is wider, so x1 slews about three times faster into its wiring.
+- The first stage carries about three times the current. The tail MT is 66/0.5 um against MB's 2/0.5 um (`first_stage_ua = 330` in the design file), and MPR is wider, so x1 slews faster into its wiring. The sizing's table model gives 155 uA a side at tt where the sets before had 47.5 uA.
 - A MIM capacitor of 864 fF from vfb to VSS in cmfb (CV, `vfb_ff` in the design file) divides the CMFB's sense. Without it, on the schematic with the wiring stand-in described below, the common-mode step of the slew moved the tail gate by 55 to 65 mV at tt, which raised the first stage's trip point and stopped the leading side short of its target.
 - The second-stage loads and inputs are stronger, and MCN is closer to MCP in drive. One operating point at tt (VGS = 1.8 V, VDS = 0.9 V) gives 92 uA/um for nfet_g5v0d10v5 and 30 uA/um for pfet_g5v0d10v5 at L = 0.5 um, so MCN carries 94 uA against MCP's 124 uA, where the sets before had 63 against 132 uA. The two sides then slew at closer rates and the output common mode moves less on a full-scale step.
 
@@ -61,9 +61,9 @@ Every draw used a fixed seed, one ngspice thread a run and one folder a run.
 
 ## What limits it
 
-- **ss_hot** rings differentially (196 mV worst per-period residue after extraction) while its common mode stays within 22 mV of VCM. The pfet_g5v0d10v5 and nfet_g5v0d10v5 output devices are at their weakest there, and the full-scale step is still slewing late in ck2.
+- **ss_hot** rings differentially (196 mV worst per-period residue after extraction) while its common mode stays within 22 mV of VCM. The output NMOS is at its weakest there (one operating point a corner gives 62 uA/um for nfet_g5v0d10v5 at ss_hot against 92 uA/um at tt). The approach at ss_hot was not traced further.
 - **ss_cold** ends 191 mV off VCM and rings in common mode (60.5 mV peak to peak). Its cause was not traced for this sizing.
-- **The residue error** is the deadzone. Where the stage settles it comes to rest 44 to 92 mV short of its target after extraction, because the output stage is fully off in the window and nothing finishes the approach.
+- **The residue error** is the deadzone. Where the stage settles it leaves 44 to 92 mV after extraction. reports/mdac15/predictions.md measures a deadzone of 18.3 mV at the input at tt, about 41 mV at the output through a noise gain of about 2.3, and the output devices rest at fA to pA (the noise bench's operating point), so nothing finishes the approach inside the window.
 - **The current** follows from the first stage's speed. With the candidate 8 sizes and a tail of 20 or 30 um instead of 46 um, tt left its common-mode bound on the stand-in (19 and 7.4 mV peak to peak).
 
 The next step is the replica candidate, which centres the window on the first stage's trip point at every corner, together with a floorplan that shortens x1 and the summing nodes so the first stage can be made smaller again.
