@@ -212,6 +212,22 @@ def test_first_stage_self_bias_carries_the_tail(point):
     assert m["MP1"].current(tt, first.xr - first.trip, first.xr - first.trip) == pytest.approx(first.current, rel=1e-2)
 
 
+def test_hold_capacitor_divides_the_common_mode_loop(point):
+    # the sense pairs (4 x cmfb_ff) against MT's gate, then with 1 pF more on vfb
+    m = sizing.devices_of({key: {"w": w, "l": l} for key, (w, l) in SIZES.items()})
+    tt = corner("tt")
+    first = sizing.first_stage(m, tt, 10e-6)
+    sense = 4 * point.capacitors["cmfb_ff"] * 1e-15
+    gate = m["MT"].cgg(tt, first.vbn)
+    caps = dict(point.capacitors)
+    ratios = []
+    for held in (0.0, 1000.0):
+        caps["vfb_ff"] = held
+        ratios.append(sizing.cm_loop_ratio(m, tt, first, 0.45, dataclasses.replace(point, capacitors=dict(caps))))
+    assert ratios[1] / ratios[0] == pytest.approx((sense + gate) / (sense + gate + 1e-12), rel=1e-9)
+    assert 0.1 < ratios[1] / ratios[0] < 0.5
+
+
 def test_missing_tables_fail(monkeypatch, tmp_path):
     devices.table.cache_clear()
     devices.curve.cache_clear()
