@@ -736,6 +736,11 @@ def search(design, corners, b, c_load, c_switch_ff, rounds=0, drivers_ua=0.0, sa
     return sizes, best_results, best
 
 
+def square(c_ff):
+    """One square cap_mim_m3_1 unit of c_ff."""
+    return {"w": cap_side(c_ff), "l": cap_side(c_ff), "mult": 1}
+
+
 def solve(design, rounds=0):
     corners = locked_corners()
     caps = design.capacitors
@@ -776,21 +781,22 @@ def solve(design, rounds=0):
     amp["MN1"] = drawn(sizes["MN1"]["w"], sizes["MN1"]["l"], PAIR_FINGER_MIN, even=True)
     ratio = round(design.amplifier["first_stage_ua"] / design.amplifier["iref_ua"])
     amp["MT"] = {"w": round(amp["MB"]["w"] * ratio, 2), "l": amp["MB"]["l"], "nf": ratio * amp["MB"]["nf"]}
-    amp["CC"] = {"w": cap_side(caps["cc_ff"]), "l": cap_side(caps["cc_ff"]), "mult": 1}
+    amp["CC"] = square(caps["cc_ff"])
 
     unit_cs = cap_side(caps["cs_ff"] / 2)
     unit_cf = cap_side(caps["cf_ff"] / 2)
     small = {"n": drawn(0.84, 0.15), "p": drawn(0.84, 0.15)}
     cells = {
         "ringamp": amp,
-        "cmfb": {"CM": {"w": cap_side(caps["cmfb_ff"]), "l": cap_side(caps["cmfb_ff"]), "mult": 1}, "SW": small}
-        | ({"CV": {"w": cap_side(caps["vfb_ff"]), "l": cap_side(caps["vfb_ff"]), "mult": 1}} if caps["vfb_ff"] else {}),
+        "cmfb": {"CM": square(caps["cmfb_ff"]), "SW": small},
         "mdac15": {
             "CS": {"w": unit_cs, "l": unit_cs, "mult": 2},
             "CF": {"w": unit_cf, "l": unit_cf, "mult": 2},
             **switch_cells,
         },
     }
+    if caps["vfb_ff"]:
+        cells["cmfb"]["CV"] = square(caps["vfb_ff"])
     return {
         "design": design.path,
         "method": ("gm/ID tables at the five locked corners" +

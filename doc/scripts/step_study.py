@@ -30,7 +30,6 @@ TIMEOUT_S = 3600
 TIMING_REPEATS = 3
 
 TRAN = re.compile(r"(?m)^\.tran (\S+) (\S+)$")
-FIGURE = re.compile(r"(?m)^\s*([A-Za-z_]\w*)\s*=\s*(\S+)")
 PERIOD = re.compile(r"(?m)^\s*residue_mv(\d+)\s*=")
 
 # per-period figures in mV, from what the log prints
@@ -108,28 +107,26 @@ def signoff_decks(folder):
 
 def read_figures(text):
     """(figures in mV or uA, released) of one settle log; raises ValueError when a figure is missing."""
-    printed = {}
-    for name, value in FIGURE.findall(text):
-        if name in printed:
-            raise ValueError(f"{name} was printed twice")
-        printed[name] = value
-
-    def value(name, scale):
-        if name not in printed:
-            raise ValueError(f"no line '{name} = number'")
-        try:
-            return float(printed[name]) * scale
-        except ValueError:
-            raise ValueError(f"{name} is not a number: {printed[name]!r}") from None
-
     periods = sorted({int(index) for index in PERIOD.findall(text)})
     if not periods:
         raise ValueError("no per-period residue was printed")
     released = deck.WITHHELD not in text
-    found = {group: {period: value(pattern.format(period), scale) for period in periods}
-             for group, (pattern, scale) in GROUPS.items()}
-    found |= {group: value(name, scale) for group, (name, scale) in SUMMARIES.items()}
-    found |= {group: value(name, scale) if released else None for group, (name, scale) in RELEASED.items()}
+    wanted = [(group, period, pattern.format(period), scale)
+              for group, (pattern, scale) in GROUPS.items() for period in periods]
+    single = [(group, name, scale) for group, (name, scale) in SUMMARIES.items()]
+    if released:
+        single += [(group, name, scale) for group, (name, scale) in RELEASED.items()]
+    try:
+        printed = ngspice.figures(text, [name for *_, name, _ in wanted] + [name for _, name, _ in single])
+    except ngspice.NgspiceError as error:
+        raise ValueError(str(error)) from None
+
+    found = {group: {} for group in GROUPS}
+    for group, period, name, scale in wanted:
+        found[group][period] = printed[name] * scale
+    found |= {group: printed[name] * scale for group, name, scale in single}
+    if not released:
+        found |= {group: None for group in RELEASED}
     return found, released
 
 
