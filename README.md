@@ -2,7 +2,7 @@
 
 echo-deadband sizes a fully differential ring amplifier for one 1.5-bit MDAC stage of a 10-bit, 40 MS/s column ADC on SKY130 at 1.8 V. From a short design file (designs/mdac15.toml) it derives the error, noise and timing budgets, sizes the three cells (ringamp, cmfb and mdac15), writes their xschem schematics and the SPICE netlists that xschem makes of them, and draws their layouts with Magic's sky130 device generators placed and wired in klayout.db. The stage is then signed off with `signoff`, which runs DRC, LVS and extraction and simulates the benches in ngspice on the extracted netlists.
 
-The design itself is described in doc/ (the review table is doc/design_review.rst). Figures that are not met yet, and parts that are not built yet, stand in signoff/pending. The stage does not meet its specification yet. After extraction settle prints its figures at tt, ff_cold and ff_hot, with 44 to 92 mV of residue error against the 1.95 mV row and 486 to 598 uA against the 240 uA row, and it withholds them at ss_hot, where the loop still rings on its approach, and at ss_cold, where the output common mode ends far off VCM (signoff/pending gives the figures of the last sign-off run). The residue error is the deadzone window at the first-stage output, which does not track the corners.
+The design itself is described in doc/ (the review table is doc/design_review.rst). Figures that are not met yet, and parts that are not built yet, stand in signoff/pending. The stage does not meet its specification yet. After extraction settle prints its figures at tt, ff_cold and ff_hot (sign-off run in CI of commit 0fbd1d2), with 44 to 92 mV of residue error against the 1.95 mV row and 486 to 598 uA against the 240 uA row, and it withholds them at ss_hot, where the loop still rings on its approach, and at ss_cold, where the output common mode ends far off VCM (signoff/pending gives the figures of the last sign-off run). The residue error is the deadzone window at the first-stage output, which does not track the corners.
 
 ## Second-stage bias
 
@@ -14,7 +14,7 @@ The weak loads of the second stage take their gate bias from the design file's `
 | vcm_lvt | VB = VCM, MP3 a pfet_01v8_lvt, one device flavour changed from the circuit as written | signed off |
 | replica | load gates from a scaled replica of each branch | not built |
 
-The vcm_lvt candidate is signed off, and with it the circuit differs from the one the architecture writes down in one device flavour: MP3, the weak PMOS load of each N branch, is a pfet_01v8_lvt instead of a pfet_01v8. The reason is measured. No sizing of the vcm candidate printed settle figures at any corner after extraction, in any sign-off run of the project so far. At -40 C and ss its pfet_01v8 load, at VSG = 0.81 V, carries too little current to turn the output NMOS on within ck2 (doc/attempts/approach-study.md), and where it settles on its schematic (ff_cold and ff_hot) it leaves 23.9 and 71.2 mV of residue error. The vcm_lvt sizing of doc/attempts/candidate-lvt-hold.md prints settle figures after extraction at tt, ff_cold and ff_hot. Neither candidate meets the residue row at any corner.
+The vcm_lvt candidate is signed off, and with it the circuit differs from the one the architecture writes down in one device flavour: MP3, the weak PMOS load of each N branch, is a pfet_01v8_lvt instead of a pfet_01v8. The reason is measured. No sizing of the vcm candidate printed settle figures at any corner after extraction, in any sign-off run of the project so far. At -40 C and ss its pfet_01v8 load, at VSG = 0.81 V, carries too little current to turn the output NMOS on within ck2 (doc/attempts/approach-study.md), and where it settles on its schematic (ff_cold and ff_hot) it leaves 23.9 and 71.2 mV of residue error (the as_built rows of the same record, at commit cd86be1). The vcm_lvt sizing of doc/attempts/candidate-lvt-hold.md prints settle figures after extraction at tt, ff_cold and ff_hot. Neither candidate meets the residue row at any corner.
 
 That sizing makes two more changes to the stage, both plain in the design file. The first stage's tail is 33 times MB (`first_stage_ua = 330`) instead of 10 times, so x1 slews faster into its wiring, at the cost of a supply current near twice the row. cmfb has a MIM capacitor of 864 fF from vfb to VSS (`vfb_ff`, device CV), which divides the CMFB's sense so that the output common-mode step of a full-scale slew moves the tail less. The earlier records of both candidates, with the sizes of that time, are doc/attempts/candidate-vcm.md and candidate-vcm_lvt.md (`python doc/scripts/candidates.py` at commit 9b69fec). The replica candidate, which sets the deadzone window by design, is the next step.
 
