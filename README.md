@@ -2,7 +2,7 @@
 
 echo-deadband sizes a fully differential ring amplifier for one 1.5-bit MDAC stage of a 10-bit, 40 MS/s column ADC on SKY130 at 1.8 V. From a short design file (designs/mdac15.toml) it derives the error, noise and timing budgets, sizes the three cells (ringamp, cmfb and mdac15), writes their xschem schematics and the SPICE netlists that xschem makes of them, and draws their layouts with Magic's sky130 device generators placed and wired in klayout.db. The stage is then signed off with `signoff`, which runs DRC, LVS and extraction and simulates the benches in ngspice on the extracted netlists.
 
-The design itself is described in doc/ (the review table is doc/design_review.rst). Figures that are not met yet, and parts that are not built yet, stand in signoff/pending. The stage does not meet its specification yet. After extraction settle prints its figures at tt, ff_cold and ff_hot (sign-off run in CI of commit 0fbd1d2), with 44 to 92 mV of residue error against the 1.95 mV row and 486 to 598 uA against the 240 uA row, and it withholds them at ss_hot, where the loop still rings on its approach, and at ss_cold, where the output common mode ends far off VCM (signoff/pending gives the figures of the last sign-off run). The residue error is the deadzone window at the first-stage output, which does not track the corners.
+The design itself is described in doc/ (the review table is doc/design_review.rst). Figures that are not met yet, and parts that are not built yet, stand in signoff/pending. The stage does not meet its specification yet. After extraction settle prints its figures at tt, ff_cold and ff_hot (sign-off run in CI of commit 0fbd1d2), with 44 to 92 mV of residue error against the 1.95 mV row and 486 to 598 uA against the 240 uA row, and it withholds them at ss_hot, where the loop still rings on its approach, and at ss_cold, where the output common mode ends far off VCM (signoff/pending gives the figures of the last sign-off run). The stage also fails at every crossing of the supply, temperature and passive ranges in signoff/pending, and at tt with a 1.71 V supply the loop still rings when ck2 ends. The residue error is the deadzone window at the first-stage output, which does not track the corners.
 
 ## Second-stage bias
 
